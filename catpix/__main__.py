@@ -1,0 +1,5 @@
+import sys
+
+from catpix.cli import main
+
+sys.exit(main())

@@ -1,0 +1,254 @@
+"""Typed parameters of the pixel front end, with the kit's model bins enforced."""
+
+from __future__ import annotations
+
+import math
+import tomllib
+from dataclasses import dataclass, field, fields, is_dataclass
+from pathlib import Path
+from typing import Any
+
+# sky130 1.8 V devices: narrowest bin and channel-length range, in um
+MIN_WIDTH_UM = 0.42
+MIN_LENGTH_UM = 0.15
+MAX_LENGTH_UM = 20.0
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+PHOTODIODE = "sky130_fd_pr__diode_pw2nd_05v5"
+
+
+class ParameterError(ValueError):
+    """A parameter is missing, mistyped or outside its allowed range."""
+
+
+def _number(path: str, value: Any) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ParameterError(f"{path} must be a number, got {value!r}")
+    if not math.isfinite(value):
+        raise ParameterError(f"{path} must be finite, got {value!r}")
+    return float(value)
+
+
+def _count(path: str, value: Any) -> int:
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ParameterError(f"{path} must be a whole number, got {value!r}")
+    if value < 1:
+        raise ParameterError(f"{path} must be at least 1, got {value}")
+    return value
+
+
+@dataclass(frozen=True)
+class DeviceSize:
+    """One unit of a device, repeated `units` times; each unit drawn as `fingers` fingers."""
+
+    w: float
+    l: float
+    units: int = 1
+    fingers: int = 1
+
+    def __post_init__(self) -> None:
+        self.check("device")
+
+    def check(self, path: str) -> None:
+        w = _number(f"{path}.w", self.w)
+        l = _number(f"{path}.l", self.l)
+        _count(f"{path}.units", self.units)
+        fingers = _count(f"{path}.fingers", self.fingers)
+        if w <= 0:
+            raise ParameterError(f"{path}.w must be positive, got {w} um")
+        if l <= 0:
+            raise ParameterError(f"{path}.l must be positive, got {l} um")
+        finger_w = w / fingers
+        if finger_w < MIN_WIDTH_UM - 1e-9:
+            what = f"{path}.w" if fingers == 1 else f"{path}.w / {path}.fingers"
+            raise ParameterError(
+                f"{what} = {finger_w:g} um is below the kit's narrowest bin, {MIN_WIDTH_UM} um")
+        if l < MIN_LENGTH_UM - 1e-9:
+            raise ParameterError(
+                f"{path}.l = {l:g} um is below the kit's shortest bin, {MIN_LENGTH_UM} um")
+        if l > MAX_LENGTH_UM + 1e-9:
+            raise ParameterError(
+                f"{path}.l = {l:g} um is above the kit's longest bin, {MAX_LENGTH_UM} um")
+
+    @property
+    def finger_w(self) -> float:
+        return self.w / self.fingers
+
+    @property
+    def instances(self) -> int:
+        return self.units * self.fingers
+
+    @property
+    def gate_area_um2(self) -> float:
+        return self.w * self.l * self.units
+
+
+@dataclass(frozen=True)
+class Window:
+    """Reset level and comparator threshold, in volts."""
+
+    vrst: float = 0.5
+    vref: float = 0.2
+
+    def __post_init__(self) -> None:
+        self.check("window")
+
+    def check(self, path: str) -> None:
+        vrst = _number(f"{path}.vrst", self.vrst)
+        vref = _number(f"{path}.vref", self.vref)
+        if vref <= 0:
+            raise ParameterError(f"{path}.vref must be above 0 V, got {vref} V")
+        if vrst <= vref:
+            raise ParameterError(f"{path}.vrst ({vrst} V) must be above {path}.vref ({vref} V)")
+
+
+@dataclass(frozen=True)
+class ComparatorParams:
+    """Two-stage comparator with a pfet input pair; mirrors count units of `bias`."""
+
+    input_pair: DeviceSize = DeviceSize(w=3.0, l=3.0, units=2, fingers=2)
+    load: DeviceSize = DeviceSize(w=1.0, l=8.0)
+    tail: DeviceSize = DeviceSize(w=0.42, l=4.0, units=10)
+    second_stage: DeviceSize = DeviceSize(w=0.42, l=3.36)
+    second_load: DeviceSize = DeviceSize(w=0.42, l=4.0, units=5)
+    inverter_n: DeviceSize = DeviceSize(w=0.42, l=0.15)
+    inverter_p: DeviceSize = DeviceSize(w=0.42, l=0.15)
+    bias: DeviceSize = DeviceSize(w=0.42, l=4.0, units=2)
+    bias_current_na: float = 80.0
+
+    def __post_init__(self) -> None:
+        self.check("comparator")
+
+    def check(self, path: str) -> None:
+        for item in fields(self):
+            value = getattr(self, item.name)
+            if isinstance(value, DeviceSize):
+                value.check(f"{path}.{item.name}")
+        pair = self.input_pair
+        if pair.units % 2:
+            raise ParameterError(
+                f"{path}.input_pair.units must be even for a common-centroid row, got {pair.units}")
+        if pair.fingers % 2:
+            raise ParameterError(
+                f"{path}.input_pair.fingers must be even so that each unit starts and ends "
+                f"on the tail, got {pair.fingers}")
+        current = _number(f"{path}.bias_current_na", self.bias_current_na)
+        if current <= 0:
+            raise ParameterError(f"{path}.bias_current_na must be positive, got {current} nA")
+        unit = (self.bias.w, self.bias.l, self.bias.fingers)
+        for name in ("tail", "second_load"):
+            size = getattr(self, name)
+            if (size.w, size.l, size.fingers) != unit:
+                raise ParameterError(
+                    f"{path}.{name} must count units of {path}.bias "
+                    f"({self.bias.w:g} / {self.bias.l:g} um), got {size.w:g} / {size.l:g} um")
+
+    @property
+    def tail_current_na(self) -> float:
+        return self.bias_current_na * self.tail.units / self.bias.units
+
+    @property
+    def second_stage_current_na(self) -> float:
+        return self.bias_current_na * self.second_load.units / self.bias.units
+
+
+@dataclass(frozen=True)
+class FrontEndParams:
+    """Photodiode, reset switch and comparator of one pixel."""
+
+    photodiode_side: float = 6.0
+    reset: DeviceSize = DeviceSize(w=0.42, l=0.15)
+    window: Window = field(default_factory=Window)
+    comparator: ComparatorParams = field(default_factory=ComparatorParams)
+
+    def __post_init__(self) -> None:
+        self.check("frontend")
+
+    def check(self, path: str) -> None:
+        side = _number(f"{path}.photodiode_side", self.photodiode_side)
+        if side < 1.0:
+            raise ParameterError(f"{path}.photodiode_side = {side:g} um is below 1 um")
+        self.reset.check(f"{path}.reset")
+        self.window.check(f"{path}.window")
+        self.comparator.check(f"{path}.comparator")
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def _build(cls: type, table: Any, path: str) -> Any:
+    """Build dataclass `cls` from a TOML table in which every field is given."""
+    if not isinstance(table, dict):
+        raise ParameterError(f"{path} must be a table, got {table!r}")
+    known = {item.name: item for item in fields(cls)}
+    unknown = sorted(set(table) - set(known))
+    if unknown:
+        raise ParameterError(f"{path} has unknown parameter(s): {', '.join(unknown)}")
+    values: dict[str, Any] = {}
+    for name in known:
+        if name not in table:
+            raise ParameterError(f"{path}.{name} is missing")
+        nested = _NESTED.get((cls, name))
+        values[name] = _build(nested, table[name], f"{path}.{name}") if nested else table[name]
+    try:
+        return cls(**values)
+    except ParameterError as error:
+        raise ParameterError(_reroot(str(error), cls, path)) from None
+
+
+_NESTED = {
+    (ComparatorParams, "input_pair"): DeviceSize,
+    (ComparatorParams, "load"): DeviceSize,
+    (ComparatorParams, "tail"): DeviceSize,
+    (ComparatorParams, "second_stage"): DeviceSize,
+    (ComparatorParams, "second_load"): DeviceSize,
+    (ComparatorParams, "inverter_n"): DeviceSize,
+    (ComparatorParams, "inverter_p"): DeviceSize,
+    (ComparatorParams, "bias"): DeviceSize,
+    (FrontEndParams, "reset"): DeviceSize,
+    (FrontEndParams, "window"): Window,
+    (FrontEndParams, "comparator"): ComparatorParams,
+}
+
+
+def _reroot(message: str, cls: type, path: str) -> str:
+    # a nested __post_init__ names itself generically; give the full path instead
+    generic = {DeviceSize: "device", Window: "window", ComparatorParams: "comparator",
+               FrontEndParams: "frontend"}[cls]
+    if message.startswith(generic + "."):
+        return path + message[len(generic):]
+    return message
+
+
+def load(path: str | Path) -> FrontEndParams:
+    """Read a complete FrontEndParams from a TOML file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParameterError(f"parameter file {path} does not exist")
+    try:
+        table = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ParameterError(f"parameter file {path} is not valid TOML: {error}") from None
+    if set(table) != {"frontend"}:
+        raise ParameterError(f"parameter file {path} must hold exactly one table, [frontend]")
+    return _build(FrontEndParams, table["frontend"], "frontend")
+
+
+def dump(params: Any, path: str = "frontend") -> str:
+    """TOML text that `load` reads back into `params`."""
+    lines: list[str] = []
+    scalars = [item for item in fields(params) if not is_dataclass(getattr(params, item.name))]
+    tables = [item for item in fields(params) if is_dataclass(getattr(params, item.name))]
+    lines.append(f"[{path}]")
+    for item in scalars:
+        lines.append(f"{item.name} = {getattr(params, item.name)!r}")
+    for item in tables:
+        lines.append("")
+        lines.append(dump(getattr(params, item.name), f"{path}.{item.name}"))
+    return "\n".join(lines)

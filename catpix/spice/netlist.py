@@ -1,0 +1,112 @@
+"""Schematic netlist of the pixel front end."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+from catpix.params import NFET, PFET, PHOTODIODE, DeviceSize, FrontEndParams
+
+PORTS = ("VDD", "VSS", "VRST", "RST", "VREF", "VBP", "PD", "OUT")
+
+# inner nets: load is the diode side of the mirror, stage1 the first-stage output
+TAIL = "tail"
+LOAD = "load"
+STAGE1 = "stage1"
+STAGE2 = "stage2"
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    model: str
+    w: float
+    l: float
+
+    @property
+    def line(self) -> str:
+        return (f"X{self.name} {self.drain} {self.gate} {self.source} {self.body} {self.model} "
+                f"w={self.w:g} l={self.l:g}")
+
+
+def _repeat(prefix: str, size: DeviceSize, drain: str, gate: str, source: str, body: str,
+            model: str) -> list[Instance]:
+    count = size.instances
+    if count == 1:
+        return [Instance(prefix, drain, gate, source, body, model, size.finger_w, size.l)]
+    return [Instance(f"{prefix}_{index}", drain, gate, source, body, model, size.finger_w, size.l)
+            for index in range(1, count + 1)]
+
+
+def pair_row(params: FrontEndParams) -> list[Instance]:
+    """The input-pair row from left to right: dummy, A, B, B, A, dummy.
+
+    A is M1 (gate VREF, drain on the diode side) and B is M2 (gate PD).  The
+    fingers of a unit sit around their own drain, so every unit begins and ends
+    on the tail, and so does the row.  More units repeat the pattern (ABBAABBA).
+    """
+    pair = params.comparator.input_pair
+    fingers = pair.fingers
+    m1 = [Instance(f"M1_{index}", LOAD, "VREF", TAIL, "VDD", PFET, pair.finger_w, pair.l)
+          for index in range(1, pair.instances + 1)]
+    m2 = [Instance(f"M2_{index}", STAGE1, "PD", TAIL, "VDD", PFET, pair.finger_w, pair.l)
+          for index in range(1, pair.instances + 1)]
+    units = {"A": iter([m1[i:i + fingers] for i in range(0, len(m1), fingers)]),
+             "B": iter([m2[i:i + fingers] for i in range(0, len(m2), fingers)])}
+    order: list[Instance] = []
+    for index in range(pair.units):
+        for letter in ("AB" if index % 2 == 0 else "BA"):
+            order += next(units[letter])
+    dummies = [Instance(f"MD_{index}", TAIL, "VDD", TAIL, "VDD", PFET, pair.finger_w, pair.l)
+               for index in (1, 2)]
+    return [dummies[0]] + order + [dummies[1]]
+
+
+def device_groups(params: FrontEndParams) -> dict[str, list[Instance]]:
+    comparator = params.comparator
+    return {
+        "reset": _repeat("MR", params.reset, "VRST", "RST", "PD", "VSS", NFET),
+        "pair": pair_row(params),
+        "load": (_repeat("M3", comparator.load, LOAD, LOAD, "VSS", "VSS", NFET)
+                 + _repeat("M4", comparator.load, STAGE1, LOAD, "VSS", "VSS", NFET)),
+        "tail": _repeat("M5", comparator.tail, TAIL, "VBP", "VDD", "VDD", PFET),
+        "second": (_repeat("M6", comparator.second_stage, STAGE2, STAGE1, "VSS", "VSS", NFET)
+                   + _repeat("M7", comparator.second_load, STAGE2, "VBP", "VDD", "VDD", PFET)),
+        "inverter": (_repeat("M8", comparator.inverter_n, "OUT", STAGE2, "VSS", "VSS", NFET)
+                     + _repeat("M9", comparator.inverter_p, "OUT", STAGE2, "VDD", "VDD", PFET)),
+    }
+
+
+def devices(params: FrontEndParams) -> list[Instance]:
+    return [device for group in device_groups(params).values() for device in group]
+
+
+def render(params: FrontEndParams, source: str = "the default parameters") -> str:
+    environment = jinja2.Environment(
+        loader=jinja2.PackageLoader("catpix", "spice/templates"),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+    template = environment.get_template("pixel_frontend.spice.j2")
+    side = params.photodiode_side
+    return template.render(
+        source=source,
+        photodiode=PHOTODIODE,
+        diode_area=side * side,
+        diode_perim=4 * side,
+        groups=device_groups(params),
+    )
+
+
+def write(params: FrontEndParams, path: Path, source: str) -> None:
+    text = render(params, source)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text)
+    partial.replace(path)
