@@ -68,6 +68,16 @@ def pair_row(params: FrontEndParams) -> list[Instance]:
     return [dummies[0]] + order + [dummies[1]]
 
 
+def pair_strips(params: FrontEndParams) -> list[str]:
+    """The net of each source or drain strip of the input-pair row, left to right."""
+    fingers = params.comparator.input_pair.fingers
+    strips = [TAIL, TAIL]
+    for position, device in enumerate(pair_row(params)[1:-1]):
+        strips.append(device.drain if position % fingers % 2 == 0 else TAIL)
+    strips.append(TAIL)
+    return strips
+
+
 def device_groups(params: FrontEndParams) -> dict[str, list[Instance]]:
     comparator = params.comparator
     return {
