@@ -189,7 +189,6 @@ def draw(params: FrontEndParams) -> tuple[Canvas, Floorplan]:
     row_x0 = ntap_in + tap + space
     row = mos_row(canvas, "p", row_x0, row_y0, pair_w, [pair_l] * len(devices))
     row_y1 = row.y1
-    width = row.x1 + space + tap + ntap_in
     top_tap_y0 = row_y1 + head_p + clear
     height = top_tap_y0 + tap + ntap_in
 
@@ -224,8 +223,8 @@ def draw(params: FrontEndParams) -> tuple[Canvas, Floorplan]:
                vbp_cy0 + r.CONTACT + npc)
     vbp_li = canvas.box("li1", vbp_cx0 - li_end, vbp_cy0, vbp_cx0 + r.CONTACT + li_end,
                         vbp_cy0 + r.CONTACT)
-    if vbp_cx0 + r.CONTACT + npc + space > width:
-        raise LayoutError("the tail stack does not fit beside the inverter in the lower band")
+    width = max(row.x1 + space, vbp_li[2] + r.LI_SPACE, vbp_cx0 + r.CONTACT + r.POLY_CONTACT_TO_DIFF)
+    width += tap + ntap_in
 
     # n ring, L-shaped
     right_x0 = width - ntap_in - tap
@@ -262,25 +261,33 @@ def draw(params: FrontEndParams) -> tuple[Canvas, Floorplan]:
     vref_bar = canvas.box("li1", a_heads[0][0], a_heads[0][1], a_heads[-1][2], a_heads[0][3])
     pd_bar = canvas.box("li1", b_heads[0][0], b_heads[0][1], b_heads[-1][2], b_heads[0][3])
 
-    # pair row: three met1 buses over the diffusion
+    # pair row: tail and stage1 buses on met1 over the diffusion; the load strips
+    # rise on met2 to a bus above the row, so two met1 levels suffice
     nets = pair_strips(params)
-    bus_y = {}
-    pitch = r.MCON + 2 * r.MET1_ENCLOSE_MCON + r.MET1_SPACE + 30
+    half = r.MCON // 2 + r.MET1_ENCLOSE_MCON
+    via_half = r.VIA // 2 + r.MET1_ENCLOSE_VIA
     centre = (row.y0 + row.y1) // 2
     centre -= centre % r.GRID
-    for offset, net in zip((-pitch, 0, pitch), ("tail", "load", "stage1")):
-        bus_y[net] = centre + offset
+    step = r.snap((half + via_half + r.MET1_SPACE) / 2)
+    bus_y = {"tail": centre - step, "stage1": centre + step, "load": centre + step}
     spans: dict[str, list[int]] = {}
     for strip, net in zip(row.strips, nets, strict=True):
         x = (strip[0] + strip[2]) // 2
         x -= x % r.GRID
-        if not strip[1] + r.MCON // 2 <= bus_y[net] <= strip[3] - r.MCON // 2:
-            raise LayoutError(f"the {net} bus misses the row's contact strips")
+        if not strip[1] <= bus_y[net] - r.MCON // 2 - r.GRID and \
+                bus_y[net] + r.MCON // 2 + r.GRID <= strip[3]:
+            raise LayoutError(
+                f"input-pair fingers of {pair.finger_w:g} um leave no room for the row's two buses")
         mcon(canvas, x, bus_y[net])
         spans.setdefault(net, []).append(x)
-    half = r.MCON // 2 + r.MET1_ENCLOSE_MCON
-    for net, xs in spans.items():
+    for net in ("tail", "stage1"):
+        xs = spans[net]
         canvas.box("met1", min(xs) - r.MCON, bus_y[net] - half, max(xs) + r.MCON, bus_y[net] + half)
+    load_bus_y = (vref_bar[1] + vref_bar[3]) // 2 // r.GRID * r.GRID
+    met2_half = r.VIA // 2 + r.MET2_ENCLOSE_VIA
+    for x in spans["load"]:
+        via(canvas, x, bus_y["load"], horizontal=True, met2_horizontal=False)
+        canvas.box("met2", x - met2_half, bus_y["load"], x + met2_half, load_bus_y + met2_half)
 
     # pins of the upper band
     vref_x = (a_heads[0][0] + a_heads[0][2]) // 2
@@ -314,9 +321,9 @@ def draw(params: FrontEndParams) -> tuple[Canvas, Floorplan]:
     # load: from its bus down to M3's drain
     load_x = (m3_drain[0] + m3_drain[2]) // 2 // r.GRID * r.GRID
     load_y = (m3_drain[1] + m3_drain[3]) // 2 // r.GRID * r.GRID
-    if not min(spans["load"]) - r.MCON <= load_x:
-        raise LayoutError("the load bus does not reach above M3")
-    _drop(canvas, load_x, bus_y["load"], load_y)
+    canvas.box("met2", min(spans["load"] + [load_x]) - met2_half, load_bus_y - met2_half,
+               max(spans["load"] + [load_x]) + met2_half, load_bus_y + met2_half)
+    _drop(canvas, load_x, load_bus_y, load_y, start=False)
 
     # stage1: from its bus down to M6's gate, then left to M4's drain
     m4_drain = m4.strips[0]
@@ -385,10 +392,12 @@ def draw(params: FrontEndParams) -> tuple[Canvas, Floorplan]:
     return canvas, Floorplan(width, height)
 
 
-def _drop(canvas: Canvas, x: int, y_top: int, y_bottom: int, stop: bool = True) -> None:
+def _drop(canvas: Canvas, x: int, y_top: int, y_bottom: int, start: bool = True,
+          stop: bool = True) -> None:
     """A met2 line from a via at (x, y_top) down to a via and mcon at (x, y_bottom)."""
     half = r.VIA // 2 + r.MET2_ENCLOSE_VIA
-    via(canvas, x, y_top, horizontal=True, met2_horizontal=False)
+    if start:
+        via(canvas, x, y_top, horizontal=True, met2_horizontal=False)
     canvas.box("met2", x - half, y_bottom - half, x + half, y_top + half)
     if stop:
         via(canvas, x, y_bottom, horizontal=True, met2_horizontal=False)

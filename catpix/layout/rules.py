@@ -93,3 +93,57 @@ TAP_WIDTH = CONTACT + 2 * 60
 def snap(value: float) -> int:
     """Round a length in nanometres up to the manufacturing grid."""
     return int(-(-round(value) // GRID) * GRID)
+
+
+def estimate_area_um2(params) -> float:
+    """Bounding-box area of the front end before routing, from the sizes alone.
+
+    The cell is two bands.  The upper one is the input-pair row in its n-well
+    ring.  The lower one is the photodiode with the reset switch and the nfets
+    in one p+ ring, beside the tail stack and the inverter pfet in the n-well.
+    Rings, well and implant enclosures, contact strips and gate contacts are
+    counted, and so is the length of the long-L loads.
+    """
+    c = params.comparator
+    tap = TAP_WIDTH
+    ring_n = NWELL_ENCLOSE_NTAP + tap
+    ring_p = IMPLANT_ENCLOSE + tap
+    end = snap(max(GATE_TO_CONTACT + CONTACT + DIFF_ENCLOSE_CONTACT_END, DIFF_PAST_GATE))
+    inner = 2 * GATE_TO_CONTACT + CONTACT
+    head_p = POLY_CONTACT_TO_PDIFF + CONTACT
+    head_n = POLY_CONTACT_TO_DIFF + CONTACT
+    clear = max(LI_SPACE, POLY_CONTACT_TO_DIFF)
+
+    def um(value: float) -> int:
+        return round(value * 1000)
+
+    def row_length(lengths: list[float]) -> int:
+        return 2 * end + sum(um(length) for length in lengths) + (len(lengths) - 1) * inner
+
+    pair = c.input_pair
+    gates = pair.instances * 2 + 2
+    pair_length = row_length([pair.l] * gates)
+    upper_width = 2 * (ring_n + DIFF_SPACE) + pair_length
+    upper_height = 2 * (ring_n + clear + head_p) + um(pair.finger_w)
+
+    side = um(params.photodiode_side)
+    reset = params.reset
+    reset_width = um(reset.finger_w) + POLY_CONTACT_TO_DIFF + CONTACT + POLY_CONTACT_TO_DIFF
+    load_length = row_length([c.load.l])
+    p_width = 2 * (ring_p + DIFF_SPACE) + side + DIFF_SPACE + reset_width + load_length
+    nfet_height = (2 * um(c.load.finger_w) + 2 * POLY_CONTACT_TO_DIFF + CONTACT
+                   + um(c.second_stage.finger_w) + um(c.inverter_n.finger_w)
+                   + 2 * (POLY_ENDCAP + POLY_SPACE + POLY_ENCLOSE_CONTACT + head_n))
+    p_height = 2 * (ring_p + DIFF_SPACE) + max(side, nfet_height)
+
+    units = c.tail.instances + c.second_load.instances
+    stack_width = units * um(c.tail.finger_w) + (units - 1) * DIFF_SPACE
+    stack_width += head_p + POLY_ENCLOSE_CONTACT
+    inverter_length = row_length([c.inverter_p.l])
+    n_width = PTAP_TO_NWELL - IMPLANT_ENCLOSE + 2 * (ring_n + DIFF_SPACE) + inverter_length \
+        + DIFF_SPACE + stack_width
+    stack_height = 2 * (ring_n + DIFF_SPACE) + 2 * end + um(c.tail.l)
+
+    width = max(upper_width, p_width + n_width)
+    height = upper_height + PTAP_TO_NWELL - IMPLANT_ENCLOSE + max(p_height, stack_height)
+    return width * height / 1e6

@@ -1,0 +1,41 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+PARAMS := params/frontend.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SOURCES := $(shell find catpix -name '*.py' -o -name '*.j2') $(PARAMS)
+
+.PHONY: all views netlist test pytest signoff clean
+
+all: views
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+views: build/netlist/pixel_frontend.spice build/gds/pixel_frontend.gds
+
+build/netlist/pixel_frontend.spice build/gds/pixel_frontend.gds &: $(VENV)/installed $(SOURCES)
+	$(PY) -m catpix build --params $(PARAMS) --out build
+
+# refresh the committed schematic from the generator
+netlist: build/netlist/pixel_frontend.spice
+	cp build/netlist/pixel_frontend.spice netlist/pixel_frontend.spice
+
+test: views
+	$(MAKE) pytest
+	$(MAKE) signoff
+
+pytest: views
+	$(PY) -m pytest -q
+
+signoff: views
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

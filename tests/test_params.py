@@ -1,0 +1,88 @@
+import dataclasses
+
+import pytest
+
+from catpix import params
+from catpix.cli import main
+from catpix.params import ComparatorParams, DeviceSize, FrontEndParams, ParameterError
+
+from conftest import CASES, ROOT
+
+PARAMS = CASES / "params"
+
+
+def test_committed_parameters_are_the_first_sizes():
+    assert params.load(ROOT / "params" / "frontend.toml") == FrontEndParams()
+
+
+def test_dump_reads_back():
+    changed = dataclasses.replace(FrontEndParams(), photodiode_side=7.5)
+    path = ROOT / "build" / "test_params" / "dump.toml"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(params.dump(changed))
+    assert params.load(path) == changed
+
+
+def test_narrowest_bin_is_accepted():
+    assert DeviceSize(w=0.42, l=4.0).w == 0.42
+
+
+def test_width_below_bin_is_refused():
+    with pytest.raises(ParameterError, match=r"frontend\.comparator\.tail\.w = 0\.41 um .* 0\.42 um"):
+        params.load(PARAMS / "tail_w_0.41.toml")
+
+
+def test_longest_bin_is_accepted():
+    assert params.load(PARAMS / "reset_l_20.toml").reset.l == 20.0
+
+
+def test_length_above_bin_is_refused():
+    with pytest.raises(ParameterError, match=r"frontend\.reset\.l = 20\.01 um .* 20\.0 um"):
+        params.load(PARAMS / "reset_l_20.01.toml")
+
+
+def test_length_below_bin_is_refused():
+    with pytest.raises(ParameterError, match=r"frontend\.reset\.l = 0\.149 um .* 0\.15 um"):
+        params.load(PARAMS / "reset_l_0.149.toml")
+
+
+def test_tail_unit_of_a_fifth_micron_is_refused():
+    # the first tail_tenth patch divided a 2 um device by ten
+    with pytest.raises(ParameterError, match=r"device\.w = 0\.2 um .* 0\.42 um"):
+        DeviceSize(w=0.2, l=4.0)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("load_l_missing.toml", r"frontend\.comparator\.load\.l is missing"),
+    ("load_w_text.toml", r"frontend\.comparator\.load\.w must be a number"),
+    ("load_w_negative.toml", r"frontend\.comparator\.load\.w must be positive"),
+    ("tail_units_bool.toml", r"frontend\.comparator\.tail\.units must be a whole number"),
+    ("pair_fingers_odd.toml", r"frontend\.comparator\.input_pair\.fingers must be even"),
+    ("unknown_key.toml", r"frontend has unknown parameter\(s\): photodiode_depth"),
+    ("garbled.toml", r"garbled\.toml is not valid TOML"),
+])
+def test_bad_parameter_file_is_refused(case, message):
+    with pytest.raises(ParameterError, match=message):
+        params.load(PARAMS / case)
+
+
+def test_missing_parameter_file_is_refused():
+    with pytest.raises(ParameterError, match=r"parameter file .*absent\.toml does not exist"):
+        params.load(PARAMS / "absent.toml")
+
+
+def test_mirror_that_does_not_count_bias_units_is_refused():
+    with pytest.raises(ParameterError, match=r"comparator\.tail must count units of comparator\.bias"):
+        ComparatorParams(tail=DeviceSize(w=1.0, l=4.0, units=4))
+
+
+def test_bad_build_leaves_earlier_views_alone(tmp_path, capsys):
+    out = tmp_path / "build"
+    (out / "netlist").mkdir(parents=True)
+    earlier = out / "netlist" / "pixel_frontend.spice"
+    earlier.write_text("earlier view\n")
+    status = main(["build", "--params", str(PARAMS / "tail_w_0.41.toml"), "--out", str(out)])
+    assert status == 2
+    assert "frontend.comparator.tail.w" in capsys.readouterr().err
+    assert earlier.read_text() == "earlier view\n"
+    assert not (out / "gds").exists()

@@ -1,0 +1,38 @@
+# catpix
+
+catpix generates the front end of a pulse-width-modulation digital pixel on sky130A: an N+ photodiode, an nfet_01v8 reset switch and a two-stage comparator with a pfet input pair. The pixel resets its photodiode node PD to VRST, lets the photocurrent discharge it, and raises OUT when PD crosses VREF, so the integration time is t_int = (Vrst - Vref) C_PD / I_ph.
+
+From one parameter file (params/frontend.toml) the generator writes the schematic netlist and the layout of the block. The benches in benches/ are plain ngspice decks. The sign-off configuration in signoff/ holds the block to its locked specification over corners and mismatch on the extracted netlist.
+
+## Use
+
+On a fresh machine, from the project's root:
+
+    make          # installs the Python packages into .venv and builds every view into build/
+    make test     # runs the tests, then signoff on every configuration in signoff/
+
+`make netlist` refreshes the committed schematic in netlist/ from the generator.
+
+## Tools
+
+The project needs, on PATH:
+
+- `signoff`, the sign-off command. It runs the kit's DRC decks, Magic extraction, netgen LVS and the benches at every corner. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open-item list, signoff/pending, which CI prints.
+- ngspice 45, Magic, netgen and KLayout, which signoff calls.
+- Python 3.11 or newer. make installs numpy, scipy, sympy, jinja2, gdstk, klayout and pytest from PyPI into .venv. Every one of them is served there.
+
+The sky130A kit is read from $PDK_ROOT. Simulations use the kit's combined model library, libs.tech/combined/sky130.lib.spice.
+
+## Layout of the repository
+
+| path | content |
+|---|---|
+| catpix/params.py | parameters of the block, with the kit's model bins enforced |
+| catpix/spice/ | netlist template and generator, and the ngspice batch runner |
+| catpix/layout/ | layers and rules, drawn primitives, floorplan and routing of the front end |
+| params/frontend.toml | the sizes that `make` builds |
+| netlist/pixel_frontend.spice | the generated schematic, committed |
+| benches/ | the ngspice benches that signoff runs |
+| signoff/ | sign-off configuration, the locked limits and the open-item list |
+| tests/ | unit tests, their input cases and the planted faults |
+| doc/ | datasheet of the front end and the design review table |
