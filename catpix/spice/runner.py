@@ -39,7 +39,7 @@ MEAS_TAIL = re.compile(
 ERRORS = re.compile(
     r"^\s*error|^\s*fatal|failed!|could not find|unknown subckt|unknown model|no such vector"
     r"|not available or has zero length|aborted|timestep too small|there aren't any circuits"
-    r"|cannot recover|singular matrix.*failed|unable to find definition",
+    r"|cannot recover|singular matrix.*failed|unable to find definition|no such command",
     re.IGNORECASE)
 
 
@@ -114,6 +114,7 @@ class Run:
     sample: int | None = None
     expect: tuple[str, ...] = ()
     params: dict[str, str] = field(default_factory=dict)
+    extra: tuple[str, ...] = ()
 
     @property
     def seed(self) -> int | None:
@@ -166,6 +167,7 @@ def compose(run: Run) -> str:
     body = lines[1:]
     # overrides go after the deck's own .param lines, since the last definition wins
     overrides = [f".param {name}={value}" for name, value in run.params.items()]
+    overrides += list(run.extra)
     end = next((index for index in range(len(body) - 1, -1, -1)
                 if body[index].strip().lower() == ".end"), len(body))
     body = body[:end] + overrides + body[end:]
@@ -218,8 +220,10 @@ def simulate(run: Run) -> Result:
     log = process.stdout + process.stderr
     (where / "run.log").write_text(log)
     if process.returncode != 0:
-        raise SimulationError(f"run {run.name}: ngspice exited with {process.returncode}; "
-                              f"see {where / 'run.log'}")
+        reported = next((line.strip() for line in log.splitlines() if ERRORS.search(line)),
+                        "no error line")
+        raise SimulationError(f"run {run.name}: ngspice exited with {process.returncode} "
+                              f"({reported}); see {where / 'run.log'}")
     figures = parse(log, run.name, run.expect)
     return Result(run, figures, where, log)
 
