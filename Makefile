@@ -5,7 +5,7 @@ PARAMS := params/frontend.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(shell find catpix -name '*.py' -o -name '*.j2') $(PARAMS)
 
-.PHONY: all views netlist test pytest signoff clean
+.PHONY: all views netlist extract test pytest signoff clean
 
 all: views
 
@@ -28,8 +28,14 @@ test: views
 	$(MAKE) pytest
 	$(MAKE) signoff
 
+extract: views
+	signoff extract signoff/frontend.toml
+
+# the schematic tests first, then those that simulate the extracted netlist
 pytest: views
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q -m "not extracted"
+	$(MAKE) extract
+	$(PY) -m pytest -q -m extracted
 
 signoff: views
 	@status=0; for config in $(CONFIGS); do \

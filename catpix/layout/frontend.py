@@ -280,11 +280,13 @@ def draw(params: FrontEndParams) -> tuple[Canvas, Floorplan]:
                 f"input-pair fingers of {pair.finger_w:g} um leave no room for the row's two buses")
         mcon(canvas, x, bus_y[net])
         spans.setdefault(net, []).append(x)
-    for net in ("tail", "stage1"):
-        xs = spans[net]
+    # each bus reaches the drop that serves it
+    met2_half = r.VIA // 2 + r.MET2_ENCLOSE_VIA
+    tail_x = (tail_bar[0] + tail_bar[2]) // 2 // r.GRID * r.GRID
+    for net, drop_x in (("tail", tail_x), ("stage1", stage1_x)):
+        xs = spans[net] + [drop_x]
         canvas.box("met1", min(xs) - r.MCON, bus_y[net] - half, max(xs) + r.MCON, bus_y[net] + half)
     load_bus_y = (vref_bar[1] + vref_bar[3]) // 2 // r.GRID * r.GRID
-    met2_half = r.VIA // 2 + r.MET2_ENCLOSE_VIA
     for x in spans["load"]:
         via(canvas, x, bus_y["load"], horizontal=True, met2_horizontal=False)
         canvas.box("met2", x - met2_half, bus_y["load"], x + met2_half, load_bus_y + met2_half)
@@ -330,9 +332,6 @@ def draw(params: FrontEndParams) -> tuple[Canvas, Floorplan]:
     m4_x = (m4_drain[0] + m4_drain[2]) // 2 // r.GRID * r.GRID
     m4_y = (m4_drain[1] + m4_drain[3]) // 2 // r.GRID * r.GRID
     head_y = (m6_head_li[1] + m6_head_li[3]) // 2 // r.GRID * r.GRID
-    if not min(spans["stage1"]) - r.MCON <= stage1_x <= max(spans["stage1"]) + r.MCON:
-        canvas.box("met1", min(stage1_x, min(spans["stage1"])) - half, bus_y["stage1"] - half,
-                   max(stage1_x, max(spans["stage1"])) + half, bus_y["stage1"] + half)
     _drop(canvas, stage1_x, bus_y["stage1"], m4_y, stop=False)
     mcon(canvas, stage1_x, head_y)
     via(canvas, stage1_x, head_y)
@@ -368,7 +367,6 @@ def draw(params: FrontEndParams) -> tuple[Canvas, Floorplan]:
     canvas.pin("met1", "OUT", out_x0 - half, out_y - half, out_x1 + half, out_y + half)
 
     # tail: from the stack's drains up to the bus
-    tail_x = (tail_bar[0] + tail_bar[2]) // 2 // r.GRID * r.GRID
     tail_y = stage2_y + 2 * half + r.MET1_SPACE + 200
     canvas.box("li1", tail_x - r.MCON // 2, tail_bar[1], tail_x + r.MCON // 2 + r.GRID,
                tail_y + r.MCON // 2 + li_end)
