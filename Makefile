@@ -24,9 +24,12 @@ build/netlist/pixel_frontend.spice build/gds/pixel_frontend.gds &: $(VENV)/insta
 netlist: build/netlist/pixel_frontend.spice
 	cp build/netlist/pixel_frontend.spice netlist/pixel_frontend.spice
 
+# signoff runs even when a test fails, so that CI shows both
 test: views
-	$(MAKE) pytest
-	$(MAKE) signoff
+	@status=0; \
+	$(MAKE) pytest || status=1; \
+	$(MAKE) signoff || status=1; \
+	exit $$status
 
 extract: views
 	signoff extract signoff/frontend.toml
