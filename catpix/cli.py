@@ -7,19 +7,21 @@ import sys
 from pathlib import Path
 
 from catpix import params as parameters
+from catpix.layout import frontend
+from catpix.layout.primitives import LayoutError
 from catpix.params import ParameterError
+from catpix.spice import netlist
 
 
 def build(arguments: argparse.Namespace) -> None:
     params = parameters.load(arguments.params)
     out = Path(arguments.out)
-    from catpix.spice import netlist
-
-    netlist.write(params, out / "netlist" / "pixel_frontend.spice", str(arguments.params))
-    if not arguments.netlist_only:
-        from catpix.layout import frontend
-
-        frontend.write(params, out / "gds" / "pixel_frontend.gds")
+    # both views are made in memory first, so a failure leaves the earlier pair alone
+    text = netlist.render(params, str(arguments.params))
+    library = None if arguments.netlist_only else frontend.library(params)
+    netlist.save(text, out / "netlist" / "pixel_frontend.spice")
+    if library is not None:
+        frontend.save(library, out / "gds" / "pixel_frontend.gds")
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -33,7 +35,7 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except ParameterError as error:
+    except (ParameterError, LayoutError) as error:
         print(f"catpix: {error}", file=sys.stderr)
         return 2
     return 0

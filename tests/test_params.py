@@ -86,3 +86,16 @@ def test_bad_build_leaves_earlier_views_alone(tmp_path, capsys):
     assert "frontend.comparator.tail.w" in capsys.readouterr().err
     assert earlier.read_text() == "earlier view\n"
     assert not (out / "gds").exists()
+
+
+def test_layout_failure_leaves_both_earlier_views_alone(tmp_path, capsys):
+    out = tmp_path / "build"
+    views = [out / "netlist" / "pixel_frontend.spice", out / "gds" / "pixel_frontend.gds"]
+    for view in views:
+        view.parent.mkdir(parents=True)
+        view.write_text("earlier view\n")
+    status = main(["build", "--params", str(PARAMS / "pair_fingers_narrow.toml"), "--out", str(out)])
+    assert status == 2
+    assert "input-pair fingers of 0.42 um" in capsys.readouterr().err
+    for view in views:
+        assert view.read_text() == "earlier view\n"

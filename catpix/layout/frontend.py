@@ -1,15 +1,4 @@
-"""Placement and routing of the pixel front end.
-
-The cell has two bands.  The upper band is an n-well that holds the input-pair
-row.  The lower band holds, from the left, the photodiode with the reset switch,
-the nfet loads, second stage and inverter nfet in one p+ ring, and an n-well that
-continues down from the upper band with the tail and second-stage sources and
-the inverter pfet.  The n-well is one L-shaped well inside one n+ ring.
-
-Routing uses li1 inside a device group, met1 for the row's buses and short runs,
-and met2 for the drops from the row to the lower band.  Nothing but the
-cathode's contact column is drawn over the photodiode.
-"""
+"""Placement and routing of the pixel front end."""
 
 from __future__ import annotations
 
@@ -55,6 +44,10 @@ def _head(polarity: str) -> int:
 
 
 def draw(params: FrontEndParams) -> tuple[Canvas, Floorplan]:
+    """Two bands: the input-pair row in an n-well above; below, the photodiode, reset
+    switch and nfets in one p+ ring beside an L-shaped extension of the well that holds
+    the tail and second-load units and the inverter pfet.  No metal crosses the photodiode.
+    """
     comparator = params.comparator
     canvas = Canvas()
     e = r.IMPLANT_ENCLOSE
@@ -402,12 +395,19 @@ def _drop(canvas: Canvas, x: int, y_top: int, y_bottom: int, start: bool = True,
         mcon(canvas, x, y_bottom)
 
 
-def write(params: FrontEndParams, path: Path) -> Floorplan:
-    canvas, plan = draw(params)
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(canvas.cell(CELL))
+def library(params: FrontEndParams) -> gdstk.Library:
+    canvas, _ = draw(params)
+    result = gdstk.Library(unit=1e-6, precision=1e-9)
+    result.add(canvas.cell(CELL))
+    return result
+
+
+def save(result: gdstk.Library, path: Path) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(path.name + ".partial")
-    library.write_gds(str(partial))
+    result.write_gds(str(partial))
     partial.replace(path)
-    return plan
+
+
+def write(params: FrontEndParams, path: Path) -> None:
+    save(library(params), path)

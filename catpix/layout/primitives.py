@@ -72,32 +72,28 @@ class Canvas:
         return cell
 
 
-def _count(span: int, size: int, space: int) -> int:
-    return max(0, (span + space) // (size + space))
+def _starts(layer: str, low: int, high: int, size: int, space: int) -> list[int]:
+    """Lower edges of as many cuts of `size` as fit in [low, high], centred."""
+    count = max(0, (high - low + space) // (size + space))
+    if count < 1:
+        raise LayoutError(f"no room for a {layer} cut between {low} and {high}")
+    used = count * size + (count - 1) * space
+    start = low + ((high - low - used) // 2 // r.GRID) * r.GRID
+    return [start + index * (size + space) for index in range(count)]
 
 
 def cut_column(canvas: Canvas, layer: str, x0: int, y0: int, y1: int, size: int,
                space: int) -> list[Box]:
     """A column of square cuts of `size`, centred in [y0, y1], left edge at x0."""
-    count = _count(y1 - y0, size, space)
-    if count < 1:
-        raise LayoutError(f"no room for a {layer} cut between {y0} and {y1}")
-    used = count * size + (count - 1) * space
-    start = y0 + ((y1 - y0 - used) // 2 // r.GRID) * r.GRID
-    return [canvas.box(layer, x0, start + index * (size + space), x0 + size,
-                       start + index * (size + space) + size) for index in range(count)]
+    return [canvas.box(layer, x0, y, x0 + size, y + size)
+            for y in _starts(layer, y0, y1, size, space)]
 
 
 def cut_row(canvas: Canvas, layer: str, x0: int, x1: int, y0: int, size: int,
             space: int) -> list[Box]:
     """A row of square cuts of `size`, centred in [x0, x1], bottom edge at y0."""
-    count = _count(x1 - x0, size, space)
-    if count < 1:
-        raise LayoutError(f"no room for a {layer} cut between {x0} and {x1}")
-    used = count * size + (count - 1) * space
-    start = x0 + ((x1 - x0 - used) // 2 // r.GRID) * r.GRID
-    return [canvas.box(layer, start + index * (size + space), y0,
-                       start + index * (size + space) + size, y0 + size) for index in range(count)]
+    return [canvas.box(layer, x, y0, x + size, y0 + size)
+            for x in _starts(layer, x0, x1, size, space)]
 
 
 def mcon(canvas: Canvas, x: int, y: int, horizontal: bool = True) -> Box:

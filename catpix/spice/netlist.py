@@ -114,9 +114,12 @@ def render(params: FrontEndParams, source: str = "the default parameters") -> st
     )
 
 
-def write(params: FrontEndParams, path: Path, source: str) -> None:
-    text = render(params, source)
+def save(text: str, path: Path) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(path.name + ".partial")
     partial.write_text(text)
     partial.replace(path)
+
+
+def write(params: FrontEndParams, path: Path, source: str) -> None:
+    save(render(params, source), path)

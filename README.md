@@ -11,8 +11,6 @@ On a fresh machine, from the project's root:
     make          # installs the Python packages into .venv and builds every view into build/
     make test     # runs the tests, then signoff on every configuration in signoff/
 
-`make netlist` refreshes the committed schematic in netlist/ from the generator.
-
 ## Tools
 
 The project needs, on PATH:
@@ -31,7 +29,7 @@ The sky130A kit is read from $PDK_ROOT. Simulations use the kit's combined model
 | catpix/spice/ | netlist template and generator, and the ngspice batch runner |
 | catpix/layout/ | layers and rules, drawn primitives, floorplan and routing of the front end |
 | params/frontend.toml | the sizes that `make` builds |
-| netlist/pixel_frontend.spice | the generated schematic, committed |
+| netlist/pixel_frontend.spice | the generated schematic, committed; the Makefile's netlist target refreshes it |
 | benches/ | the ngspice benches that signoff runs |
 | signoff/ | sign-off configuration, the locked limits and the open-item list |
 | tests/ | unit tests, their input cases and the planted faults |
