@@ -24,7 +24,7 @@ VARIANTS = {
 @pytest.mark.parametrize("name", VARIANTS)
 def test_area_estimate_within_ten_percent_of_the_drawn_box(name):
     params = VARIANTS[name]
-    canvas, _ = frontend.draw(params)
+    canvas = frontend.draw(params)
     x0, y0, x1, y1 = canvas.bounds()
     drawn = (x1 - x0) * (y1 - y0) / 1e6
     estimate = rules.estimate_area_um2(params)
@@ -44,7 +44,7 @@ def test_built_gds_labels_every_port_on_metal(tmp_path):
 
 
 def test_nothing_over_the_photodiode_but_its_contacts():
-    canvas, _ = frontend.draw(FrontEndParams())
+    canvas = frontend.draw(FrontEndParams())
     (diode,) = canvas.on("diode")
     x0, y0, x1, y1 = diode
     contacts = [box for box in canvas.on("licon") if x0 <= box[0] and box[2] <= x1

@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-from dataclasses import dataclass
 from pathlib import Path
 
 import gdstk
@@ -23,27 +22,13 @@ def nm(um: float) -> int:
     return value
 
 
-@dataclass
-class Floorplan:
-    width: int
-    height: int
-
-
-def _end_strip() -> int:
-    return r.snap(max(r.GATE_TO_CONTACT + r.CONTACT + r.DIFF_ENCLOSE_CONTACT_END, r.DIFF_PAST_GATE))
-
-
-def _inner_strip() -> int:
-    return r.GATE_TO_CONTACT + r.CONTACT + r.GATE_TO_CONTACT
-
-
 def _head(polarity: str) -> int:
     """Distance from a diffusion edge to the far edge of a gate's contact."""
     away = r.POLY_CONTACT_TO_PDIFF if polarity == "p" else r.POLY_CONTACT_TO_DIFF
     return away + r.CONTACT
 
 
-def draw(params: FrontEndParams) -> tuple[Canvas, Floorplan]:
+def draw(params: FrontEndParams) -> Canvas:
     """Two bands: the input-pair row in an n-well above; below, the photodiode, reset
     switch and nfets in one p+ ring beside an L-shaped extension of the well that holds
     the tail and second-load units and the inverter pfet.  No metal crosses the photodiode.
@@ -53,8 +38,7 @@ def draw(params: FrontEndParams) -> tuple[Canvas, Floorplan]:
     e = r.IMPLANT_ENCLOSE
     tap = r.TAP_WIDTH
     space = r.DIFF_SPACE
-    end = _end_strip()
-    inner = _inner_strip()
+    end = r.END_STRIP
 
     # lower band, p region: photodiode and reset switch
     ring_p0 = e
@@ -380,7 +364,7 @@ def draw(params: FrontEndParams) -> tuple[Canvas, Floorplan]:
     mcon(canvas, vss_x, vss_y, horizontal=False)
     canvas.pin("met1", "VSS", vss_x - half, vss_y - 400, vss_x + half, vss_y + 400)
 
-    return canvas, Floorplan(width, height)
+    return canvas
 
 
 def _drop(canvas: Canvas, x: int, y_top: int, y_bottom: int, start: bool = True,
@@ -396,7 +380,7 @@ def _drop(canvas: Canvas, x: int, y_top: int, y_bottom: int, start: bool = True,
 
 
 def library(params: FrontEndParams) -> gdstk.Library:
-    canvas, _ = draw(params)
+    canvas = draw(params)
     result = gdstk.Library(unit=1e-6, precision=1e-9)
     result.add(canvas.cell(CELL))
     return result

@@ -163,10 +163,8 @@ def mos_row(canvas: Canvas, polarity: str, x0: int, y0: int, width: int,
         raise LayoutError(f"polarity must be n or p, got {polarity}")
     if width < 420:
         raise LayoutError(f"diffusion width {width} nm is below 420 nm")
-    inner = r.GATE_TO_CONTACT + r.CONTACT + r.GATE_TO_CONTACT
-    end = r.GATE_TO_CONTACT + r.CONTACT + r.DIFF_ENCLOSE_CONTACT_END
-    end = max(end, r.DIFF_PAST_GATE)
-    end = r.snap(end)
+    inner = r.INNER_STRIP
+    end = r.END_STRIP
     strips_x: list[tuple[int, int]] = []
     gates: list[Box] = []
     x = x0
@@ -256,7 +254,7 @@ def mos_stack(canvas: Canvas, polarity: str, x0: int, y0: int, width: int, lengt
     """`count` devices of width `width` (along x) and length `length` (along y)."""
     if width < 420:
         raise LayoutError(f"diffusion width {width} nm is below 420 nm")
-    end = r.snap(max(r.GATE_TO_CONTACT + r.CONTACT + r.DIFF_ENCLOSE_CONTACT_END, r.DIFF_PAST_GATE))
+    end = r.END_STRIP
     pitch = width + r.DIFF_SPACE
     height = end + length + end
     top: list[Box] = []

@@ -65,7 +65,6 @@ CONTACT_SPACE = 170
 LI_WIDTH = 170
 LI_SPACE = 170
 LI_ENCLOSE_CONTACT_END = 80
-LI_AREA = 56100  # nm2 / 1000, kept as 0.0561 um2 below
 LI_MIN_AREA_UM2 = 0.0561
 
 # mcon, met1, via, met2
@@ -86,13 +85,17 @@ MET2_WIDTH = 140
 MET2_SPACE = 140
 MET2_MIN_AREA_UM2 = 0.0676
 
-# a contacted tap strip
-TAP_WIDTH = CONTACT + 2 * 60
 
 
 def snap(value: float) -> int:
     """Round a length in nanometres up to the manufacturing grid."""
     return int(-(-round(value) // GRID) * GRID)
+
+
+# a contacted tap strip, and contacted source or drain strips at a row's end and inside it
+TAP_WIDTH = CONTACT + 2 * 60
+END_STRIP = snap(max(GATE_TO_CONTACT + CONTACT + DIFF_ENCLOSE_CONTACT_END, DIFF_PAST_GATE))
+INNER_STRIP = GATE_TO_CONTACT + CONTACT + GATE_TO_CONTACT
 
 
 def estimate_area_um2(params) -> float:
@@ -108,8 +111,8 @@ def estimate_area_um2(params) -> float:
     tap = TAP_WIDTH
     ring_n = NWELL_ENCLOSE_NTAP + tap
     ring_p = IMPLANT_ENCLOSE + tap
-    end = snap(max(GATE_TO_CONTACT + CONTACT + DIFF_ENCLOSE_CONTACT_END, DIFF_PAST_GATE))
-    inner = 2 * GATE_TO_CONTACT + CONTACT
+    end = END_STRIP
+    inner = INNER_STRIP
     head_p = POLY_CONTACT_TO_PDIFF + CONTACT
     head_n = POLY_CONTACT_TO_DIFF + CONTACT
     clear = max(LI_SPACE, POLY_CONTACT_TO_DIFF)
