@@ -1,48 +1,84 @@
-crossing delay of the pixel front end, with PD discharged through VREF by a photocurrent
-.param vrst=0.5 vref=0.2 iph=300p
+crossing delay of the pixel front end, with PD floating and discharged by a photocurrent
+.param vrst=0.5 vref=0.2 iph=1n
+.param tstep=20u vstep=10m
 .csparam threshold={vref}
 .csparam slope_wanted={0.3/95u}
-VDD vdd 0 {vdd}
-VBIAS vbias 0 {vdd}
+.csparam step_start={tstep}
+.csparam step_end={tstep+100n}
+.csparam step_size={vstep}
+VDD vdd0 0 {vdd}
+VSTEP vdd vdd0 pwl(0 0 1 0)
 VSS vss 0 0
 Ibias vbp vss 80n
-XB1 vbp vbp vbias vbias sky130_fd_pr__pfet_01v8 w=0.42 l=4
-XB2 vbp vbp vbias vbias sky130_fd_pr__pfet_01v8 w=0.42 l=4
-VREF vref vss {vref}
+XB1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4
+XB2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4
+* VREF is a fixed fraction of VDD, as a tap of the trim DAC's string gives it
+EREF vref vss vdd vss {vref/vdd}
 VRST vrst vss {vrst}
 VRSTG rst vss pwl(0 {vdd} 2u {vdd} 2.01u 0)
 IPH pd vss {iph}
 Xdut vdd vss vrst rst vref vbp pd out pixel_frontend
 .option gmin=1e-15
-.tran 20n 140u
 
-* PD floats as in the pixel, so the first stage's kick through the gate-drain overlap
-* of M2 acts on it. A closed reset switch would absorb that charge and hide the delay.
+* PD floats as in the pixel, so whatever the comparator pushes back onto PD while it
+* decides slows PD. A closed reset switch would absorb that charge and hide the delay.
 .control
 let band_top = threshold + 40m
 let band_bottom = threshold + 20m
+let band_stop = threshold + 10m
 
-* the first run measures the slope 40 mV to 20 mV above VREF, and the photocurrent
-* is scaled so that the second run falls 0.3 V in 95 us there
-run
-meas tran ttop_first when v(pd)=$&band_top fall=1
-meas tran tbottom_first when v(pd)=$&band_bottom fall=1
-let current = @iph[dc]*slope_wanted*(tbottom_first-ttop_first)/20m
+* two runs find the photocurrent that makes PD fall 0.3 V in 95 us between 40 mV and
+* 20 mV above VREF. The slope is affine in the photocurrent, because the dark current
+* adds to it, so the second run's slope corrects the first one's estimate.
+stop when v(pd) < $&band_stop
+tran 20n 140u
+meas tran ttop_a when v(pd)=$&band_top fall=1
+meas tran tbottom_a when v(pd)=$&band_bottom fall=1
+delete all
+let current_a = @iph[dc]
+let slope_a = 20m/(tbottom_a-ttop_a)
+let current_b = current_a*slope_wanted/slope_a
+set current_a = "$&current_a"
+set slope_a = "$&slope_a"
+set current_b = "$&current_b"
+alter iph dc = $current_b
+tran 20n 140u
+meas tran ttop_b when v(pd)=$&band_top fall=1
+meas tran tbottom_b when v(pd)=$&band_bottom fall=1
+let slope_b = 20m/(tbottom_b-ttop_b)
+let current = $current_b + (slope_wanted-slope_b)*($current_b - $current_a)/(slope_b - $slope_a)
 set current = "$&current"
+
+* the crossing: a stall before PD reaches VREF is seen against the line through the
+* 40 mV and 20 mV points, which reaches VREF at the extrapolated crossing
 alter iph dc = $current
-run
+tran 20n 140u
 let half = v(vdd)[0]/2
 meas tran ttop when v(pd)=$&band_top fall=1
 meas tran tbottom when v(pd)=$&band_bottom fall=1
-meas tran tcross when v(pd)=$&threshold fall=1
+meas tran tcross when v(pd)=v(vref) fall=1
 meas tran tout when v(out)=$&half rise=1
+let textrapolated = 2*tbottom - ttop
 let iph_pa = $current*1e12
 let slope_mv_us = 20m/(tbottom-ttop)*1e-3
 let approach_mv_us = 20m/(tcross-tbottom)*1e-3
-let delay_us = (tout-tcross)*1e6
+let delay_cross_us = (tout-tcross)*1e6
+let delay_extrapolated_us = (tout-textrapolated)*1e6
+let delay_us = max(delay_cross_us, delay_extrapolated_us)
 echo "iph_pa = $&iph_pa"
 echo "slope_mv_us = $&slope_mv_us"
 echo "approach_mv_us = $&approach_mv_us"
+echo "delay_cross_us = $&delay_cross_us"
+echo "delay_extrapolated_us = $&delay_extrapolated_us"
 echo "delay_us = $&delay_us"
+set tcross = "$&tcross"
+
+* VDD steps up by 10 mV between the end of reset and the crossing; VREF follows it
+* by its own fraction, PD by its capacitance to VDD over C_PD
+alter @vstep[pwl] = [ 0 0 $&step_start 0 $&step_end $&step_size ]
+tran 20n 140u
+meas tran tcross_step when v(pd)=v(vref) fall=1
+let vdd_step_shift_us = (tcross_step - $tcross)*1e6
+echo "vdd_step_shift_us = $&vdd_step_shift_us"
 .endc
 .end

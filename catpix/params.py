@@ -16,6 +16,11 @@ MAX_LENGTH_UM = 20.0
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 PHOTODIODE = "sky130_fd_pr__diode_pw2nd_05v5"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+# capm.1: narrowest MiM capacitor plate, in um
+MIM_MIN_SIDE_UM = 1.0
+CAPACITOR_KINDS = ("mim", "pfet")
 
 
 class ParameterError(ValueError):
@@ -38,6 +43,26 @@ def _count(path: str, value: Any) -> int:
     return value
 
 
+def _in_bins(path: str, w: Any, l: Any, fingers: int = 1) -> None:
+    w = _number(f"{path}.w", w)
+    l = _number(f"{path}.l", l)
+    if w <= 0:
+        raise ParameterError(f"{path}.w must be positive, got {w} um")
+    if l <= 0:
+        raise ParameterError(f"{path}.l must be positive, got {l} um")
+    finger_w = w / fingers
+    if finger_w < MIN_WIDTH_UM - 1e-9:
+        what = f"{path}.w" if fingers == 1 else f"{path}.w / {path}.fingers"
+        raise ParameterError(
+            f"{what} = {finger_w:g} um is below the kit's narrowest bin, {MIN_WIDTH_UM} um")
+    if l < MIN_LENGTH_UM - 1e-9:
+        raise ParameterError(
+            f"{path}.l = {l:g} um is below the kit's shortest bin, {MIN_LENGTH_UM} um")
+    if l > MAX_LENGTH_UM + 1e-9:
+        raise ParameterError(
+            f"{path}.l = {l:g} um is above the kit's longest bin, {MAX_LENGTH_UM} um")
+
+
 @dataclass(frozen=True)
 class DeviceSize:
     """One unit of a device, repeated `units` times; each unit drawn as `fingers` fingers."""
@@ -51,25 +76,9 @@ class DeviceSize:
         self.check("device")
 
     def check(self, path: str) -> None:
-        w = _number(f"{path}.w", self.w)
-        l = _number(f"{path}.l", self.l)
         _count(f"{path}.units", self.units)
         fingers = _count(f"{path}.fingers", self.fingers)
-        if w <= 0:
-            raise ParameterError(f"{path}.w must be positive, got {w} um")
-        if l <= 0:
-            raise ParameterError(f"{path}.l must be positive, got {l} um")
-        finger_w = w / fingers
-        if finger_w < MIN_WIDTH_UM - 1e-9:
-            what = f"{path}.w" if fingers == 1 else f"{path}.w / {path}.fingers"
-            raise ParameterError(
-                f"{what} = {finger_w:g} um is below the kit's narrowest bin, {MIN_WIDTH_UM} um")
-        if l < MIN_LENGTH_UM - 1e-9:
-            raise ParameterError(
-                f"{path}.l = {l:g} um is below the kit's shortest bin, {MIN_LENGTH_UM} um")
-        if l > MAX_LENGTH_UM + 1e-9:
-            raise ParameterError(
-                f"{path}.l = {l:g} um is above the kit's longest bin, {MAX_LENGTH_UM} um")
+        _in_bins(path, self.w, self.l, fingers)
 
     @property
     def finger_w(self) -> float:
@@ -105,12 +114,17 @@ class Window:
 
 @dataclass(frozen=True)
 class ComparatorParams:
-    """Two-stage comparator with a pfet input pair; mirrors count units of `bias`."""
+    """Two-stage comparator with a pfet input pair; mirrors count units of `bias`.
+
+    `cascode` is one pfet per input-pair unit between the unit and its load, gate on
+    VSS, or None for a pair that drives its loads directly.
+    """
 
     input_pair: DeviceSize = DeviceSize(w=3.0, l=3.0, units=2, fingers=2)
-    load: DeviceSize = DeviceSize(w=1.0, l=8.0)
+    cascode: DeviceSize | None = DeviceSize(w=1.0, l=0.5, units=2)
+    load: DeviceSize = DeviceSize(w=2.0, l=8.0)
     tail: DeviceSize = DeviceSize(w=0.42, l=4.0, units=10)
-    second_stage: DeviceSize = DeviceSize(w=0.42, l=3.36)
+    second_stage: DeviceSize = DeviceSize(w=0.42, l=1.68)
     second_load: DeviceSize = DeviceSize(w=0.42, l=4.0, units=5)
     inverter_n: DeviceSize = DeviceSize(w=0.42, l=0.15)
     inverter_p: DeviceSize = DeviceSize(w=0.42, l=0.15)
@@ -126,6 +140,13 @@ class ComparatorParams:
             if isinstance(value, DeviceSize):
                 value.check(f"{path}.{item.name}")
         pair = self.input_pair
+        if self.cascode is not None:
+            if not isinstance(self.cascode, DeviceSize):
+                raise ParameterError(f"{path}.cascode must be a device size, got {self.cascode!r}")
+            if self.cascode.units != pair.units:
+                raise ParameterError(
+                    f"{path}.cascode.units must equal {path}.input_pair.units, one cascode "
+                    f"for each input unit, got {self.cascode.units} and {pair.units}")
         if pair.units % 2:
             raise ParameterError(
                 f"{path}.input_pair.units must be even for a common-centroid row, got {pair.units}")
@@ -154,12 +175,46 @@ class ComparatorParams:
 
 
 @dataclass(frozen=True)
+class Capacitor:
+    """Capacitor from PD to VSS, in `units` equal instances of w x l um.
+
+    kind "mim" is a MiM capacitor stacked over the comparator, top plate on PD.  kind
+    "pfet" is a pfet_01v8 in an n-well of its own, with gate on PD and source, drain and
+    well on VSS, so that the gate sits in accumulation.
+    """
+
+    kind: str = "mim"
+    w: float = 5.0
+    l: float = 5.0
+    units: int = 2
+
+    def __post_init__(self) -> None:
+        self.check("capacitor")
+
+    def check(self, path: str) -> None:
+        if self.kind not in CAPACITOR_KINDS:
+            raise ParameterError(
+                f"{path}.kind must be one of {', '.join(CAPACITOR_KINDS)}, got {self.kind!r}")
+        _count(f"{path}.units", self.units)
+        if self.kind == "pfet":
+            _in_bins(path, self.w, self.l)
+            return
+        for name in ("w", "l"):
+            side = _number(f"{path}.{name}", getattr(self, name))
+            if side < MIM_MIN_SIDE_UM - 1e-9:
+                raise ParameterError(
+                    f"{path}.{name} = {side:g} um is below the narrowest MiM plate, "
+                    f"{MIM_MIN_SIDE_UM} um")
+
+
+@dataclass(frozen=True)
 class FrontEndParams:
-    """Photodiode, reset switch and comparator of one pixel."""
+    """Photodiode, reset switch, optional PD capacitor and comparator of one pixel."""
 
     photodiode_side: float = 6.0
     reset: DeviceSize = DeviceSize(w=0.42, l=0.15)
     window: Window = field(default_factory=Window)
+    capacitor: Capacitor | None = Capacitor()
     comparator: ComparatorParams = field(default_factory=ComparatorParams)
 
     def __post_init__(self) -> None:
@@ -171,6 +226,10 @@ class FrontEndParams:
             raise ParameterError(f"{path}.photodiode_side = {side:g} um is below 1 um")
         self.reset.check(f"{path}.reset")
         self.window.check(f"{path}.window")
+        if self.capacitor is not None:
+            if not isinstance(self.capacitor, Capacitor):
+                raise ParameterError(f"{path}.capacitor must be a capacitor, got {self.capacitor!r}")
+            self.capacitor.check(f"{path}.capacitor")
         self.comparator.check(f"{path}.comparator")
 
 
@@ -193,17 +252,27 @@ def _build(cls: type, table: Any, path: str) -> Any:
     values: dict[str, Any] = {}
     for name in known:
         if name not in table:
+            # an optional part is left out by leaving out its table
+            if (cls, name) in _OPTIONAL:
+                values[name] = None
+                continue
             raise ParameterError(f"{path}.{name} is missing")
         nested = _NESTED.get((cls, name))
         values[name] = _build(nested, table[name], f"{path}.{name}") if nested else table[name]
     try:
         return cls(**values)
-    except ParameterError as error:
-        raise ParameterError(_reroot(str(error), cls, path)) from None
+    except ParameterError:
+        # the constructor names its parts generically; check again with the full path
+        probe = object.__new__(cls)
+        for name, value in values.items():
+            object.__setattr__(probe, name, value)
+        probe.check(path)
+        raise
 
 
 _NESTED = {
     (ComparatorParams, "input_pair"): DeviceSize,
+    (ComparatorParams, "cascode"): DeviceSize,
     (ComparatorParams, "load"): DeviceSize,
     (ComparatorParams, "tail"): DeviceSize,
     (ComparatorParams, "second_stage"): DeviceSize,
@@ -213,17 +282,11 @@ _NESTED = {
     (ComparatorParams, "bias"): DeviceSize,
     (FrontEndParams, "reset"): DeviceSize,
     (FrontEndParams, "window"): Window,
+    (FrontEndParams, "capacitor"): Capacitor,
     (FrontEndParams, "comparator"): ComparatorParams,
 }
 
-
-def _reroot(message: str, cls: type, path: str) -> str:
-    # a nested __post_init__ names itself generically; give the full path instead
-    generic = {DeviceSize: "device", Window: "window", ComparatorParams: "comparator",
-               FrontEndParams: "frontend"}[cls]
-    if message.startswith(generic + "."):
-        return path + message[len(generic):]
-    return message
+_OPTIONAL = {(ComparatorParams, "cascode"), (FrontEndParams, "capacitor")}
 
 
 def load(path: str | Path) -> FrontEndParams:
@@ -243,7 +306,8 @@ def load(path: str | Path) -> FrontEndParams:
 def dump(params: Any, path: str = "frontend") -> str:
     """TOML text that `load` reads back into `params`."""
     lines: list[str] = []
-    scalars = [item for item in fields(params) if not is_dataclass(getattr(params, item.name))]
+    scalars = [item for item in fields(params) if not is_dataclass(getattr(params, item.name))
+               and getattr(params, item.name) is not None]
     tables = [item for item in fields(params) if is_dataclass(getattr(params, item.name))]
     lines.append(f"[{path}]")
     for item in scalars:

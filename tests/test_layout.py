@@ -17,7 +17,7 @@ VARIANTS = {
     "one tail unit": FrontEndParams(comparator=ComparatorParams(
         tail=DeviceSize(w=0.42, l=4.0, units=1))),
     "larger photodiode": dataclasses.replace(FrontEndParams(), photodiode_side=8.0),
-    "shorter loads": FrontEndParams(comparator=ComparatorParams(load=DeviceSize(w=1.0, l=4.0))),
+    "shorter loads": FrontEndParams(comparator=ComparatorParams(load=DeviceSize(w=2.0, l=6.0))),
 }
 
 

@@ -4,7 +4,7 @@ import pytest
 
 from catpix import params
 from catpix.cli import main
-from catpix.params import ComparatorParams, DeviceSize, FrontEndParams, ParameterError
+from catpix.params import Capacitor, ComparatorParams, DeviceSize, FrontEndParams, ParameterError
 
 from conftest import CASES, ROOT
 
@@ -21,6 +21,21 @@ def test_dump_reads_back():
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(params.dump(changed))
     assert params.load(path) == changed
+
+
+def test_dump_without_cascode_and_capacitor_reads_back(tmp_path):
+    comparator = dataclasses.replace(ComparatorParams(), cascode=None)
+    bare = dataclasses.replace(FrontEndParams(), capacitor=None, comparator=comparator)
+    path = tmp_path / "bare.toml"
+    path.write_text(params.dump(bare))
+    assert params.load(path) == bare
+
+
+def test_file_without_cascode_and_capacitor_tables_leaves_both_out():
+    loaded = params.load(PARAMS / "no_cascode_no_capacitor.toml")
+    assert loaded.comparator.cascode is None
+    assert loaded.capacitor is None
+    assert loaded.comparator.input_pair == FrontEndParams().comparator.input_pair
 
 
 def test_narrowest_bin_is_accepted():
@@ -59,11 +74,59 @@ def test_tail_unit_of_a_fifth_micron_is_refused():
     ("tail_units_bool.toml", r"frontend\.comparator\.tail\.units must be a whole number"),
     ("pair_fingers_odd.toml", r"frontend\.comparator\.input_pair\.fingers must be even"),
     ("unknown_key.toml", r"frontend has unknown parameter\(s\): photodiode_depth"),
+    ("capacitor_unknown_key.toml", r"frontend\.capacitor has unknown parameter\(s\): fingers"),
+    ("capacitor_kind_nokit.toml", r"frontend\.capacitor\.kind must be one of mim, pfet, got 'nokit'"),
+    ("capacitor_w_text.toml", r"frontend\.capacitor\.w must be a number, got '7\.0'"),
     ("garbled.toml", r"garbled\.toml is not valid TOML"),
 ])
 def test_bad_parameter_file_is_refused(case, message):
     with pytest.raises(ParameterError, match=message):
         params.load(PARAMS / case)
+
+
+@pytest.mark.parametrize("case", ["cascode_units_1.toml", "cascode_units_3.toml"])
+def test_cascode_count_other_than_the_pair_is_refused(case):
+    with pytest.raises(ParameterError, match=r"frontend\.comparator\.cascode\.units must equal "
+                                             r".*input_pair\.units, .* got [13] and 2"):
+        params.load(PARAMS / case)
+
+
+def test_cascode_count_refusal_names_the_pair_in_full():
+    with pytest.raises(ParameterError, match=r"must equal frontend\.comparator\.input_pair\.units"):
+        params.load(PARAMS / "cascode_units_3.toml")
+
+
+def test_cascode_for_each_pair_unit_is_accepted():
+    comparator = ComparatorParams(input_pair=DeviceSize(w=3.0, l=3.0, units=4, fingers=2),
+                                  cascode=DeviceSize(w=1.5, l=0.5, units=4))
+    assert comparator.cascode.units == comparator.input_pair.units == 4
+
+
+@pytest.mark.parametrize("case, message", [
+    ("capacitor_w_0.99.toml", r"frontend\.capacitor\.w = 0\.99 um .* MiM plate, 1\.0 um"),
+    ("capacitor_l_0.99.toml", r"frontend\.capacitor\.l = 0\.99 um .* MiM plate, 1\.0 um"),
+    ("capacitor_pfet_w_0.41.toml", r"frontend\.capacitor\.w = 0\.41 um .* 0\.42 um"),
+    ("capacitor_pfet_l_20.01.toml", r"frontend\.capacitor\.l = 20\.01 um .* 20\.0 um"),
+    ("capacitor_units_0.toml", r"frontend\.capacitor\.units must be at least 1, got 0"),
+])
+def test_capacitor_past_its_limit_is_refused(case, message):
+    with pytest.raises(ParameterError, match=message):
+        params.load(PARAMS / case)
+
+
+@pytest.mark.parametrize("case, kind, w, l", [
+    ("capacitor_w_1.toml", "mim", 1.0, 7.0),
+    ("capacitor_l_1.toml", "mim", 7.0, 1.0),
+    ("capacitor_pfet_w_0.42.toml", "pfet", 0.42, 7.0),
+    ("capacitor_pfet_l_20.toml", "pfet", 7.0, 20.0),
+])
+def test_capacitor_at_its_limit_is_accepted(case, kind, w, l):
+    capacitor = params.load(PARAMS / case).capacitor
+    assert (capacitor.kind, capacitor.w, capacitor.l) == (kind, w, l)
+
+
+def test_single_capacitor_unit_is_accepted():
+    assert Capacitor(units=1).units == 1
 
 
 def test_missing_parameter_file_is_refused():

@@ -2,17 +2,22 @@
 
 from __future__ import annotations
 
+import itertools
 from pathlib import Path
 
 import gdstk
 
 from catpix.layout import rules as r
-from catpix.layout.primitives import (Canvas, LayoutError, li_bar, mcon, mos_row, mos_stack,
-                                      photodiode, poly_contact, tap_ring, via)
+from catpix.layout.primitives import (ISLAND, Box, Canvas, LayoutError, li_bar, mcon, mim,
+                                      mos_row, mos_stack, photodiode, poly_contact, tap_ring,
+                                      transposed, via, via2, via3)
 from catpix.params import FrontEndParams
-from catpix.spice.netlist import pair_row, pair_strips
+from catpix.spice.netlist import CASC1, CASC2, LOAD, STAGE1, TAIL, pair_row, pair_strips, unit_order
 
 CELL = "pixel_frontend"
+
+# how far the shield under PD's bar reaches past either end of the bar
+SHIELD_OVERHANG = 1000
 
 
 def nm(um: float) -> int:
@@ -31,9 +36,15 @@ def _head(polarity: str) -> int:
 def draw(params: FrontEndParams) -> Canvas:
     """Two bands: the input-pair row in an n-well above; below, the photodiode, reset
     switch and nfets in one p+ ring beside an L-shaped extension of the well that holds
-    the tail and second-load units and the inverter pfet.  No metal crosses the photodiode.
+    the tail and second-load units, the inverter pfet and the cascodes.  The MiM
+    capacitor lies over the lower part of the well.  No metal crosses the photodiode.
     """
     comparator = params.comparator
+    if comparator.cascode is None:
+        raise LayoutError("the layout draws the cascoded input pair only")
+    capacitor = params.capacitor
+    if capacitor is not None and capacitor.kind != "mim":
+        raise LayoutError(f"the layout draws a MiM capacitor only, not a {capacitor.kind} one")
     canvas = Canvas()
     e = r.IMPLANT_ENCLOSE
     tap = r.TAP_WIDTH
@@ -85,58 +96,61 @@ def draw(params: FrontEndParams) -> Canvas:
                rst_cy0 + r.CONTACT + npc)
     canvas.box("li1", rst_cx0, rst_cy0 - li_end, rst_cx0 + r.CONTACT, rst_cy0 + r.CONTACT + li_end)
 
-    # lower band, p region: mirror load M4 (bottom) and M3 sharing one gate
+    # lower band, p region: mirror loads M3 (bottom) and M4 under one gate, drains on the
+    # right, so that M4's drain lies next to the second stage's gate above it
     load = comparator.load
     if load.instances != 1:
         raise LayoutError("each mirror load is drawn as one device")
     load_w, load_l = nm(load.finger_w), nm(load.l)
     nfet_x0 = max(rst_cx0 + r.CONTACT + r.POLY_CONTACT_TO_DIFF,
                   rst_cx0 + r.CONTACT + r.POLY_ENCLOSE_CONTACT + r.POLY_TO_DIFF)
-    m4 = mos_row(canvas, "n", nfet_x0, diode_y0, load_w, [load_l])
+    m3 = mos_row(canvas, "n", nfet_x0, diode_y0, load_w, [load_l])
     gap = 2 * r.POLY_CONTACT_TO_DIFF + r.CONTACT
-    m3 = mos_row(canvas, "n", nfet_x0, m4.y1 + gap, load_w, [load_l])
-    gate_x0, gate_x1 = m4.gates[0][0], m4.gates[0][2]
-    canvas.box("poly", gate_x0, m4.y1, gate_x1, m3.y0)
-    mirror_cx = m3.contacts[0][0][2] + r.NPC_ENCLOSE_CONTACT + 90
-    mirror_cx += (-mirror_cx) % r.GRID
-    mirror_cy = m4.y1 + r.POLY_CONTACT_TO_DIFF
+    m4 = mos_row(canvas, "n", nfet_x0, m3.y1 + gap, load_w, [load_l])
+    canvas.box("poly", m3.gates[0][0], m3.y1, m3.gates[0][2], m4.y0)
+    m3_drain, m4_drain = m3.strips[-1], m4.strips[-1]
+    # the shared gate is contacted in the middle of the gap, away from M4's drain, and
+    # reaches M3's drain on met1 through the load wire below
+    mirror_cx = (m3.gates[0][0] + m3.gates[0][2]) // 2 - r.CONTACT // 2
+    mirror_cx -= mirror_cx % r.GRID
+    mirror_cy = m3.y1 + r.POLY_CONTACT_TO_DIFF
     canvas.box("licon", mirror_cx, mirror_cy, mirror_cx + r.CONTACT, mirror_cy + r.CONTACT)
     canvas.box("npc", mirror_cx - npc, mirror_cy - npc, mirror_cx + r.CONTACT + npc,
                mirror_cy + r.CONTACT + npc)
-    # li from the shared gate to M3's drain, which makes M3 the diode
-    m3_drain = m3.strips[0]
-    canvas.box("li1", m3_drain[0], mirror_cy, mirror_cx + r.CONTACT + li_end, mirror_cy + r.CONTACT)
-    canvas.box("li1", m3_drain[0], mirror_cy, m3_drain[2], m3_drain[1] + 1 * r.GRID)
+    canvas.box("li1", mirror_cx - li_end, mirror_cy, mirror_cx + r.CONTACT + li_end,
+               mirror_cy + r.CONTACT)
+    mirror_x = mirror_cx + r.CONTACT // 2 - (r.CONTACT // 2) % r.GRID
+    mirror_y = mirror_cy + r.CONTACT // 2 - (r.CONTACT // 2) % r.GRID
+    mcon(canvas, mirror_x, mirror_y)
+    # both sources in one li column down to the ring
+    m3_source = m3.strips[0]
+    canvas.box("li1", m3_source[0], ring_p0 + tap - r.GRID, m3_source[2], m4.strips[0][3])
     nfet_x1 = m4.x1
 
-    # second stage M6, its gate contact below, drain on the left
+    # second stage M6 at the right and inverter nfet M8 beside it, above M4, heads below
     second = comparator.second_stage
-    if second.instances != 1:
-        raise LayoutError("the second stage is drawn as one device")
-    m6_w, m6_l = nm(second.finger_w), nm(second.l)
-    m6_x0 = nfet_x1 - (end + m6_l + end)
-    m6_y0 = m3.y1 + r.POLY_ENDCAP + r.POLY_SPACE + r.POLY_ENCLOSE_CONTACT + r.CONTACT \
-        + r.POLY_CONTACT_TO_DIFF
-    m6 = mos_row(canvas, "n", m6_x0, m6_y0, m6_w, [m6_l])
-    stage1_x = r.snap((m6.gates[0][0] + m6.gates[0][2]) // 2)
-    m6_head = poly_contact(canvas, m6.gates[0], m6.y0, False, "n", x_centre=stage1_x)
-    m6_head_li = canvas.box("li1", m6_head[0] + li_end, m6_head[1] - li_end,
-                            m6_head[2] - li_end, m6_head[3] + li_end)
-
-    # inverter nfet M8 above M6 at the right, gate contact below, output on the left
     inv_n = comparator.inverter_n
-    m8_w, m8_l = nm(inv_n.finger_w), nm(inv_n.l)
-    m8_x0 = nfet_x1 - (end + m8_l + end)
-    m8_y0 = m6.y1 + r.POLY_ENDCAP + r.POLY_SPACE + r.POLY_ENCLOSE_CONTACT + r.CONTACT \
+    if second.instances != 1 or inv_n.instances != 1:
+        raise LayoutError("the second stage and the inverter nfet are drawn as one device each")
+    top_y0 = m4.y1 + r.POLY_ENDCAP + r.POLY_SPACE + r.POLY_ENCLOSE_CONTACT + r.CONTACT \
         + r.POLY_CONTACT_TO_DIFF
-    m8 = mos_row(canvas, "n", m8_x0, m8_y0, m8_w, [m8_l])
+    m6_l = nm(second.l)
+    m6 = mos_row(canvas, "n", nfet_x1 - (2 * end + m6_l), top_y0, nm(second.finger_w), [m6_l])
+    m8_l = nm(inv_n.l)
+    m8_x1 = m6.x0 - space
+    m8 = mos_row(canvas, "n", m8_x1 - (2 * end + m8_l), top_y0, nm(inv_n.finger_w), [m8_l])
+    m6_head = poly_contact(canvas, m6.gates[0], m6.y0, False, "n")
     m8_head = poly_contact(canvas, m8.gates[0], m8.y0, False, "n")
-    stage2_y = (m8_head[1] + m8_head[3]) // 2
-    stage2_y -= stage2_y % r.GRID
+    stage2_strip = m6.strips[0]
+    # M8's gate reaches M6's drain under the two devices
+    canvas.box("li1", m8_head[0], m8_head[1], stage2_strip[2], m8_head[3])
+    canvas.box("li1", stage2_strip[0], m8_head[1], stage2_strip[2], stage2_strip[1] + r.GRID)
 
     # p ring around photodiode, reset switch and nfets
     ring_p_x1 = nfet_x1 + space + tap
     ring_p_y1 = diode_y1 + space + tap
+    if m6.y1 + space > ring_p_y1 - tap:
+        raise LayoutError("the loads, second stage and inverter nfet are taller than the photodiode")
     p_sides = [
         (ring_p0, ring_p0, ring_p_x1, ring_p0 + tap),
         (ring_p0, ring_p_y1 - tap, ring_p_x1, ring_p_y1),
@@ -146,10 +160,11 @@ def draw(params: FrontEndParams) -> Canvas:
     tap_ring(canvas, "p", p_sides)
     canvas.box("nsdm", ring_p0 + tap + e, ring_p0 + tap + e, ring_p_x1 - tap - e,
                ring_p_y1 - tap - e)
-    # nfet sources to the ring's right side
-    for row in (m4, m3, m6, m8):
-        source = row.strips[-1]
-        canvas.box("li1", source[0], source[1], ring_p_x1 - tap, source[3])
+    # nfet sources: M6 to the ring's right side, M8 up to its top side
+    m6_source = m6.strips[-1]
+    canvas.box("li1", m6_source[0], m6_source[1], ring_p_x1 - tap, m6_source[3])
+    m8_source = m8.strips[-1]
+    canvas.box("li1", m8_source[0], m8_source[1], m8_source[2], ring_p_y1 - tap + r.GRID)
 
     # n-well: upper band over everything, lower right part beside the p ring
     well_x0 = ring_p_x1 + r.PTAP_TO_NWELL
@@ -169,27 +184,67 @@ def draw(params: FrontEndParams) -> Canvas:
     top_tap_y0 = row_y1 + head_p + clear
     height = top_tap_y0 + tap + ntap_in
 
-    # lower right: inverter pfet M9 and the stack of tail and second-load units
+    # lower right: the cascodes next to the p ring, A B B A as in the pair row, drawn
+    # along x and turned so that the row runs up the well with every gate head on its left
     well_tap_x = well_x0 + ntap_in
-    inv_p = comparator.inverter_p
-    m9_w, m9_l = nm(inv_p.finger_w), nm(inv_p.l)
-    m9_y0 = stage2_y + r.CONTACT // 2 + r.POLY_CONTACT_TO_PDIFF
-    m9_y0 += (-m9_y0) % r.GRID
-    m9 = mos_row(canvas, "p", well_tap_x + tap + space, m9_y0, m9_w, [m9_l])
-    m9_head = poly_contact(canvas, m9.gates[0], m9.y0, False, "p")
+    stack_y0 = ntap_in + tap + space
+    cascode = comparator.cascode
+    if cascode.fingers != 1:
+        raise LayoutError("each cascode is drawn as one finger")
+    casc_w, casc_l = nm(cascode.finger_w), nm(cascode.l)
+    turned = Canvas()
+    islands: list[tuple[list[str], list[Box]]] = []
+    heads: list[Box] = []
+    x = 0
+    for letter, group in itertools.groupby(unit_order(params)):
+        count = len(list(group))
+        drain = LOAD if letter == "A" else STAGE1
+        source = CASC1 if letter == "A" else CASC2
+        nets = [source, drain, source] if count == 2 else (
+            [drain, source] if not islands else [source, drain])
+        island = mos_row(turned, "p", x, 0, casc_w, [casc_l] * count)
+        heads += [poly_contact(turned, gate, 0, False, "p") for gate in island.gates]
+        islands.append((nets, island.strips))
+        x = island.x1 + space
+    if [len(nets) for nets, _ in islands] != [2, 3, 2]:
+        raise LayoutError("the cascode row is drawn for two units a side, A B B A")
+    licon_x0 = min(box[1] for name, box in turned.boxes if name == "licon")
+    casc_x0 = r.snap(well_tap_x + tap + r.POLY_CONTACT_TO_DIFF - licon_x0)
+    # the row sits where its stage1 strip meets M4's drain and its first load strip M3's
+    stage1_strip = next(box for nets, boxes in islands for net, box in zip(nets, boxes)
+                        if net == STAGE1)
+    stage1_y = m4_drain[1] + r.MCON // 2 + li_end + r.GRID
+    stage1_y += (-stage1_y) % r.GRID
+    casc_y0 = r.snap(max(stage1_y - (stage1_strip[0] + stage1_strip[2]) // 2, stack_y0))
+    turned.transpose_into(canvas, casc_x0, casc_y0)
+    heads = [transposed(box, casc_x0, casc_y0) for box in heads]
+    vss_bar = canvas.box("li1", heads[0][0], min(b[1] for b in heads), heads[0][2],
+                         max(b[3] for b in heads))
+    strips: dict[str, list[Box]] = {}
+    for nets, boxes in islands:
+        for net, box in zip(nets, boxes, strict=True):
+            strips.setdefault(net, []).append(transposed(box, casc_x0, casc_y0))
+    casc_x1 = casc_x0 + casc_w
+    casc_y1 = casc_y0 + x - space
+    load_low = min(strips[LOAD], key=lambda box: box[1])
+    if not m3_drain[1] + li_end < (load_low[1] + load_low[3]) // 2 < m3_drain[3] - li_end:
+        raise LayoutError("the cascodes' first load strip does not meet M3's drain")
 
+    # lower right: tail and second-load units under one bias gate, beside the cascodes'
+    # two wires
+    via_pad = r.VIA // 2 + r.MET1_ENCLOSE_VIA_END
+    x_casc = {CASC1: r.snap(casc_x1 + space + via_pad), CASC2: 0}
+    x_casc[CASC2] = r.snap(x_casc[CASC1] + 2 * via_pad + r.MET1_SPACE)
     tail = comparator.tail
     second_load = comparator.second_load
     unit_w, unit_l = nm(tail.finger_w), nm(tail.l)
-    stack_x0 = m9.x1 + space
-    stack_y0 = ntap_in + tap + space
+    stack_x0 = r.snap(x_casc[CASC2] + r.MCON // 2 + li_end + space)
     units = tail.instances + second_load.instances
     stack = mos_stack(canvas, "p", stack_x0, stack_y0, unit_w, unit_l, units)
     vdd_bar = li_bar(canvas, stack.bottom)
     canvas.box("li1", vdd_bar[0], ntap_in, vdd_bar[2], vdd_bar[3])
     tail_bar = li_bar(canvas, stack.top[:tail.instances])
     load2_bar = li_bar(canvas, stack.top[tail.instances:])
-    # bias gate contact at the right end of the stack
     vbp_cx0 = stack.x1 + r.POLY_CONTACT_TO_PDIFF
     vbp_cy0 = (stack.gate[1] + stack.gate[3]) // 2 - r.CONTACT // 2
     vbp_cy0 -= vbp_cy0 % r.GRID
@@ -200,11 +255,10 @@ def draw(params: FrontEndParams) -> Canvas:
                vbp_cy0 + r.CONTACT + npc)
     vbp_li = canvas.box("li1", vbp_cx0 - li_end, vbp_cy0, vbp_cx0 + r.CONTACT + li_end,
                         vbp_cy0 + r.CONTACT)
-    width = max(row.x1 + space, vbp_li[2] + r.LI_SPACE, vbp_cx0 + r.CONTACT + r.POLY_CONTACT_TO_DIFF)
-    width += tap + ntap_in
+    width = max(row.x1 + space, vbp_li[2] + r.LI_SPACE) + tap + ntap_in
+    right_x0 = width - ntap_in - tap
 
     # n ring, L-shaped
-    right_x0 = width - ntap_in - tap
     n_sides = [
         (ntap_in, height - ntap_in - tap, width - ntap_in, height - ntap_in),
         (ntap_in, well_y0 + ntap_in, well_tap_x + tap, well_y0 + ntap_in + tap),
@@ -220,7 +274,19 @@ def draw(params: FrontEndParams) -> Canvas:
     canvas.box("psdm", ntap_in + tap + e, inside_top, right_x0 - e, height - ntap_in - tap - e)
     canvas.box("psdm", well_tap_x + tap + e, ntap_in + tap + e, right_x0 - e, inside_top)
 
-    # M9 source to the ring's inner side
+    # inverter pfet M9 above the stack, its gate head on the stage2 line
+    half = r.MCON // 2 + r.MET1_ENCLOSE_MCON
+    stage2_y = (stage2_strip[1] + stage2_strip[3]) // 2 // r.GRID * r.GRID
+    inv_p = comparator.inverter_p
+    m9_w, m9_l = nm(inv_p.finger_w), nm(inv_p.l)
+    m9_y0 = stage2_y + r.CONTACT // 2 + r.POLY_CONTACT_TO_PDIFF
+    m9_y0 += (-m9_y0) % r.GRID
+    m9 = mos_row(canvas, "p", well_tap_x + tap + space, m9_y0, m9_w, [m9_l])
+    if casc_y1 + r.POLY_TO_DIFF > m9_y0 - r.POLY_CONTACT_TO_PDIFF - r.CONTACT \
+            - r.POLY_ENCLOSE_CONTACT:
+        raise LayoutError("the second stage sits too low for the inverter pfet above it to "
+                          "clear the cascodes")
+    m9_head = poly_contact(canvas, m9.gates[0], m9.y0, False, "p")
     m9_source = m9.strips[0]
     canvas.box("li1", well_tap_x + tap - r.GRID, m9_source[1], m9_source[2], m9_source[3])
 
@@ -238,15 +304,14 @@ def draw(params: FrontEndParams) -> Canvas:
     vref_bar = canvas.box("li1", a_heads[0][0], a_heads[0][1], a_heads[-1][2], a_heads[0][3])
     pd_bar = canvas.box("li1", b_heads[0][0], b_heads[0][1], b_heads[-1][2], b_heads[0][3])
 
-    # pair row: tail and stage1 buses on met1 over the diffusion; the load strips
-    # rise on met2 to a bus above the row, so two met1 levels suffice
+    # pair row: tail and casc2 buses on met1 over the diffusion; the casc1 strips rise on
+    # met2 to a bus above the row, so two met1 levels suffice
     nets = pair_strips(params)
-    half = r.MCON // 2 + r.MET1_ENCLOSE_MCON
     via_half = r.VIA // 2 + r.MET1_ENCLOSE_VIA
     centre = (row.y0 + row.y1) // 2
     centre -= centre % r.GRID
     step = r.snap((half + via_half + r.MET1_SPACE) / 2)
-    bus_y = {"tail": centre - step, "stage1": centre + step, "load": centre + step}
+    bus_y = {TAIL: centre - step, CASC2: centre + step, CASC1: centre + step}
     spans: dict[str, list[int]] = {}
     for strip, net in zip(row.strips, nets, strict=True):
         x = (strip[0] + strip[2]) // 2
@@ -257,29 +322,133 @@ def draw(params: FrontEndParams) -> Canvas:
                 f"input-pair fingers of {pair.finger_w:g} um leave no room for the row's two buses")
         mcon(canvas, x, bus_y[net])
         spans.setdefault(net, []).append(x)
-    # each bus reaches the drop that serves it
     met2_half = r.VIA // 2 + r.MET2_ENCLOSE_VIA
+    casc1_bus_y = (vref_bar[1] + vref_bar[3]) // 2 // r.GRID * r.GRID
+    for x in spans[CASC1]:
+        via(canvas, x, bus_y[CASC1], horizontal=True, met2_horizontal=False)
+        canvas.box("met2", x - met2_half, bus_y[CASC1], x + met2_half, casc1_bus_y + met2_half)
+
+    # cascode strips: stage1 leaves on the row's left part and load is joined on its
+    # right part, both along met1 to the loads' drains; casc1 and casc2 are reached from
+    # the right by li stubs and drop from the pair row on met2
+    x_stage1 = casc_x0 + r.DIFF_ENCLOSE_CONTACT_END + r.CONTACT // 2
+    x_stage1 += (-x_stage1) % r.GRID
+    x_load = casc_x1 - r.DIFF_ENCLOSE_CONTACT_END - r.CONTACT // 2
+    x_load -= x_load % r.GRID
+
+    def centre_y(box: Box) -> int:
+        return (box[1] + box[3]) // 2 // r.GRID * r.GRID
+
+    load_ys = [centre_y(box) for box in strips[LOAD]]
+    for y in load_ys:
+        mcon(canvas, x_load, y, horizontal=False)
+    canvas.box("met1", x_load - half, min(load_ys) - half, x_load + half, max(load_ys) + half)
+    for net in (CASC1, CASC2):
+        ys = []
+        for box in strips[net]:
+            y = centre_y(box)
+            canvas.box("li1", box[0], box[1], x_casc[net] + r.MCON // 2 + li_end, box[3])
+            mcon(canvas, x_casc[net], y)
+            ys.append(y)
+        canvas.box("met1", x_casc[net] - half, min(ys) - half, x_casc[net] + half, max(ys) + half)
+        via(canvas, x_casc[net], max(ys), horizontal=True, met2_horizontal=False)
+    top = max(centre_y(box) for box in strips[CASC1])
+    canvas.box("met2", x_casc[CASC1] - met2_half, top, x_casc[CASC1] + met2_half,
+               casc1_bus_y + met2_half)
+    canvas.box("met2", min(spans[CASC1] + [x_casc[CASC1]]) - met2_half, casc1_bus_y - met2_half,
+               max(spans[CASC1] + [x_casc[CASC1]]) + met2_half, casc1_bus_y + met2_half)
+    top = max(centre_y(box) for box in strips[CASC2])
+    canvas.box("met1", min(spans[CASC2]) - r.MCON, bus_y[CASC2] - half,
+               max(spans[CASC2] + [x_casc[CASC2]]) + r.MCON, bus_y[CASC2] + half)
+    _drop(canvas, x_casc[CASC2], bus_y[CASC2], top, stop=False)
+    casc2_x = min(x_casc.values())
+
+    # cascode gates: the head bar reaches the p ring on met1 below the load wire
+    ring_x = (ring_p_x1 - tap + ring_p_x1) // 2 // r.GRID * r.GRID
+    vss_x = (vss_bar[0] + vss_bar[2]) // 2 // r.GRID * r.GRID
+    vss_y = r.snap(ntap_in + tap + r.LI_SPACE + li_end + r.MCON // 2)
+    if vss_y + half + r.MET1_SPACE > min(load_ys) - half:
+        raise LayoutError("no room for the cascodes' VSS wire under their first load strip")
+    canvas.box("li1", vss_bar[0], vss_y - r.MCON // 2 - li_end, vss_bar[2], vss_bar[3])
+    mcon(canvas, vss_x, vss_y)
+    mcon(canvas, ring_x, vss_y)
+    canvas.box("met1", ring_x - r.MCON, vss_y - half, vss_x + r.MCON, vss_y + half)
+    vss_line_y = (ring_p0 + ring_p0 + tap) // 2 // r.GRID * r.GRID
+
+    # load: from the cascodes to M3's drain on met1
+    drain_x = (m3_drain[0] + m3_drain[2]) // 2 // r.GRID * r.GRID
+    load_y = min(load_ys)
+    mcon(canvas, drain_x, load_y)
+    canvas.box("met1", mirror_x - half, load_y - half, x_load + half, load_y + half)
+    canvas.box("met1", mirror_x - half, load_y - half, mirror_x + half, mirror_y + half)
+
+    # stage1: from the cascodes to M4's drain on met1, then up to M6's gate
+    stage1_y = centre_y(strips[STAGE1][0])
+    mcon(canvas, x_stage1, stage1_y)
+    mcon(canvas, drain_x, stage1_y)
+    canvas.box("met1", drain_x - r.MCON, stage1_y - half, x_stage1 + r.MCON, stage1_y + half)
+    m6_head_x = (m6_head[0] + m6_head[2]) // 2 // r.GRID * r.GRID
+    m6_head_y = (m6_head[1] + m6_head[3]) // 2 // r.GRID * r.GRID
+    mcon(canvas, m6_head_x, m6_head_y)
+    canvas.box("met1", drain_x - half, stage1_y, drain_x + half, m6_head_y + half)
+    canvas.box("met1", m6_head_x - r.MCON, m6_head_y - half, drain_x + half, m6_head_y + half)
+
+    # stage2: M6 drain, M9 gate and the second-load drains on one met1 line
+    stage2_x = (stage2_strip[0] + stage2_strip[2]) // 2 // r.GRID * r.GRID
+    mcon(canvas, stage2_x, stage2_y)
+    m9_gate_x = (m9_head[0] + m9_head[2]) // 2 // r.GRID * r.GRID
+    mcon(canvas, m9_gate_x, stage2_y)
+    load2_x = (load2_bar[0] + load2_bar[2]) // 2 // r.GRID * r.GRID
+    load2_y = (load2_bar[1] + load2_bar[3]) // 2 // r.GRID * r.GRID
+    mcon(canvas, load2_x, load2_y)
+    canvas.box("met1", stage2_x - half, stage2_y - half, load2_x + half, stage2_y + half)
+    pad = r.MCON // 2 + r.MET1_ENCLOSE_MCON_END
+    canvas.box("met1", load2_x - pad, load2_y - half, load2_x + pad, stage2_y + half)
+
+    # OUT: M8 and M9 drains on one met1 line above
+    m9_drain = m9.strips[-1]
+    out_y = (m9_drain[1] + m9_drain[3]) // 2 // r.GRID * r.GRID
+    m8_drain = m8.strips[0]
+    out_x0 = (m8_drain[0] + m8_drain[2]) // 2 // r.GRID * r.GRID
+    out_x1 = (m9_drain[0] + m9_drain[2]) // 2 // r.GRID * r.GRID
+    mcon(canvas, out_x0, stage2_y, horizontal=False)
+    mcon(canvas, out_x1, out_y)
+    canvas.box("met1", out_x0 - half, stage2_y - half, out_x0 + half, out_y + half)
+    canvas.pin("met1", "OUT", out_x0 - half, out_y - half, out_x1 + half, out_y + half)
+
+    # tail: from the stack's drains straight up to the bus
     tail_x = (tail_bar[0] + tail_bar[2]) // 2 // r.GRID * r.GRID
-    for net, drop_x in (("tail", tail_x), ("stage1", stage1_x)):
-        xs = spans[net] + [drop_x]
-        canvas.box("met1", min(xs) - r.MCON, bus_y[net] - half, max(xs) + r.MCON, bus_y[net] + half)
-    load_bus_y = (vref_bar[1] + vref_bar[3]) // 2 // r.GRID * r.GRID
-    for x in spans["load"]:
-        via(canvas, x, bus_y["load"], horizontal=True, met2_horizontal=False)
-        canvas.box("met2", x - met2_half, bus_y["load"], x + met2_half, load_bus_y + met2_half)
+    tail_y = (tail_bar[1] + tail_bar[3]) // 2 // r.GRID * r.GRID
+    mcon(canvas, tail_x, tail_y)
+    _drop(canvas, tail_x, bus_y[TAIL], tail_y)
+    canvas.box("met1", min(spans[TAIL] + [tail_x]) - r.MCON, bus_y[TAIL] - half,
+               max(spans[TAIL] + [tail_x]) + r.MCON, bus_y[TAIL] + half)
+
+    # VSS shield under PD's bar, on met1 and met2 along the gap between the p ring and
+    # the well's ring, so that stage1, stage2 and OUT below do not see the bar
+    shield_y = (ring_p_y1 - tap + ring_p_y1) // 2 // r.GRID * r.GRID
+    pd_x = (b_heads[0][0] + b_heads[0][2]) // 2
+    pd_x -= pd_x % r.GRID
+    pd_y = (pd_bar[1] + pd_bar[3]) // 2 // r.GRID * r.GRID
+    shield_x0 = pd_bar[0] - SHIELD_OVERHANG
+    shield_x1 = r.snap(pd_bar[2] + SHIELD_OVERHANG)
+    mcon(canvas, ring_x, shield_y)
+    canvas.box("met1", shield_x0, shield_y - half, shield_x1, shield_y + half)
+    met2_x1 = casc2_x - met2_half - r.MET2_SPACE
+    shield_via_x = r.snap(shield_x0 + r.VIA // 2 + r.MET1_ENCLOSE_VIA_END)
+    via(canvas, shield_via_x, shield_y)
+    canvas.box("met2", shield_x0, shield_y - r.VIA // 2 - r.MET2_ENCLOSE_VIA_END, met2_x1,
+               shield_y + r.VIA // 2 + r.MET2_ENCLOSE_VIA_END)
 
     # pins of the upper band
     vref_x = (a_heads[0][0] + a_heads[0][2]) // 2
     vref_x -= vref_x % r.GRID
-    mcon(canvas, vref_x, (vref_bar[1] + vref_bar[3]) // 2 // r.GRID * r.GRID)
-    pin_half = 200
     vref_y = (vref_bar[1] + vref_bar[3]) // 2 // r.GRID * r.GRID
+    mcon(canvas, vref_x, vref_y)
+    pin_half = 200
     canvas.pin("met1", "VREF", vref_x - pin_half, vref_y - 115, vref_x + pin_half, vref_y + 115)
 
     # PD: from the B bar along met1 to the reset switch
-    pd_x = (b_heads[0][0] + b_heads[0][2]) // 2
-    pd_x -= pd_x % r.GRID
-    pd_y = (pd_bar[1] + pd_bar[3]) // 2 // r.GRID * r.GRID
     mcon(canvas, pd_x, pd_y)
     pd_drop_x = (pd_cut[0] + pd_cut[2]) // 2 // r.GRID * r.GRID
     pd_drop_y = (pd_cut[1] + pd_cut[3]) // 2 // r.GRID * r.GRID
@@ -297,74 +466,80 @@ def draw(params: FrontEndParams) -> Canvas:
     mcon(canvas, rst_x, rst_y, horizontal=False)
     canvas.pin("met1", "RST", rst_x - half, vrst_y - 600, rst_x + half, rst_y + half)
 
-    # load: from its bus down to M3's drain
-    load_x = (m3_drain[0] + m3_drain[2]) // 2 // r.GRID * r.GRID
-    load_y = (m3_drain[1] + m3_drain[3]) // 2 // r.GRID * r.GRID
-    canvas.box("met2", min(spans["load"] + [load_x]) - met2_half, load_bus_y - met2_half,
-               max(spans["load"] + [load_x]) + met2_half, load_bus_y + met2_half)
-    _drop(canvas, load_x, load_bus_y, load_y, start=False)
-
-    # stage1: from its bus down to M6's gate, then left to M4's drain
-    m4_drain = m4.strips[0]
-    m4_x = (m4_drain[0] + m4_drain[2]) // 2 // r.GRID * r.GRID
-    m4_y = (m4_drain[1] + m4_drain[3]) // 2 // r.GRID * r.GRID
-    head_y = (m6_head_li[1] + m6_head_li[3]) // 2 // r.GRID * r.GRID
-    _drop(canvas, stage1_x, bus_y["stage1"], m4_y, stop=False)
-    mcon(canvas, stage1_x, head_y)
-    via(canvas, stage1_x, head_y)
-    mcon(canvas, m4_x, m4_y)
-    via(canvas, m4_x, m4_y)
-    canvas.box("met2", m4_x - half, m4_y - half, stage1_x + half, m4_y + half)
-
-    # stage2: M6 drain, M8 and M9 gates and the second-load drains on one met1 line
-    m6_drain = m6.strips[0]
-    m6_drain_x = (m6_drain[0] + m6_drain[2]) // 2 // r.GRID * r.GRID
-    canvas.box("li1", m6_drain[0], m6_drain[1], m6_drain[2], stage2_y + r.MCON // 2 + li_end)
-    mcon(canvas, m6_drain_x, stage2_y)
-    m8_gate_x = (m8_head[0] + m8_head[2]) // 2 // r.GRID * r.GRID
-    mcon(canvas, m8_gate_x, stage2_y)
-    m9_gate_x = (m9_head[0] + m9_head[2]) // 2 // r.GRID * r.GRID
-    mcon(canvas, m9_gate_x, stage2_y)
-    load2_x = (load2_bar[0] + load2_bar[2]) // 2 // r.GRID * r.GRID
-    load2_y = (load2_bar[1] + load2_bar[3]) // 2 // r.GRID * r.GRID
-    mcon(canvas, load2_x, load2_y)
-    canvas.box("met1", m6_drain_x - half, stage2_y - half, load2_x + half, stage2_y + half)
-    pad = r.MCON // 2 + r.MET1_ENCLOSE_MCON_END
-    canvas.box("met1", load2_x - pad, stage2_y - half, load2_x + pad, load2_y + half)
-
-    # OUT: M8 and M9 drains on one met1 line above
-    out_y = m8.y1 + r.POLY_ENDCAP + r.MET1_SPACE + half + 60
-    out_y -= out_y % r.GRID
-    for drain in (m8.strips[0], m9.strips[-1]):
-        x = (drain[0] + drain[2]) // 2 // r.GRID * r.GRID
-        canvas.box("li1", drain[0], drain[1], drain[2], out_y + r.MCON // 2 + li_end)
-        mcon(canvas, x, out_y)
-    out_x0 = (m8.strips[0][0] + m8.strips[0][2]) // 2 // r.GRID * r.GRID
-    out_x1 = (m9.strips[-1][0] + m9.strips[-1][2]) // 2 // r.GRID * r.GRID
-    canvas.pin("met1", "OUT", out_x0 - half, out_y - half, out_x1 + half, out_y + half)
-
-    # tail: from the stack's drains up to the bus
-    tail_y = stage2_y + 2 * half + r.MET1_SPACE + 200
-    canvas.box("li1", tail_x - r.MCON // 2, tail_bar[1], tail_x + r.MCON // 2 + r.GRID,
-               tail_y + r.MCON // 2 + li_end)
-    mcon(canvas, tail_x, tail_y)
-    _drop(canvas, tail_x, bus_y["tail"], tail_y)
-
     # supply and bias pins
     vbp_x = (vbp_li[0] + vbp_li[2]) // 2 // r.GRID * r.GRID
     vbp_y = (vbp_li[1] + vbp_li[3]) // 2 // r.GRID * r.GRID
-    mcon(canvas, vbp_x, vbp_y)
+    mcon(canvas, vbp_x, vbp_y, horizontal=False)
     canvas.pin("met1", "VBP", vbp_x - half, vbp_y - 400, vbp_x + half, vbp_y + 400)
     vdd_x = (right_x0 + width - ntap_in) // 2 // r.GRID * r.GRID
     vdd_y = vbp_y
     mcon(canvas, vdd_x, vdd_y, horizontal=False)
     canvas.pin("met1", "VDD", vdd_x - half, vdd_y - 400, vdd_x + half, vdd_y + 400)
-    vss_x = (ring_p0 + ring_p0 + tap) // 2 // r.GRID * r.GRID
-    vss_y = (diode_y0 + diode_y1) // 2 // r.GRID * r.GRID
-    mcon(canvas, vss_x, vss_y, horizontal=False)
-    canvas.pin("met1", "VSS", vss_x - half, vss_y - 400, vss_x + half, vss_y + 400)
+    vss_pin_x = (ring_p0 + ring_p0 + tap) // 2 // r.GRID * r.GRID
+    vss_pin_y = (diode_y0 + diode_y1) // 2 // r.GRID * r.GRID
+    mcon(canvas, vss_pin_x, vss_pin_y, horizontal=False)
+    canvas.pin("met1", "VSS", vss_pin_x - half, vss_pin_y - 400, vss_pin_x + half, vss_pin_y + 400)
 
+    # MiM capacitor over the lower right of the well: met3 bottom plate on VSS, the top
+    # plates reached on met4 from a via stack on PD's bar, kept clear of the plate
+    if capacitor is not None:
+        _capacitor(canvas, capacitor, pd_bar, (well_x0, ntap_in, right_x0, shield_y),
+                   (ring_x, vss_line_y), nfet_x0)
     return canvas
+
+
+def _capacitor(canvas: Canvas, capacitor, pd_bar: Box, region: Box,
+               vss: tuple[int, int], plate_left: int) -> None:
+    """Units side by side over `region`, their shared bottom plate tied to the VSS met1
+    line at `vss`, their top plates tied to PD at the right end of PD's li bar.  The
+    plate reaches left to `plate_left` and up to the stack, so that it shields the
+    comparator's wires from the met4 above."""
+    w, l = nm(capacitor.w), nm(capacitor.l)
+    x0, y0, x1, y1 = region
+    stack_x = pd_bar[2] - r.LI_ENCLOSE_CONTACT_END - r.MCON // 2
+    stack_x -= stack_x % r.GRID
+    stack_y = (pd_bar[1] + pd_bar[3]) // 2 // r.GRID * r.GRID
+    top_limit = stack_y - ISLAND // 2 - r.CAPM_TO_MET3
+    plate_x0 = x0 + r.MET3_SPACE
+    capm_x0 = plate_x0 + r.MET3_ENCLOSE_CAPM
+    capm_y0 = max(y0, vss[1] + ISLAND // 2 + r.CAPM_TO_VIA2 + r.GRID)
+    capm_y0 += (-capm_y0) % r.GRID
+    total = capacitor.units * w + (capacitor.units - 1) * r.CAPM_SPACE
+    if capm_x0 + total + r.MET3_ENCLOSE_CAPM > x1 or capm_y0 + l > top_limit:
+        raise LayoutError(
+            f"{capacitor.units} MiM unit(s) of {capacitor.w:g} x {capacitor.l:g} um do not fit "
+            f"over the well ({(x1 - capm_x0) / 1000:g} x {(top_limit - capm_y0) / 1000:g} um)")
+    straps = []
+    for index in range(capacitor.units):
+        unit_x0 = capm_x0 + index * (w + r.CAPM_SPACE)
+        _, strap = mim(canvas, unit_x0, capm_y0, w, l)
+        straps.append(strap)
+    canvas.box("met3", plate_x0, capm_y0 - r.MET3_ENCLOSE_CAPM,
+               capm_x0 + total + r.MET3_ENCLOSE_CAPM, capm_y0 + l + r.MET3_ENCLOSE_CAPM)
+    # the plate reaches down to its via stack on the VSS line
+    vss_x, vss_y = vss[0] + 2 * r.MCON + ISLAND, vss[1]
+    vss_x = r.snap(max(vss_x, plate_x0 + ISLAND // 2))
+    mcon(canvas, vss[0], vss_y)
+    via(canvas, vss_x, vss_y)
+    via2(canvas, vss_x, vss_y)
+    canvas.box("met3", plate_x0, vss_y - ISLAND // 2, vss_x + ISLAND // 2,
+               capm_y0 - r.MET3_ENCLOSE_CAPM)
+    canvas.box("met1", vss[0] - r.MCON, vss_y - r.MCON // 2 - r.MET1_ENCLOSE_MCON,
+               vss_x + r.MCON, vss_y + r.MCON // 2 + r.MET1_ENCLOSE_MCON)
+    canvas.box("met3", plate_left, capm_y0 - r.MET3_ENCLOSE_CAPM, x1,
+               stack_y - ISLAND // 2 - r.MET3_SPACE_WIDE)
+    # PD's stack up to met4 and across to every strap
+    mcon(canvas, stack_x, stack_y)
+    via(canvas, stack_x, stack_y)
+    via2(canvas, stack_x, stack_y)
+    via3(canvas, stack_x, stack_y)
+    strap_y0 = min(strap[1] for strap in straps)
+    strap_y1 = max(strap[3] for strap in straps)
+    enclose = r.MET4_ENCLOSE_VIA3 + r.VIA3 // 2
+    canvas.box("met4", min(strap[0] for strap in straps), strap_y0,
+               max(max(strap[2] for strap in straps), stack_x + enclose), strap_y1)
+    canvas.box("met4", stack_x - ISLAND // 2, strap_y0, stack_x + ISLAND // 2,
+               stack_y + ISLAND // 2)
 
 
 def _drop(canvas: Canvas, x: int, y_top: int, y_bottom: int, start: bool = True,

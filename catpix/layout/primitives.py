@@ -41,6 +41,11 @@ class Canvas:
         self.box(f"{layer}.pin", x0, y0, x1, y1)
         self.labels.append((f"{layer}.label", net, (x0 + x1) // 2, (y0 + y1) // 2))
 
+    def transpose_into(self, target: "Canvas", dx: int, dy: int) -> None:
+        """Copy every box mirrored about the diagonal (x and y swapped), then moved."""
+        for layer, box in self.boxes:
+            target.box(layer, *transposed(box, dx, dy))
+
     def on(self, layer: str) -> list[Box]:
         return [box for name, box in self.boxes if name == layer]
 
@@ -70,6 +75,11 @@ class Canvas:
             number, datatype = r.LAYERS[layer]
             cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=number, texttype=datatype))
         return cell
+
+
+def transposed(box: Box, dx: int = 0, dy: int = 0) -> Box:
+    x0, y0, x1, y1 = box
+    return (dx + y0, dy + x0, dx + y1, dy + x1)
 
 
 def _starts(layer: str, low: int, high: int, size: int, space: int) -> list[int]:
@@ -132,6 +142,52 @@ def via(canvas: Canvas, x: int, y: int, horizontal: bool = True,
         else:
             canvas.box(layer, x0 - side, y0 - end, x0 + r.VIA + side, y0 + r.VIA + end)
     return cut
+
+
+def via2(canvas: Canvas, x: int, y: int, met2_horizontal: bool = True) -> Box:
+    """met2 to met3 via centred at (x, y), with a met2 pad and a met3 pad of the
+    least area that met3 allows."""
+    half = r.VIA2 // 2
+    x0, y0 = x - half, y - half
+    cut = canvas.box("via2", x0, y0, x0 + r.VIA2, y0 + r.VIA2)
+    end, side = r.MET2_ENCLOSE_VIA2_END, r.MET2_ENCLOSE_VIA2
+    if met2_horizontal:
+        canvas.box("met2", x0 - end, y0 - side, x0 + r.VIA2 + end, y0 + r.VIA2 + side)
+    else:
+        canvas.box("met2", x0 - side, y0 - end, x0 + r.VIA2 + side, y0 + r.VIA2 + end)
+    pad = ISLAND // 2
+    canvas.box("met3", x - pad, y - pad, x + pad, y + pad)
+    return cut
+
+
+def via3(canvas: Canvas, x: int, y: int) -> Box:
+    """met3 to met4 via centred at (x, y), with met3 and met4 pads of the least area."""
+    half = r.VIA3 // 2
+    x0, y0 = x - half, y - half
+    cut = canvas.box("via3", x0, y0, x0 + r.VIA3, y0 + r.VIA3)
+    pad = ISLAND // 2
+    canvas.box("met3", x - pad, y - pad, x + pad, y + pad)
+    canvas.box("met4", x - pad, y - pad, x + pad, y + pad)
+    return cut
+
+
+# square met3 or met4 pad of at least the least area of either layer
+ISLAND = 500
+
+
+def mim(canvas: Canvas, x0: int, y0: int, w: int, l: int) -> tuple[Box, Box]:
+    """A MiM capacitor of w x l (capm, the top plate) at (x0, y0), contacted by a row of
+    via3 cuts to met4 along its middle.  Returns the capm box and the met4 strap.
+    The met3 bottom plate under it is the caller's, because units share one plate."""
+    top = canvas.box("capm", x0, y0, x0 + w, y0 + l)
+    margin = r.CAPM_ENCLOSE_VIA3
+    cy = y0 + (l - r.VIA3) // 2
+    cy -= cy % r.GRID
+    cuts = cut_row(canvas, "via3", x0 + margin, x0 + w - margin, cy, r.VIA3, r.VIA3_SPACE)
+    enclose = r.MET4_ENCLOSE_VIA3
+    strap = canvas.box("met4", cuts[0][0] - enclose, cy - enclose,
+                       cuts[-1][2] + enclose, cy + r.VIA3 + enclose)
+    return top, strap
 
 
 @dataclass

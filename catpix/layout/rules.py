@@ -17,6 +17,11 @@ LAYERS = {
     "met1": (68, 20),
     "via": (68, 44),
     "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
     "diode": (81, 23),
     "met1.pin": (68, 16),
     "met1.label": (68, 5),
@@ -85,6 +90,36 @@ MET2_WIDTH = 140
 MET2_SPACE = 140
 MET2_MIN_AREA_UM2 = 0.0676
 
+# via2, met3, via3, met4
+VIA2 = 200
+VIA2_SPACE = 200
+MET2_ENCLOSE_VIA2 = 40
+MET2_ENCLOSE_VIA2_END = 85
+MET3_ENCLOSE_VIA2 = 65
+MET3_WIDTH = 300
+MET3_SPACE = 300
+MET3_SPACE_WIDE = 400
+MET3_MIN_AREA_UM2 = 0.24
+VIA3 = 200
+VIA3_SPACE = 200
+MET3_ENCLOSE_VIA3 = 60
+MET3_ENCLOSE_VIA3_END = 90
+MET4_ENCLOSE_VIA3 = 65
+MET4_WIDTH = 300
+MET4_SPACE = 300
+MET4_MIN_AREA_UM2 = 0.24
+
+# MiM capacitor: capm is the top plate over a met3 bottom plate, contacted by via3 to met4
+CAPM_WIDTH = 1000
+CAPM_SPACE = 840
+MET3_ENCLOSE_CAPM = 140
+CAPM_ENCLOSE_VIA3 = 140
+CAPM_TO_VIA3 = 140
+CAPM_TO_VIA2 = 100
+# Magic keeps unrelated met3 1.34 um from a capm, and the kit's deck keeps it 1.2 um from
+# the bottom plate grown by its enclosure
+CAPM_TO_MET3 = 1340
+PLATE_TO_MET3 = 1200
 
 
 def snap(value: float) -> int:
@@ -103,9 +138,11 @@ def estimate_area_um2(params) -> float:
 
     The cell is two bands.  The upper one is the input-pair row in its n-well
     ring.  The lower one is the photodiode with the reset switch and the nfets
-    in one p+ ring, beside the tail stack and the inverter pfet in the n-well.
+    in one p+ ring, beside the well that holds the cascodes and the tail stack.
     Rings, well and implant enclosures, contact strips and gate contacts are
-    counted, and so is the length of the long-L loads.
+    counted, and so is the length of the long-L loads.  A MiM capacitor lies over
+    the comparator and adds nothing; a pfet capacitor adds its own VSS well beside
+    the lower band.
     """
     c = params.comparator
     tap = TAP_WIDTH
@@ -123,29 +160,50 @@ def estimate_area_um2(params) -> float:
     def row_length(lengths: list[float]) -> int:
         return 2 * end + sum(um(length) for length in lengths) + (len(lengths) - 1) * inner
 
+    # upper band
     pair = c.input_pair
     gates = pair.instances * 2 + 2
     pair_length = row_length([pair.l] * gates)
     upper_width = 2 * (ring_n + DIFF_SPACE) + pair_length
     upper_height = 2 * (ring_n + clear + head_p) + um(pair.finger_w)
 
+    # lower band, p region
     side = um(params.photodiode_side)
     reset = params.reset
     reset_width = um(reset.finger_w) + POLY_CONTACT_TO_DIFF + CONTACT + POLY_CONTACT_TO_DIFF
     load_length = row_length([c.load.l])
     p_width = 2 * (ring_p + DIFF_SPACE) + side + DIFF_SPACE + reset_width + load_length
-    nfet_height = (2 * um(c.load.finger_w) + 2 * POLY_CONTACT_TO_DIFF + CONTACT
-                   + um(c.second_stage.finger_w) + um(c.inverter_n.finger_w)
-                   + 2 * (POLY_ENDCAP + POLY_SPACE + POLY_ENCLOSE_CONTACT + head_n))
+    gap = 2 * POLY_CONTACT_TO_DIFF + CONTACT
+    if c.cascode is None:
+        nfet_height = (2 * um(c.load.finger_w) + gap + um(c.second_stage.finger_w)
+                       + um(c.inverter_n.finger_w)
+                       + 2 * (POLY_ENDCAP + POLY_SPACE + POLY_ENCLOSE_CONTACT + head_n))
+    else:
+        nfet_height = (2 * um(c.load.finger_w) + gap + POLY_ENDCAP + POLY_SPACE
+                       + POLY_ENCLOSE_CONTACT + head_n
+                       + max(um(c.second_stage.finger_w), um(c.inverter_n.finger_w)))
     p_height = 2 * (ring_p + DIFF_SPACE) + max(side, nfet_height)
 
+    # lower band, n region: the stack, with the cascodes and their wires or the inverter pfet
     units = c.tail.instances + c.second_load.instances
     stack_width = units * um(c.tail.finger_w) + (units - 1) * DIFF_SPACE
-    stack_width += head_p + POLY_ENCLOSE_CONTACT
-    inverter_length = row_length([c.inverter_p.l])
-    n_width = PTAP_TO_NWELL - IMPLANT_ENCLOSE + 2 * (ring_n + DIFF_SPACE) + inverter_length \
-        + DIFF_SPACE + stack_width
+    stack_width += head_p + LI_ENCLOSE_CONTACT_END + LI_SPACE
+    well = PTAP_TO_NWELL - IMPLANT_ENCLOSE + 2 * ring_n
+    if c.cascode is None:
+        n_width = well + 2 * DIFF_SPACE + row_length([c.inverter_p.l]) + DIFF_SPACE + stack_width
+    else:
+        via_pad = VIA // 2 + MET1_ENCLOSE_VIA_END
+        cascodes = POLY_CONTACT_TO_DIFF + head_p + um(c.cascode.finger_w)
+        wires = DIFF_SPACE + 4 * via_pad + MET1_SPACE + MCON // 2 + LI_ENCLOSE_CONTACT_END
+        n_width = well + cascodes + wires + DIFF_SPACE + stack_width
     stack_height = 2 * (ring_n + DIFF_SPACE) + 2 * end + um(c.tail.l)
+
+    capacitor = params.capacitor
+    if capacitor is not None and capacitor.kind == "pfet":
+        fingers = capacitor.units
+        n_width += (NWELL_SPACE + fingers * um(capacitor.w) + (fingers - 1) * DIFF_SPACE
+                    + 2 * NWELL_ENCLOSE_PDIFF + DIFF_SPACE + tap)
+        p_height = max(p_height, 2 * (NWELL_ENCLOSE_PDIFF + end) + um(capacitor.l) + head_p)
 
     width = max(upper_width, p_width + n_width)
     height = upper_height + PTAP_TO_NWELL - IMPLANT_ENCLOSE + max(p_height, stack_height)

@@ -7,15 +7,31 @@ from pathlib import Path
 
 import jinja2
 
-from catpix.params import NFET, PFET, PHOTODIODE, DeviceSize, FrontEndParams
+from catpix.params import MIM, NFET, PFET, PHOTODIODE, DeviceSize, FrontEndParams
 
 PORTS = ("VDD", "VSS", "VRST", "RST", "VREF", "VBP", "PD", "OUT")
 
-# inner nets: load is the diode side of the mirror, stage1 the first-stage output
+# inner nets: load is the diode side of the mirror, stage1 the first-stage output,
+# casc1 and casc2 the drains of M1 and M2 under their cascodes
 TAIL = "tail"
 LOAD = "load"
 STAGE1 = "stage1"
 STAGE2 = "stage2"
+CASC1 = "casc1"
+CASC2 = "casc2"
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    top: str
+    bottom: str
+    w: float
+    l: float
+
+    @property
+    def line(self) -> str:
+        return f"X{self.name} {self.top} {self.bottom} {MIM} w={self.w:g} l={self.l:g}"
 
 
 @dataclass(frozen=True)
@@ -53,19 +69,56 @@ def pair_row(params: FrontEndParams) -> list[Instance]:
     """
     pair = params.comparator.input_pair
     fingers = pair.fingers
-    m1 = [Instance(f"M1_{index}", LOAD, "VREF", TAIL, "VDD", PFET, pair.finger_w, pair.l)
+    drain1, drain2 = (CASC1, CASC2) if params.comparator.cascode else (LOAD, STAGE1)
+    m1 = [Instance(f"M1_{index}", drain1, "VREF", TAIL, "VDD", PFET, pair.finger_w, pair.l)
           for index in range(1, pair.instances + 1)]
-    m2 = [Instance(f"M2_{index}", STAGE1, "PD", TAIL, "VDD", PFET, pair.finger_w, pair.l)
+    m2 = [Instance(f"M2_{index}", drain2, "PD", TAIL, "VDD", PFET, pair.finger_w, pair.l)
           for index in range(1, pair.instances + 1)]
     units = {"A": iter([m1[i:i + fingers] for i in range(0, len(m1), fingers)]),
              "B": iter([m2[i:i + fingers] for i in range(0, len(m2), fingers)])}
     order: list[Instance] = []
-    for index in range(pair.units):
-        for letter in ("AB" if index % 2 == 0 else "BA"):
-            order += next(units[letter])
+    for letter in unit_order(params):
+        order += next(units[letter])
     dummies = [Instance(f"MD_{index}", TAIL, "VDD", TAIL, "VDD", PFET, pair.finger_w, pair.l)
                for index in (1, 2)]
     return [dummies[0]] + order + [dummies[1]]
+
+
+def unit_order(params: FrontEndParams) -> list[str]:
+    """Units of the input pair from left to right, A for M1 and B for M2 (ABBA...)."""
+    return [letter for index in range(params.comparator.input_pair.units)
+            for letter in ("AB" if index % 2 == 0 else "BA")]
+
+
+def cascode_row(params: FrontEndParams) -> list[Instance]:
+    """The cascodes in the order of the input-pair units: M1C on M1's units, M2C on M2's."""
+    cascode = params.comparator.cascode
+    if cascode is None:
+        return []
+    count = {"A": 0, "B": 0}
+    row: list[Instance] = []
+    for letter in unit_order(params):
+        count[letter] += 1
+        for finger in range(cascode.fingers):
+            index = (count[letter] - 1) * cascode.fingers + finger + 1
+            if letter == "A":
+                row.append(Instance(f"M1C_{index}", LOAD, "VSS", CASC1, "VDD", PFET,
+                                    cascode.finger_w, cascode.l))
+            else:
+                row.append(Instance(f"M2C_{index}", STAGE1, "VSS", CASC2, "VDD", PFET,
+                                    cascode.finger_w, cascode.l))
+    return row
+
+
+def capacitors(params: FrontEndParams) -> list[Capacitor | Instance]:
+    capacitor = params.capacitor
+    if capacitor is None:
+        return []
+    names = [f"C_{index}" if capacitor.units > 1 else "C" for index in range(1, capacitor.units + 1)]
+    if capacitor.kind == "mim":
+        return [Capacitor(name, "PD", "VSS", capacitor.w, capacitor.l) for name in names]
+    return [Instance(name, "VSS", "PD", "VSS", "VSS", PFET, capacitor.w, capacitor.l)
+            for name in names]
 
 
 def pair_strips(params: FrontEndParams) -> list[str]:
@@ -83,6 +136,8 @@ def device_groups(params: FrontEndParams) -> dict[str, list[Instance]]:
     return {
         "reset": _repeat("MR", params.reset, "VRST", "RST", "PD", "VSS", NFET),
         "pair": pair_row(params),
+        "cascode": cascode_row(params),
+        "capacitor": capacitors(params),
         "load": (_repeat("M3", comparator.load, LOAD, LOAD, "VSS", "VSS", NFET)
                  + _repeat("M4", comparator.load, STAGE1, LOAD, "VSS", "VSS", NFET)),
         "tail": _repeat("M5", comparator.tail, TAIL, "VBP", "VDD", "VDD", PFET),
@@ -94,7 +149,9 @@ def device_groups(params: FrontEndParams) -> dict[str, list[Instance]]:
 
 
 def devices(params: FrontEndParams) -> list[Instance]:
-    return [device for group in device_groups(params).values() for device in group]
+    """The transistor instances of the block; a MiM capacitor is not one."""
+    return [device for group in device_groups(params).values() for device in group
+            if isinstance(device, Instance)]
 
 
 def render(params: FrontEndParams, source: str = "the default parameters") -> str:

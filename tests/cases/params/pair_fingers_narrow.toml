@@ -11,6 +11,12 @@ fingers = 1
 vrst = 0.5
 vref = 0.2
 
+[frontend.capacitor]
+kind = 'mim'
+w = 5.0
+l = 5.0
+units = 2
+
 [frontend.comparator]
 bias_current_na = 80.0
 
@@ -20,8 +26,14 @@ l = 3.0
 units = 2
 fingers = 2
 
-[frontend.comparator.load]
+[frontend.comparator.cascode]
 w = 1.0
+l = 0.5
+units = 2
+fingers = 1
+
+[frontend.comparator.load]
+w = 2.0
 l = 8.0
 units = 1
 fingers = 1
@@ -34,7 +46,7 @@ fingers = 1
 
 [frontend.comparator.second_stage]
 w = 0.42
-l = 3.36
+l = 1.68
 units = 1
 fingers = 1
 
