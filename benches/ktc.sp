@@ -10,9 +10,19 @@ VREF vref vss {vref}
 VRST vrst vss dc {vrst} ac 1
 VRSTG rst vss {vdd}
 Xdut vdd vss vrst rst vref vbp pd out pixel_frontend
-.noise v(pd) VRST dec 20 1 100G
+
+* The noise is integrated up to ten times the reset switch's bandwidth on C_PD, which
+* holds 97 % of the sampled kT/C. Beyond it the extracted resistance of the photodiode's
+* diffusion and of the wiring adds the thermal noise of its own pieces, which the switch
+* does not sample and the comparator does not see.
 .control
-run
+ac dec 50 1k 100G
+let gain = abs(v(pd))
+meas ac bandwidth when gain=0.7071 fall=1
+let top = 10*bandwidth
+let bandwidth_mhz = bandwidth/1e6
+echo "bandwidth_mhz = $&bandwidth_mhz"
+noise v(pd) VRST dec 20 1 $&top
 setplot noise2
 let noise_mv = onoise_total*1e3
 echo "noise_mv = $&noise_mv"

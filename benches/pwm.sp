@@ -1,5 +1,5 @@
 integration of the pixel front end from a discharged photodiode, at two photocurrents and in the dark
-.param vrst=0.5 vref=0.2 iph=280p iph2=560p
+.param vrst=0.5 vref=0.2 iph=700p iph2=1.4n
 .param treset=2u tfall=1n pdstart=0
 .csparam threshold={vref}
 .csparam reset_level={vrst}

@@ -6,6 +6,8 @@ crossing delay of the pixel front end, with PD floating and discharged by a phot
 .csparam step_start={tstep}
 .csparam step_end={tstep+100n}
 .csparam step_size={vstep}
+.csparam step_seen={tstep+5u}
+.csparam before_step={tstep-1u}
 VDD vdd0 0 {vdd}
 VSTEP vdd vdd0 pwl(0 0 1 0)
 VSS vss 0 0
@@ -71,14 +73,44 @@ echo "approach_mv_us = $&approach_mv_us"
 echo "delay_cross_us = $&delay_cross_us"
 echo "delay_extrapolated_us = $&delay_extrapolated_us"
 echo "delay_us = $&delay_us"
+
+* OUT must stay high once it has risen; its lowest level afterwards shows a second edge
+let settle_start = tout + 20n
+let settle_stop = tout + 20u
+meas tran out_low min v(out) from=$&settle_start to=$&settle_stop
+let out_after_v = out_low
+echo "out_after_v = $&out_after_v"
 set tcross = "$&tcross"
+
+* how far the comparator's nodes move from the extrapolated crossing to the OUT edge
+meas tran pd_start find v(pd) at=$&textrapolated
+meas tran pd_fire find v(pd) at=$&tout
+meas tran stage1_start find v(xdut.stage1) at=$&textrapolated
+meas tran stage1_fire find v(xdut.stage1) at=$&tout
+meas tran tail_start find v(xdut.tail) at=$&textrapolated
+meas tran tail_fire find v(xdut.tail) at=$&tout
+let pd_fall_mv = (pd_start-pd_fire)*1e3
+let stage1_rise_v = stage1_fire-stage1_start
+let tail_rise_mv = (tail_fire-tail_start)*1e3
+echo "pd_fall_mv = $&pd_fall_mv"
+echo "stage1_rise_v = $&stage1_rise_v"
+echo "tail_rise_mv = $&tail_rise_mv"
+meas tran pd_unstepped find v(pd) at=$&step_seen
+set pd_unstepped = "$&pd_unstepped"
 
 * VDD steps up by 10 mV between the end of reset and the crossing; VREF follows it
 * by its own fraction, PD by its capacitance to VDD over C_PD
 alter @vstep[pwl] = [ 0 0 $&step_start 0 $&step_end $&step_size ]
 tran 20n 140u
 meas tran tcross_step when v(pd)=v(vref) fall=1
+meas tran pd_stepped find v(pd) at=$&step_seen
+meas tran vref_before find v(vref) at=$&before_step
+meas tran vref_after find v(vref) at=$&step_seen
 let vdd_step_shift_us = (tcross_step - $tcross)*1e6
+let vdd_step_pd_mv = (pd_stepped - $pd_unstepped)*1e3
+let vdd_step_vref_mv = (vref_after - vref_before)*1e3
 echo "vdd_step_shift_us = $&vdd_step_shift_us"
+echo "vdd_step_pd_mv = $&vdd_step_pd_mv"
+echo "vdd_step_vref_mv = $&vdd_step_vref_mv"
 .endc
 .end

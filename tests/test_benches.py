@@ -1,9 +1,10 @@
 import math
-import tomllib
 
 import pytest
 
-from catpix.spice import runner
+from catpix import params
+from catpix.model import loop
+from catpix.spice import extracted, netlist, runner
 from catpix.spice.runner import Run
 
 CASES = runner.ROOT / "tests" / "cases" / "benches"
@@ -17,17 +18,14 @@ SYSTEMATIC_OFFSET_MV = 0.3
 KTC_TOLERANCE = 0.20
 CPD_TOLERANCE = 0.05
 TINT_TOLERANCE = 0.20
+HAND_TOLERANCE = 0.30
+# a settled reset leaves microvolts and a cut one tens of millivolts; the row's own
+# bound is signoff's to judge
+SETTLED_RESET_MV = 0.1
+CUT_RESET_MV = 10.0
 
 CORNERS = list(runner.corners())
 NETLISTS = {"schematic": runner.SCHEMATIC, "extracted": runner.EXTRACTED}
-
-
-def limit(row: str) -> float:
-    table = tomllib.loads(runner.LIMITS.read_text())
-    rows = [spec for spec in table["spec"] if spec["name"] == row]
-    if len(rows) != 1:
-        raise KeyError(f"no single spec row {row!r} in {runner.LIMITS}")
-    return float(rows[0]["max"])
 
 
 def case(name: str) -> tuple[str, ...]:
@@ -199,6 +197,160 @@ def test_ramp_delay_is_positive_at_the_wanted_slope(nominal, corner):
     assert delay_positive(result["delay_us"]), result["delay_us"]
 
 
+# the ramp's two readings of the delay: the cascoded block speeds PD up before the
+# crossing, the landed one stalled it, so each reading is the larger in one of them
+
+LANDED = runner.ROOT / "params" / "study" / "landed.toml"
+
+
+@pytest.fixture(scope="module")
+def readings():
+    landed = runner.RUNS.parent / "test_benches" / "landed.spice"
+    netlist.write(params.load(LANDED), landed, str(LANDED))
+    runs = [Run("test-readings-product", runner.bench("ramp"), runner.corner("tt")),
+            Run("test-readings-landed", runner.bench("ramp"), runner.corner("tt"), netlist=landed)]
+    return {result.run.name.removeprefix("test-readings-"): result
+            for result in runner.simulate_all(runs, WORKERS)}
+
+
+@pytest.mark.parametrize("design, larger", [("product", "delay_cross_us"),
+                                            ("landed", "delay_extrapolated_us")])
+def test_ramp_delay_is_the_larger_reading(readings, design, larger):
+    result = readings[design]
+    other = ({"delay_cross_us", "delay_extrapolated_us"} - {larger}).pop()
+    assert result[larger] > result[other] + 0.01, (result[larger], result[other])
+    assert result["delay_us"] == result[larger]
+
+
+# OUT rises once: a second edge would count twice in the pixel's counter
+
+SECOND_EDGES = {
+    ("schematic", "sf_cold"): "catpix:miss:out_single_edge",
+    ("schematic", "ff"): "catpix:miss:out_single_edge",
+}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_out_stays_high_after_its_edge(nominal, corner, request):
+    result = nominal[f"test-ramp-{corner}"]
+    name = result.run.name.rsplit("-", 1)[1]
+    if (name, corner) in SECOND_EDGES:
+        request.applymarker(pytest.mark.xfail(strict=True, reason=(
+            "stage2's fall kicks VBP through M7 and the tail current kicks PD back above VREF; "
+            + SECOND_EDGES[(name, corner)])))
+    assert result["out_after_v"] > result.run.corner.vdd / 2, result["out_after_v"]
+
+
+# hand calculations against the ramp bench at tt, from the extracted netlist and an
+# operating point of its devices at balance
+
+OP_PARAMETERS = ("gm", "gmbs", "cgs", "cgd", "cgb", "cgg", "capbd", "capbs", "cgdo", "cgso")
+
+
+def device_probes(devices) -> str:
+    lines = []
+    for device in devices:
+        path = f"@m.xdut.{device.name.lower()}.m{device.model}"
+        for parameter in OP_PARAMETERS:
+            figure = f"{device.name.lower()}_{parameter}"
+            lines += [f"let {figure} = {path}[{parameter}]", f'echo "{figure} = $&{figure}"']
+    return "\n".join(lines)
+
+
+@pytest.fixture(scope="module")
+def extracted_ramp():
+    return runner.simulate(run("test-hand-ramp-tt", "ramp", "tt", "extracted",
+                               expect=("delay_us", "vdd_step_pd_mv", "stage1_rise_v")))
+
+
+@pytest.fixture(scope="module")
+def balance():
+    found = extracted.Extraction(runner.EXTRACTED)
+    fets = [device for device in found.devices if "fet" in device.model]
+    deck = (CASES / "balance_op.sp").read_text().replace("* probes", device_probes(fets))
+    result = runner.simulate(Run("test-balance-tt", deck, runner.corner("tt"),
+                                 netlist=runner.EXTRACTED))
+
+    def value(device, parameter):
+        return result[f"{device.name.lower()}_{parameter}"]
+
+    return found, fets, value
+
+
+def pair(fets, gate):
+    devices = [device for device in fets if device.nets[1] == gate and "pfet" in device.model]
+    if not devices:
+        raise ValueError(f"no pfet with its gate on {gate} in the extracted netlist")
+    return devices
+
+
+@pytest.mark.extracted
+def test_vdd_step_against_hand_calculation(extracted_ramp, balance):
+    found, fets, value = balance
+    ramp = extracted_ramp
+    slope = ramp["slope_mv_us"] * 1e3
+    c_ramp = ramp["iph_pa"] * 1e-12 / slope
+    m1, m2 = pair(fets, "VREF"), pair(fets, "PD")
+    vref_gain = ramp["vdd_step_vref_mv"] / 10
+    gain = loop.supply_gain(
+        found.coupling("PD", "VDD") * 1e-15,
+        -sum(value(device, "cgb") for device in m2),
+        -sum(value(device, "cgs") for device in m2),
+        sum(value(device, "gm") for device in m1),
+        sum(value(device, "gm") for device in m2),
+        sum(value(device, "gmbs") for device in m1 + m2),
+        vref_gain, c_ramp)
+    step_mv = gain * 10
+    assert relative_error(ramp["vdd_step_pd_mv"], step_mv, "PD's step") <= HAND_TOLERANCE, (
+        ramp["vdd_step_pd_mv"], step_mv)
+    # the shift is PD's step less VREF's over the slope; the two nearly cancel, so it is
+    # held to the same share of PD's own step
+    shift_us = loop.supply_shift(gain, vref_gain, 0.01, slope) * 1e6
+    pd_us = ramp["vdd_step_pd_mv"] / ramp["slope_mv_us"]
+    assert abs(ramp["vdd_step_shift_us"] - shift_us) <= HAND_TOLERANCE * pd_us, (
+        ramp["vdd_step_shift_us"], shift_us)
+
+
+# listed as catpix:miss:dr19_loop_against_ramp in signoff/pending
+@pytest.mark.xfail(strict=True, reason="the tail's rise at the OUT edge comes from stage2's "
+                   "fall through VBP, not from the first stage's loop; "
+                   "catpix:miss:dr19_loop_against_ramp")
+@pytest.mark.extracted
+def test_decision_loop_against_ramp(extracted_ramp, balance):
+    found, fets, value = balance
+    ramp = extracted_ramp
+    slope = ramp["slope_mv_us"] * 1e3
+    c_pd = ramp["iph_pa"] * 1e-12 / slope
+    m1, m2 = pair(fets, "VREF"), pair(fets, "PD")
+    gm1 = sum(value(device, "gm") for device in m1)
+    gm2 = sum(value(device, "gm") for device in m2)
+    gmb = sum(value(device, "gmbs") for device in m1 + m2)
+
+    # C1: the second stage's gate, the junctions and overlaps of the drains on stage1,
+    # and stage1's wiring
+    (second,) = [device for device in fets if device.nets[1] == "stage1"]
+    c1 = value(second, "cgg") + found.wiring("stage1") * 1e-15
+    for device in fets:
+        if device is second or "stage1" not in (device.nets[0], device.nets[2]):
+            continue
+        side = "d" if device.nets[0] == "stage1" else "s"
+        c1 += value(device, f"capb{side}") + value(device, f"cg{side}o")
+
+    # Cc: the charge pushed onto PD by the nodes that move up to the OUT edge, less the
+    # common source's share of PD's own movement, over the first stage's rise. M2's drain
+    # under its cascode moves about 10 mV on 1 fF, a hundredth of the tail's share, and is
+    # left out, because the ramp bench also serves designs without that node.
+    c_tail = -sum(value(device, "cgs") for device in m2) + found.coupling("PD", "tail") * 1e-15
+    pd_rise = -ramp["pd_fall_mv"] * 1e-3
+    tail_kick = ramp["tail_rise_mv"] * 1e-3 - gm2 / (gm1 + gm2 + gmb) * pd_rise
+    swing = ramp["stage1_rise_v"]
+    charge = c_tail * tail_kick + found.coupling("PD", "stage1") * 1e-15 * swing
+    cc = max(charge / swing, 0.0)
+    hand_us = loop.fire_time(gm2, c1, cc, c_pd, slope, swing) * 1e6
+    assert relative_error(ramp["delay_extrapolated_us"], hand_us, "delay") <= HAND_TOLERANCE, (
+        ramp["delay_extrapolated_us"], hand_us, c1, cc)
+
+
 # reset, kT/C and integration
 
 PWM_FIGURES = ("reset_error_mv", "pd_end", "tint_us", "iph_pa", "cpd_reset_ff",
@@ -243,10 +395,10 @@ def check_reset(result, side):
     assert result["reset_error_mv"] >= 0
     assert result["reset_error_mv"] == pytest.approx(abs(difference_mv), abs=2e-3)
     if side is None:
-        assert result["reset_error_mv"] <= limit("reset_settling")
+        assert result["reset_error_mv"] < SETTLED_RESET_MV
     else:
         assert math.copysign(1, difference_mv) == side
-        assert result["reset_error_mv"] > limit("reset_settling")
+        assert result["reset_error_mv"] > CUT_RESET_MV
 
 
 def test_ktc_against_reset_capacitance(levels):

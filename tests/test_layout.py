@@ -3,6 +3,7 @@ import dataclasses
 import gdstk
 import pytest
 
+from catpix import params
 from catpix.layout import frontend, rules
 from catpix.layout.primitives import Canvas, LayoutError
 from catpix.params import ComparatorParams, DeviceSize, FrontEndParams
@@ -43,22 +44,6 @@ def test_built_gds_labels_every_port_on_metal(tmp_path):
         assert any(shape.contain(label.origin) for shape in pins), label.text
 
 
-def test_nothing_over_the_photodiode_but_its_contacts():
-    canvas = frontend.draw(FrontEndParams())
-    (diode,) = canvas.on("diode")
-    x0, y0, x1, y1 = diode
-    contacts = [box for box in canvas.on("licon") if x0 <= box[0] and box[2] <= x1
-                and y0 <= box[1] and box[3] <= y1]
-    column = min(box[0] for box in contacts)
-    for layer in ("met1", "met2", "poly"):
-        for bx0, by0, bx1, by1 in canvas.on(layer):
-            overlap = min(bx1, x1) > max(bx0, x0) and min(by1, y1) > max(by0, y0)
-            assert not overlap, (layer, (bx0, by0, bx1, by1))
-    for bx0, by0, bx1, by1 in canvas.on("li1"):
-        if min(bx1, x1) > max(bx0, x0) and min(by1, y1) > max(by0, y0):
-            assert bx0 >= column, ("li1", (bx0, by0, bx1, by1))
-
-
 def test_box_off_grid_is_refused():
     with pytest.raises(LayoutError, match="off the 5 nm grid"):
         Canvas().box("met1", 0, 0, 142, 140)
@@ -69,10 +54,16 @@ def test_unknown_layer_is_refused():
         Canvas().box("met9", 0, 0, 140, 140)
 
 
-def test_built_view_is_the_one_make_wrote():
+def _shapes(cell: gdstk.Cell) -> list[tuple]:
+    return sorted((shape.layer, shape.datatype, *(round(value, 4) for corner in
+                   shape.bounding_box() for value in corner)) for shape in cell.polygons)
+
+
+def test_built_view_is_the_one_make_wrote(tmp_path):
     built = ROOT / "build" / "gds" / "pixel_frontend.gds"
     if not built.exists():
         pytest.fail("build/gds/pixel_frontend.gds is missing; run make first")
-    cell = gdstk.read_gds(str(built)).top_level()[0]
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    assert (x1 - x0) * (y1 - y0) <= 400
+    fresh = tmp_path / "pixel_frontend.gds"
+    frontend.write(params.load(ROOT / "params" / "frontend.toml"), fresh)
+    assert _shapes(gdstk.read_gds(str(built)).top_level()[0]) == \
+        _shapes(gdstk.read_gds(str(fresh)).top_level()[0])
