@@ -409,7 +409,7 @@ def test_ktc_against_reset_capacitance(levels):
 
 
 # listed as catpix:miss:dr4_cpd_against_noise in signoff/pending
-@pytest.mark.xfail(strict=True, reason="two-slope C_PD sits 5 % to 7 % below kT/noise^2; "
+@pytest.mark.xfail(strict=True, reason="two-slope C_PD sits 7 % to 28 % from kT/noise^2; "
                    "catpix:miss:dr4_cpd_against_noise")
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_two_slope_cpd_against_noise_capacitance(levels, corner):

@@ -233,12 +233,19 @@ def draw(params: FrontEndParams) -> Canvas:
     # lower right: tail and second-load units under one bias gate, beside the cascodes'
     # two wires
     via_pad = r.VIA // 2 + r.MET1_ENCLOSE_VIA_END
-    x_casc = {CASC1: r.snap(casc_x1 + space + via_pad), CASC2: 0}
-    x_casc[CASC2] = r.snap(x_casc[CASC1] + 2 * via_pad + r.MET1_SPACE)
+    # casc2 leaves the pair row at its last B strip and runs along the row on met2 to its
+    # drop, so casc1's drop stands right of both and crosses nothing
+    met2_half = r.VIA // 2 + r.MET2_ENCLOSE_VIA
+    last_b = max((strip[0] + strip[2]) // 2 for strip, net in zip(row.strips, pair_strips(params))
+                 if net == CASC2)
+    last_b -= last_b % r.GRID
+    x_casc = {CASC2: r.snap(casc_x1 + space + via_pad), CASC1: 0}
+    x_casc[CASC1] = r.snap(max(x_casc[CASC2] + 2 * via_pad + r.MET1_SPACE,
+                               max(last_b, x_casc[CASC2]) + 2 * met2_half + r.MET2_SPACE))
     tail = comparator.tail
     second_load = comparator.second_load
     unit_w, unit_l = nm(tail.finger_w), nm(tail.l)
-    stack_x0 = r.snap(x_casc[CASC2] + r.MCON // 2 + li_end + space)
+    stack_x0 = r.snap(x_casc[CASC1] + r.MCON // 2 + li_end + space)
     units = tail.instances + second_load.instances
     stack = mos_stack(canvas, "p", stack_x0, stack_y0, unit_w, unit_l, units)
     vdd_bar = li_bar(canvas, stack.bottom)
@@ -322,7 +329,6 @@ def draw(params: FrontEndParams) -> Canvas:
                 f"input-pair fingers of {pair.finger_w:g} um leave no room for the row's two buses")
         mcon(canvas, x, bus_y[net])
         spans.setdefault(net, []).append(x)
-    met2_half = r.VIA // 2 + r.MET2_ENCLOSE_VIA
     casc1_bus_y = (vref_bar[1] + vref_bar[3]) // 2 // r.GRID * r.GRID
     for x in spans[CASC1]:
         via(canvas, x, bus_y[CASC1], horizontal=True, met2_horizontal=False)
@@ -359,8 +365,16 @@ def draw(params: FrontEndParams) -> Canvas:
                max(spans[CASC1] + [x_casc[CASC1]]) + met2_half, casc1_bus_y + met2_half)
     top = max(centre_y(box) for box in strips[CASC2])
     canvas.box("met1", min(spans[CASC2]) - r.MCON, bus_y[CASC2] - half,
-               max(spans[CASC2] + [x_casc[CASC2]]) + r.MCON, bus_y[CASC2] + half)
-    _drop(canvas, x_casc[CASC2], bus_y[CASC2], top, stop=False)
+               max(spans[CASC2]) + r.MCON, bus_y[CASC2] + half)
+    # down from the bus at the last B strip to the tail's level, along it over the tail
+    # bus, which casc1's risers above never reach, and down to the cascodes
+    via(canvas, last_b, bus_y[CASC2], horizontal=True, met2_horizontal=False)
+    thin = r.MET2_WIDTH // 2
+    canvas.box("met2", last_b - met2_half, bus_y[TAIL] - thin, last_b + met2_half, bus_y[CASC2])
+    canvas.box("met2", min(last_b, x_casc[CASC2]) - met2_half, bus_y[TAIL] - thin,
+               max(last_b, x_casc[CASC2]) + met2_half, bus_y[TAIL] + thin)
+    canvas.box("met2", x_casc[CASC2] - met2_half, top, x_casc[CASC2] + met2_half,
+               bus_y[TAIL] + thin)
     casc2_x = min(x_casc.values())
 
     # cascode gates: the head bar reaches the p ring on met1 below the load wire
@@ -430,15 +444,35 @@ def draw(params: FrontEndParams) -> Canvas:
     pd_x = (b_heads[0][0] + b_heads[0][2]) // 2
     pd_x -= pd_x % r.GRID
     pd_y = (pd_bar[1] + pd_bar[3]) // 2 // r.GRID * r.GRID
-    shield_x0 = pd_bar[0] - SHIELD_OVERHANG
-    shield_x1 = r.snap(pd_bar[2] + SHIELD_OVERHANG)
+    # the shield starts right of PD's own drop to the reset switch
+    pd_drop_x = (pd_cut[0] + pd_cut[2]) // 2 // r.GRID * r.GRID
+    shield_x0 = max(min(pd_bar[0] - SHIELD_OVERHANG, ring_x - r.MCON),
+                    pd_drop_x + 2 * half + r.MET1_SPACE)
+    shield_x1 = r.snap(max(pd_bar[2] + SHIELD_OVERHANG, ring_x + r.MCON))
     mcon(canvas, ring_x, shield_y)
     canvas.box("met1", shield_x0, shield_y - half, shield_x1, shield_y + half)
     met2_x1 = casc2_x - met2_half - r.MET2_SPACE
-    shield_via_x = r.snap(shield_x0 + r.VIA // 2 + r.MET1_ENCLOSE_VIA_END)
+    # the via that ties the met2 shield down is kept off the OUT line below
+    via_reach = r.VIA // 2 + r.MET1_ENCLOSE_VIA_END
+    out_left = out_x0 - half - r.MET1_SPACE - via_reach
+    out_right = r.snap(out_x1 + half + r.MET1_SPACE + via_reach)
+    shield_via_x = r.snap(shield_x0 + via_reach)
+    if shield_via_x > out_left:
+        shield_via_x = out_right
+    if shield_via_x + via_reach > met2_x1:
+        raise LayoutError("no room to tie the met2 shield to VSS beside the OUT line")
     via(canvas, shield_via_x, shield_y)
     canvas.box("met2", shield_x0, shield_y - r.VIA // 2 - r.MET2_ENCLOSE_VIA_END, met2_x1,
                shield_y + r.VIA // 2 + r.MET2_ENCLOSE_VIA_END)
+
+    # PD's stack to the MiM capacitor rises at the B head farthest from the wires that
+    # drop past PD's bar
+    drops = [x_casc[CASC1], x_casc[CASC2], tail_x, last_b]
+    heads_x = [(head[0] + head[2]) // 2 // r.GRID * r.GRID for head in b_heads]
+    stack_x = max(heads_x, key=lambda x: min(abs(x - drop) for drop in drops))
+    if min(abs(stack_x - drop) for drop in drops) < ISLAND + r.MET2_SPACE:
+        raise LayoutError("PD's stack to the MiM capacitor has no room beside the wires that "
+                          "drop past PD's bar")
 
     # pins of the upper band
     vref_x = (a_heads[0][0] + a_heads[0][2]) // 2
@@ -483,22 +517,20 @@ def draw(params: FrontEndParams) -> Canvas:
     # MiM capacitor over the lower right of the well: met3 bottom plate on VSS, the top
     # plates reached on met4 from a via stack on PD's bar, kept clear of the plate
     if capacitor is not None:
-        _capacitor(canvas, capacitor, pd_bar, (well_x0, ntap_in, right_x0, shield_y),
+        _capacitor(canvas, capacitor, (stack_x, pd_y), (well_x0, ntap_in, right_x0, shield_y),
                    (ring_x, vss_line_y), nfet_x0)
     return canvas
 
 
-def _capacitor(canvas: Canvas, capacitor, pd_bar: Box, region: Box,
+def _capacitor(canvas: Canvas, capacitor, stack: tuple[int, int], region: Box,
                vss: tuple[int, int], plate_left: int) -> None:
     """Units side by side over `region`, their shared bottom plate tied to the VSS met1
-    line at `vss`, their top plates tied to PD at the right end of PD's li bar.  The
-    plate reaches left to `plate_left` and up to the stack, so that it shields the
+    line at `vss`, their top plates tied to PD by a stack from PD's li bar at `stack`.
+    The plate reaches left to `plate_left` and up to the stack, so that it shields the
     comparator's wires from the met4 above."""
     w, l = nm(capacitor.w), nm(capacitor.l)
     x0, y0, x1, y1 = region
-    stack_x = pd_bar[2] - r.LI_ENCLOSE_CONTACT_END - r.MCON // 2
-    stack_x -= stack_x % r.GRID
-    stack_y = (pd_bar[1] + pd_bar[3]) // 2 // r.GRID * r.GRID
+    stack_x, stack_y = stack
     top_limit = stack_y - ISLAND // 2 - r.CAPM_TO_MET3
     plate_x0 = x0 + r.MET3_SPACE
     capm_x0 = plate_x0 + r.MET3_ENCLOSE_CAPM
@@ -536,7 +568,7 @@ def _capacitor(canvas: Canvas, capacitor, pd_bar: Box, region: Box,
     strap_y0 = min(strap[1] for strap in straps)
     strap_y1 = max(strap[3] for strap in straps)
     enclose = r.MET4_ENCLOSE_VIA3 + r.VIA3 // 2
-    canvas.box("met4", min(strap[0] for strap in straps), strap_y0,
+    canvas.box("met4", min(min(strap[0] for strap in straps), stack_x - enclose), strap_y0,
                max(max(strap[2] for strap in straps), stack_x + enclose), strap_y1)
     canvas.box("met4", stack_x - ISLAND // 2, strap_y0, stack_x + ISLAND // 2,
                stack_y + ISLAND // 2)

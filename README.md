@@ -1,6 +1,6 @@
 # catpix
 
-catpix generates the front end of a pulse-width-modulation digital pixel on sky130A: an N+ photodiode, an nfet_01v8 reset switch and a two-stage comparator with a pfet input pair. The pixel resets its photodiode node PD to VRST, lets the photocurrent discharge it, and raises OUT when PD crosses VREF, so the integration time is t_int = (Vrst - Vref) C_PD / I_ph.
+catpix generates the front end of a pulse-width-modulation digital pixel on sky130A: an N+ photodiode with a MiM capacitor on it, an nfet_01v8 reset switch and a two-stage comparator with a cascoded pfet input pair. The pixel resets its photodiode node PD to VRST, lets the photocurrent discharge it, and raises OUT when PD crosses VREF, so the integration time is t_int = (Vrst - Vref) C_PD / I_ph.
 
 From one parameter file (params/frontend.toml) the generator writes the schematic netlist and the layout of the block. The benches in benches/ are plain ngspice decks. The sign-off configuration in signoff/ holds the block to its locked specification over corners and mismatch on the extracted netlist.
 
@@ -10,6 +10,10 @@ On a fresh machine, from the project's root:
 
     make          # installs the Python packages into .venv and builds every view into build/
     make test     # runs the tests, then signoff on every configuration in signoff/
+
+The study of the front end's candidates runs one parameter file at every locked corner and prints its row of the table in doc/frontend.rst:
+
+    .venv/bin/python -m catpix study params/study/cascode_mim_7.toml
 
 ## Tools
 
@@ -28,7 +32,11 @@ The sky130A kit is read from $PDK_ROOT. Simulations use the kit's combined model
 | catpix/params.py | parameters of the block, with the kit's model bins enforced |
 | catpix/spice/ | netlist template and generator, and the ngspice batch runner |
 | catpix/layout/ | layers and rules, drawn primitives, floorplan and routing of the front end |
+| catpix/checks/ | the project's own checks: PD's coupling after extraction, metal over the photodiode |
+| catpix/model/ | the comparator's decision loop and PD's share of a supply step |
+| catpix/study.py | the study of the candidates at every locked corner |
 | params/frontend.toml | the sizes that `make` builds |
+| params/study/ | the study's candidates, written by make_variants.py |
 | netlist/pixel_frontend.spice | the generated schematic, committed; the Makefile's netlist target refreshes it |
 | benches/ | the ngspice benches that signoff runs |
 | signoff/ | sign-off configuration, the locked limits and the open-item list |
