@@ -120,7 +120,7 @@ class ComparatorParams:
     VSS, or None for a pair that drives its loads directly.
     """
 
-    input_pair: DeviceSize = DeviceSize(w=3.0, l=3.0, units=2, fingers=2)
+    input_pair: DeviceSize = DeviceSize(w=3.5, l=3.0, units=2, fingers=2)
     cascode: DeviceSize | None = DeviceSize(w=1.0, l=0.5, units=2)
     load: DeviceSize = DeviceSize(w=2.0, l=8.0)
     tail: DeviceSize = DeviceSize(w=0.42, l=4.0, units=10)

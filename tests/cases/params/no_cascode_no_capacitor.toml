@@ -15,7 +15,7 @@ vref = 0.2
 bias_current_na = 80.0
 
 [frontend.comparator.input_pair]
-w = 3.0
+w = 3.5
 l = 3.0
 units = 2
 fingers = 2
