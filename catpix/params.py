@@ -117,7 +117,8 @@ class ComparatorParams:
     """Two-stage comparator with a pfet input pair; mirrors count units of `bias`.
 
     `cascode` is one pfet per input-pair unit between the unit and its load, gate on
-    VSS, or None for a pair that drives its loads directly.
+    VSS, or None for a pair that drives its loads directly.  `decoupling` is a pfet
+    with its gate on VBP and its channel on VDD, or None.
     """
 
     input_pair: DeviceSize = DeviceSize(w=3.5, l=3.0, units=2, fingers=2)
@@ -129,6 +130,7 @@ class ComparatorParams:
     inverter_n: DeviceSize = DeviceSize(w=0.42, l=0.15)
     inverter_p: DeviceSize = DeviceSize(w=0.42, l=0.15)
     bias: DeviceSize = DeviceSize(w=0.42, l=4.0, units=2)
+    decoupling: DeviceSize | None = DeviceSize(w=2.0, l=4.0)
     bias_current_na: float = 80.0
 
     def __post_init__(self) -> None:
@@ -280,13 +282,15 @@ _NESTED = {
     (ComparatorParams, "inverter_n"): DeviceSize,
     (ComparatorParams, "inverter_p"): DeviceSize,
     (ComparatorParams, "bias"): DeviceSize,
+    (ComparatorParams, "decoupling"): DeviceSize,
     (FrontEndParams, "reset"): DeviceSize,
     (FrontEndParams, "window"): Window,
     (FrontEndParams, "capacitor"): Capacitor,
     (FrontEndParams, "comparator"): ComparatorParams,
 }
 
-_OPTIONAL = {(ComparatorParams, "cascode"), (FrontEndParams, "capacitor")}
+_OPTIONAL = {(ComparatorParams, "cascode"), (ComparatorParams, "decoupling"),
+             (FrontEndParams, "capacitor")}
 
 
 def load(path: str | Path) -> FrontEndParams:

@@ -247,11 +247,20 @@ def draw(params: FrontEndParams) -> Canvas:
     unit_w, unit_l = nm(tail.finger_w), nm(tail.l)
     stack_x0 = r.snap(x_casc[CASC1] + r.MCON // 2 + li_end + space)
     units = tail.instances + second_load.instances
-    stack = mos_stack(canvas, "p", stack_x0, stack_y0, unit_w, unit_l, units)
+    widths = [unit_w] * units
+    decoupling = comparator.decoupling
+    if decoupling is not None:
+        # the decoupling pfet is one more device under the bias gate, its channel on VDD
+        if decoupling.instances != 1 or nm(decoupling.l) != unit_l:
+            raise LayoutError("the decoupling pfet is drawn as one device under the bias gate, "
+                              f"with the units' length of {tail.l:g} um")
+        widths.append(nm(decoupling.w))
+    stack = mos_stack(canvas, "p", stack_x0, stack_y0, widths, unit_l, len(widths))
     vdd_bar = li_bar(canvas, stack.bottom)
     canvas.box("li1", vdd_bar[0], ntap_in, vdd_bar[2], vdd_bar[3])
     tail_bar = li_bar(canvas, stack.top[:tail.instances])
-    load2_bar = li_bar(canvas, stack.top[tail.instances:])
+    load2_bar = li_bar(canvas, stack.top[tail.instances:units])
+    decoupling_top = li_bar(canvas, stack.top[units:]) if decoupling is not None else None
     vbp_cx0 = stack.x1 + r.POLY_CONTACT_TO_PDIFF
     vbp_cy0 = (stack.gate[1] + stack.gate[3]) // 2 - r.CONTACT // 2
     vbp_cy0 -= vbp_cy0 % r.GRID
@@ -264,6 +273,9 @@ def draw(params: FrontEndParams) -> Canvas:
                         vbp_cy0 + r.CONTACT)
     width = max(row.x1 + space, vbp_li[2] + r.LI_SPACE) + tap + ntap_in
     right_x0 = width - ntap_in - tap
+    if decoupling_top is not None:
+        canvas.box("li1", decoupling_top[0], decoupling_top[1], right_x0 + r.GRID,
+                   decoupling_top[3])
 
     # n ring, L-shaped
     n_sides = [

@@ -305,28 +305,32 @@ class Stack:
     bottom: list[Box]
 
 
-def mos_stack(canvas: Canvas, polarity: str, x0: int, y0: int, width: int, length: int,
-              count: int) -> Stack:
-    """`count` devices of width `width` (along x) and length `length` (along y)."""
-    if width < 420:
-        raise LayoutError(f"diffusion width {width} nm is below 420 nm")
+def mos_stack(canvas: Canvas, polarity: str, x0: int, y0: int, width: int | list[int],
+              length: int, count: int) -> Stack:
+    """`count` devices of width `width` (along x) and length `length` (along y); a list
+    gives each device its own width.  A device's contacts at either end are returned as
+    one box around them."""
+    widths = list(width) if isinstance(width, list) else [width] * count
+    if len(widths) != count:
+        raise LayoutError(f"{count} devices in the stack but {len(widths)} widths")
+    if min(widths) < 420:
+        raise LayoutError(f"diffusion width {min(widths)} nm is below 420 nm")
     end = r.END_STRIP
-    pitch = width + r.DIFF_SPACE
     height = end + length + end
     top: list[Box] = []
     bottom: list[Box] = []
-    for index in range(count):
-        dx = x0 + index * pitch
-        canvas.box("diff", dx, y0, dx + width, y0 + height)
-        cx = dx + (width - r.CONTACT) // 2
-        cx -= cx % r.GRID
-        low = canvas.box("licon", cx, y0 + end - r.GATE_TO_CONTACT - r.CONTACT, cx + r.CONTACT,
-                         y0 + end - r.GATE_TO_CONTACT)
-        high = canvas.box("licon", cx, y0 + end + length + r.GATE_TO_CONTACT, cx + r.CONTACT,
-                          y0 + end + length + r.GATE_TO_CONTACT + r.CONTACT)
-        bottom.append(low)
-        top.append(high)
-    x1 = x0 + count * pitch - r.DIFF_SPACE
+    dx = x0
+    for unit in widths:
+        canvas.box("diff", dx, y0, dx + unit, y0 + height)
+        ends = []
+        for cy in (y0 + end - r.GATE_TO_CONTACT - r.CONTACT, y0 + end + length + r.GATE_TO_CONTACT):
+            cuts = cut_row(canvas, "licon", dx + r.DIFF_ENCLOSE_CONTACT, dx + unit - r.DIFF_ENCLOSE_CONTACT,
+                           cy, r.CONTACT, r.CONTACT_SPACE)
+            ends.append((cuts[0][0], cuts[0][1], cuts[-1][2], cuts[-1][3]))
+        bottom.append(ends[0])
+        top.append(ends[1])
+        dx += unit + r.DIFF_SPACE
+    x1 = dx - r.DIFF_SPACE
     y1 = y0 + height
     canvas.box(_implant(polarity), x0 - r.IMPLANT_ENCLOSE, y0 - r.IMPLANT_ENCLOSE,
                x1 + r.IMPLANT_ENCLOSE, y1 + r.IMPLANT_ENCLOSE)

@@ -187,6 +187,8 @@ def estimate_area_um2(params) -> float:
     # lower band, n region: the stack, with the cascodes and their wires or the inverter pfet
     units = c.tail.instances + c.second_load.instances
     stack_width = units * um(c.tail.finger_w) + (units - 1) * DIFF_SPACE
+    if c.decoupling is not None:
+        stack_width += DIFF_SPACE + um(c.decoupling.w)
     stack_width += head_p + LI_ENCLOSE_CONTACT_END + LI_SPACE
     well = PTAP_TO_NWELL - IMPLANT_ENCLOSE + 2 * ring_n
     if c.cascode is None:

@@ -141,6 +141,8 @@ def device_groups(params: FrontEndParams) -> dict[str, list[Instance]]:
         "load": (_repeat("M3", comparator.load, LOAD, LOAD, "VSS", "VSS", NFET)
                  + _repeat("M4", comparator.load, STAGE1, LOAD, "VSS", "VSS", NFET)),
         "tail": _repeat("M5", comparator.tail, TAIL, "VBP", "VDD", "VDD", PFET),
+        "decoupling": (_repeat("MDC", comparator.decoupling, "VDD", "VBP", "VDD", "VDD", PFET)
+                       if comparator.decoupling else []),
         "second": (_repeat("M6", comparator.second_stage, STAGE2, STAGE1, "VSS", "VSS", NFET)
                    + _repeat("M7", comparator.second_load, STAGE2, "VBP", "VDD", "VDD", PFET)),
         "inverter": (_repeat("M8", comparator.inverter_n, "OUT", STAGE2, "VSS", "VSS", NFET)

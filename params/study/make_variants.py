@@ -18,6 +18,7 @@ LANDED = FrontEndParams(
         tail=DeviceSize(w=0.42, l=4.0, units=10),
         second_stage=DeviceSize(w=0.42, l=3.36),
         second_load=DeviceSize(w=0.42, l=4.0, units=5),
+        decoupling=None,
     ),
 )
 CASCODE = DeviceSize(w=1.5, l=0.5, units=2)
