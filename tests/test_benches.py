@@ -224,20 +224,9 @@ def test_ramp_delay_is_the_larger_reading(readings, design, larger):
 
 # OUT rises once: a second edge would count twice in the pixel's counter
 
-SECOND_EDGES = {
-    ("schematic", "sf_cold"): "catpix:miss:out_single_edge",
-    ("schematic", "ff"): "catpix:miss:out_single_edge",
-}
-
-
 @pytest.mark.parametrize("corner", CORNERS)
-def test_out_stays_high_after_its_edge(nominal, corner, request):
+def test_out_stays_high_after_its_edge(nominal, corner):
     result = nominal[f"test-ramp-{corner}"]
-    name = result.run.name.rsplit("-", 1)[1]
-    if (name, corner) in SECOND_EDGES:
-        request.applymarker(pytest.mark.xfail(strict=True, reason=(
-            "stage2's fall kicks VBP through M7 and the tail current kicks PD back above VREF; "
-            + SECOND_EDGES[(name, corner)])))
     assert result["out_after_v"] > result.run.corner.vdd / 2, result["out_after_v"]
 
 
@@ -312,9 +301,8 @@ def test_vdd_step_against_hand_calculation(extracted_ramp, balance):
 
 
 # listed as catpix:miss:dr19_loop_against_ramp in signoff/pending
-@pytest.mark.xfail(strict=True, reason="the tail's rise at the OUT edge comes from stage2's "
-                   "fall through VBP, not from the first stage's loop; "
-                   "catpix:miss:dr19_loop_against_ramp")
+@pytest.mark.xfail(strict=True, reason="the tail moves mostly near the trip, so a Cc taken at "
+                   "the OUT edge overstates the loop; catpix:miss:dr19_loop_against_ramp")
 @pytest.mark.extracted
 def test_decision_loop_against_ramp(extracted_ramp, balance):
     found, fets, value = balance
