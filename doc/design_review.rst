@@ -16,12 +16,12 @@ The plan of the front end was reviewed before any design work, and each finding 
      - A tail fault that divided one 2 um device by ten asked for a 0.2 um pfet, which has no model bin, so the run crashed and counted as no catch.
      - high
      - M5 is ten 0.42 / 4 units, one line each, and the fault keeps one. The generator refuses any W below 0.42 um or L outside 0.15 um to 20 um, in the product and in every patched copy.
-     - tests/test_params.py refuses 0.41 um and 0.2 um and accepts 0.42 um, refuses L of 20.01 um and 0.149 um and accepts 20 um. The tail_tenth fault builds and simulates, but can't show a catch while crossing_delay fails on the clean design (see DR8 and case R2-1), so it stays open.
+     - tests/test_params.py refuses 0.41 um and 0.2 um and accepts 0.42 um, refuses L of 20.01 um and 0.149 um and accepts 20 um. Sign-off catches tail_tenth: one unit left gives 2.76 us to 3.44 us against 0.95 us.
    * - DR2
      - The offset budget used one nfet mismatch constant, while the kit scales nfet mismatch by a geometry factor and the loads run near weak inversion.
      - high
      - A_VT is fitted per size against the kit expression, device weights come from the sized netlist, and the offset is held on 40-sample Monte Carlo at every corner.
-     - Sign-off offset_sigma: 2.32 mV to 2.42 mV, met. The A_VT fit and the model against Monte Carlo belong to the model, which is not built, so that part is not covered.
+     - Sign-off offset_sigma: 1.79 mV to 1.86 mV, met. 200 samples of the extracted netlist at tt give 2.24 mV (runner). The A_VT fit and the model against Monte Carlo belong to the model, which is not built, so that part is not covered.
    * - DR3
      - The trim DAC's taps did not reach the threshold minus the largest pedestal, so the code would pin at 0.
      - medium
@@ -31,12 +31,12 @@ The plan of the front end was reviewed before any design work, and each finding 
      - The kit's diode leaks tens of picoamperes when hot and ngspice adds gmin current, so a one-slope C_PD reads high.
      - medium
      - The pwm bench runs a dark case and two photocurrents, and sets gmin to 1e-15 S.
-     - The pwm bench prints 25.5 pA of dark current at ss and 0.08 pA at tt in sign-off. tests/test_benches.py holds the two-slope C_PD to the C_PD behind the kT/C figure within 5 % at tt and ss. That test fails (5.2 % to 6.9 % apart) and is listed as a miss, see below.
+     - The pwm bench prints 25.2 pA of dark current at ss and 0.08 pA at tt in sign-off. tests/test_benches.py holds the two-slope C_PD to the C_PD behind the kT/C figure within 5 % at tt and ss. That test fails and is listed as a miss, see below.
    * - DR5
      - With VREF on the output side, each firing pixel kicks the shared VREF line.
      - medium
      - VREF drives the diode side and PD the output side.
-     - tests/test_netlist.py checks that PD gates the output side and VREF the diode side. The eight-pixel bench on one VREF belongs to the trim DAC and is not covered. The kick now lands on PD instead, see case R2-1.
+     - tests/test_netlist.py checks that PD gates the output side and VREF the diode side, through the cascodes. The eight-pixel bench on one VREF belongs to the trim DAC and is not covered. The kick that lands on PD instead is case R2-1, which the cascodes mend.
    * - DR6
      - The transient-noise check held only the reset switch's source to .noise, so a wrong shot-noise density went unseen.
      - medium
@@ -46,37 +46,37 @@ The plan of the front end was reviewed before any design work, and each finding 
      - A dummy tied to VDD at the end of the row would short the mirror node to VDD.
      - medium
      - The row ends on the tail, each dummy's source and drain are on the tail and its gate on VDD, and the schematic holds the dummies.
-     - tests/test_netlist.py checks that every strip next to a dummy is on the tail. Sign-off lvs matches 32 devices with the dummies, and supply_current is 0.60 uA at every corner.
+     - tests/test_netlist.py checks that every strip next to a dummy is on the tail. Sign-off lvs matches the layout with the dummies, and supply_current is 0.595 uA to 0.599 uA.
    * - DR8
      - The delay budget used the small-signal lag where the first stage slews.
      - medium
      - The sizer uses the slewing lag with junction and wire capacitance.
-     - The sizer is not built, so its estimate is not covered. Sign-off crossing_delay is 1.48 us to 1.74 us and misses, for the reason in case R2-1.
+     - The sizer is not built, so its estimate is not covered. Sign-off crossing_delay is 0.641 us to 0.834 us, met. The decision loop that replaces the slewing lag (DR19) is a listed miss.
    * - DR9
      - The rings alone take about 85 um2, so the first area plan did not fit 400 um2.
      - medium
      - The area estimate counts rings, enclosures and long-L devices.
-     - tests/test_layout.py holds the estimate within 10 % of the drawn box for the first sizes and four variants. Sign-off area is 380.44 um2, met.
+     - tests/test_layout.py holds the estimate within 10 % of the drawn box for the sizes that make builds and four variants. Sign-off area is 392.52 um2, met.
    * - DR10
      - CI ran sign-off on the front end only.
      - medium
      - ``make test`` runs signoff on every configuration in signoff/.
-     - The Makefile runs every signoff/*.toml except the limits files. Only the front end has a configuration so far.
+     - The Makefile runs every ``signoff/*.toml`` except the limits files. Only the front end has a configuration so far.
    * - DR11
      - At ss, 1.62 V and -40 C the first window missed the delay and offset rows, and the reset switch has the least overdrive there.
      - high
      - ss_cold is a locked corner, and reset_settling holds the reset at every corner.
-     - Sign-off at ss_cold: offset 2.32 mV, delay 1.51 us (missed, case R2-1), reset error 0.0023 mV.
+     - Sign-off at ss_cold: offset 1.80 mV, delay 0.691 us, reset error 0.130 mV, all met.
    * - DR12
      - With VREF at 0.5 V the tail device had 23 mV across it at ss and -40 C.
      - high
      - The window moved to VRST 0.5 V and VREF 0.2 V.
-     - The supply bench prints the tail node, 1.22 V to 1.44 V at 1.8 V in sign-off. At sf_cold and 1.62 V the tail device keeps 0.213 V (runner, schematic).
+     - The supply bench prints the tail node, 1.22 V to 1.44 V at 1.8 V in sign-off. At sf_cold and 1.62 V, with the cascodes, the tail device keeps 0.228 V and the input pair 0.232 V (runner, schematic and extracted netlist).
    * - DR13
      - Units of one width against a diode of another mirror by the wrong ratio, because the threshold depends on width.
      - high
      - Every mirror counts 0.42 / 4 units, the bias diode too.
-     - tests/test_benches.py: I(M5) / I(bias) is 4.89 to 4.96 against 5, and I(M7) / I(bias) 2.488 to 2.498 against 2.5, at every locked corner.
+     - tests/test_benches.py: I(M5) / I(bias) is 4.89 to 4.96 against 5, and I(M7) / I(bias) 2.488 to 2.498 against 2.5, at every locked corner on the schematic.
    * - DR14
      - M6 tripped early, and with a strong tail the delay went negative.
      - high
@@ -98,10 +98,45 @@ The plan of the front end was reviewed before any design work, and each finding 
      - DacParams computes the end resistors from the window.
      - Not covered: the trim DAC is not built.
 
+Review of the kick revision
+---------------------------
+
+The first layout's crossing delay (case R2-1) led to a revision of the plan, which one reviewer checked with short runs of its own. Its findings, and how this revision of the block meets them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 25 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - DR18
+     - The cascodes and a gate capacitor took the landed 380 um2 layout past 400 um2, the cascodes raised the offset sigma on the schematic to 2.84 mV, and a larger photodiode gives only about 1 fF per um2.
+     - high
+     - The capacitor is two 5 x 5 um MiM units over the comparator, with no silicon area of their own. The loads are 2 / 8 and M6 0.42 / 1.68, and the pair's fingers 1.75 um, sized with the capacitor. The cascodes sit in the well beside the loads, where the first layout had room.
+     - The study in the datasheet (each candidate at every corner, with its command). The schematic's device weights give 2.24 mV against 2.58 mV for the landed sizes. Sign-off area 392.52 um2 and offset_sigma 1.79 mV to 1.86 mV, met. The cascodes' own share of the offset is below 0.03 mV by the device weights, so the 2.84 mV of the trial was the draw of 40 samples.
+   * - DR19
+     - The stall and the slewing lag were added, which overstated the kick's delay 2.3 to 2.8 times.
+     - high
+     - The decision is one loop, C1 dVo/dt = Gm (s t - Vo Cc / C_PD), in catpix/model/loop.py, whose two limits tests/test_loop.py holds.
+     - tests/test_benches.py computes the loop at tt from the extracted netlist and its operating point at balance: 1.11 us against the ramp bench's 0.68 us, outside 30 %. Listed as catpix:miss:dr19_loop_against_ramp, see below.
+   * - DR20
+     - A gate capacitor with its plate on VDD makes PD follow VDD six times as much as VREF does, so 1 mV of supply drift moves the crossing by 0.155 us. No bench moved VDD.
+     - medium
+     - The capacitor's other plate is VSS. The ramp bench steps VDD by 10 mV during integration, with VREF a fixed fraction of VDD, and prints the shift.
+     - Sign-off: the crossing moves by 0.024 us to 0.161 us for 10 mV, 0.002 us to 0.016 us per mV. tests/test_benches.py holds PD's step to a hand calculation within 30 % (1.35 mV against 1.49 mV at tt, extracted), and the shift to 30 % of PD's share (0.074 us against 0.094 us). The calculation needs the input pair's gate-to-well capacitance and its body effect through the gate-to-source capacitance. The extracted wiring to VDD alone gives a shift of the other sense.
+   * - DR21
+     - Node movements read from operating points either side of the trip catch the first stage at its rail, so the kicked charge reads 0.004 fC or 0.8 fC.
+     - medium
+     - The ramp bench prints the movements of PD, stage1 and the tail from the extrapolated crossing to the OUT edge.
+     - The loop's hand calculation in tests/test_benches.py takes them from there. The tail rises 6 mV to 7 mV, mostly near the trip, which is why a Cc taken at the OUT edge overstates the loop (DR19).
+
 Second review
 -------------
 
-A second reading of the plan raised two cases. Each was run on the shortest bench that shows it.
+A second reading of the plan raised four cases. Each was run on the shortest bench that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -113,14 +148,40 @@ A second reading of the plan raised two cases. Each was run on the shortest benc
      - Result
    * - R2-1
      - The plan measured the crossing delay with PD held through the closed reset switch, which absorbs the charge that M2's gate-drain overlap pushes onto PD when the first stage switches. In the pixel PD floats, and the kick delays the crossing instead of speeding it.
-     - benches/ramp.sp now lets PD float and sets the photocurrent to 0.3 V per 95 us near VREF. tests/cases/benches/ramp_through_switch.sp keeps the old stimulus for comparison.
-     - Held: the schematic gives 1.05 us to 1.22 us floating against 0.48 us to 0.60 us held, and 1 pF added on PD brings the floating delay back to 0.57 us at tt. Extracted, 1.48 us to 1.74 us. The row stays open. A trial with a pfet cascode, gate on VSS, between each input device and its load removed the slowing of PD and gave 0.75 us to 0.87 us floating on the schematic at tt, ss_cold and sf_cold. That trial is not in the design.
+     - benches/ramp.sp lets PD float and sets the photocurrent to 0.3 V per 95 us near VREF. It prints the delay from PD's crossing and from the extrapolated crossing and takes the larger. tests/cases/benches/ramp_through_switch.sp keeps the old stimulus for comparison.
+     - Held on the landed design: 1.05 us to 1.22 us floating against 0.48 us to 0.60 us held on the schematic, 1.48 us to 1.74 us extracted. Fixed: with the cascodes, the MiM capacitor and the shielded PD, sign-off gives 0.641 us to 0.834 us, and the tail_tenth fault is caught. tests/test_benches.py shows each of the two readings as the larger, on the revised and on the landed design.
    * - R2-2
      - reset_error_mv read as PD minus VRST is negative after an incomplete reset from a discharged PD, so the max-only row would pass a reset that failed by 100 mV.
      - The pwm bench now prints the magnitude. tests/test_benches.py cuts the reset short from 0 V and from 0.8 V.
-     - Held and fixed: the cut resets give 26.4 mV below and 67.1 mV above VRST, both printed as positive errors that fail the 1 mV row, and the full reset gives 0.002 mV to 0.007 mV in sign-off.
+     - Held and fixed: the cut resets give 125.5 mV below and 180.9 mV above VRST with the larger C_PD, both printed as positive errors, and the full reset gives 0.005 mV to 0.130 mV in sign-off.
+   * - R2-3
+     - An array that varies only the offset is corrected exactly by one gain from a flat field, so the calibration's residual would be zero by construction.
+     - Not run: the behavioural array is not built. The rule stands in the reason of catpix:calibration:residual: each pixel carries the extracted dark current at the corner's temperature, the crossing delay as a function of the slope and C_PD(V), and the residual is the worst over at least four photocurrents other than the flat field's, over two decades, at every corner.
+     - Open with the calibration.
+   * - R2-4
+     - Metal over the photodiode shades it, and nothing held it off.
+     - catpix/checks/photodiode.py reads the built GDS and reports every shape of poly, li1, the cuts and the metals up to met5 and capm over the diode, except the contact column and the li that joins it to PD. tests/test_checks.py runs it on the layout that make built and on a copy with a met1 strip across the diode (tests/faults/met1_over_photodiode.py). The LEF is not built; the reason of catpix:frontend:lef holds its obstructions.
+     - The product's layout has nothing over the diode, and the patched copy is reported with its met1 strip. A li1 square off the contact band is reported too.
+
+Changes to the plan
+-------------------
+
+The block follows the plan's revision with these changes, each measured on the benches:
+
+- The capacitor is a MiM capacitor of two 5 x 5 um units. The study shows that every candidate meets the delay and that only the MiM capacitor stays under 400 um2.
+- The cascodes are 1 / 0.5 um, not 1.5 / 0.5 um, which lowered the delay at ss after extraction from 0.839 us to 0.819 us on an earlier layout.
+- The loads are 2 / 8 and M6 0.42 / 1.68, and the pair's fingers 1.75 um, for offset and delay together (study rows loads_2x8 and pair_wide).
+- A pfet of 2 / 4 um under the bias gate holds VBP to VDD. Without it, the second stage's fall pulled VBP down through M7's gate-drain capacitance, and OUT fell again 0.14 us to 0.16 us after its edge on the schematic at sf_cold and ff, and after extraction at ff in one sign-off run. tests/test_benches.py now holds OUT high after its edge at every corner.
+- The offset bench finds the trip point by bisection in place of a 600-point DC sweep, which with the cascodes started a gmin stepping at every point. One run on the extracted netlist took 40 s and now takes 6 s, and the resolution is 4 nV in place of 0.1 mV.
+- The ktc bench integrates up to ten times the reset switch's bandwidth in place of 100 GHz. With resistance extracted, the photodiode's diffusion and the wiring add the thermal noise of their own pieces at the PD port, which read 0.47 mV to 0.58 mV up to 100 GHz, while the charge that the switch leaves is still kT over the total capacitance (0.15 mV).
+- The pwm bench uses 700 pA and 1.4 nA, so that t_int stays near 90 us with C_PD near 200 fF.
+- The ramp bench's VREF is a fixed fraction of VDD, as the trim DAC's tap will be, so that the VDD-step case sees VREF's own sensitivity.
 
 Open misses
 -----------
 
-The two-slope C_PD lies 5.2 % to 6.9 % below the C_PD that the kT/C noise implies, at tt and ss on the schematic and the extracted netlist, against DR4's 5 %. With an ideal 10 kOhm resistor in place of the switch the noise came out 3.9 % above sqrt(kT/C), so the kit's noise model of a switch at zero drain-source voltage is suspected. That was not shown. The case stays in tests/test_benches.py as an expected failure and on the open-item list as catpix:miss:dr4_cpd_against_noise.
+The two-slope C_PD lies 15 % to 17 % below the C_PD that the kT/C noise implies on the schematic and 7 % to 28 % above it on the extracted netlist, at tt and ss, against DR4's 5 %. The ktc bench's band holds 97 % of the sampled noise, and after extraction the resistance of the photodiode's diffusion adds noise of its own pieces, so the two checks do not see one C_PD. The case stays in tests/test_benches.py as an expected failure and on the open-item list as catpix:miss:dr4_cpd_against_noise.
+
+The decision loop of DR19 gives 1.11 us at tt on the extracted netlist against the ramp bench's 0.68 us. Its coupling-free lag alone is 0.82 us, because stage1 already rises when PD passes VREF, and the tail's 7 mV rise up to the OUT edge comes mostly near the trip, so that Cc taken there overstates the feedback over the rise. The case stays as an expected failure and on the open-item list as catpix:miss:dr19_loop_against_ramp. The sizer's delay budget must be fitted on the ramp bench, which that row's reason says.
+
+The quarter-area input pair is caught in the sign-off run named in the datasheet, at 4.00 mV to 4.03 mV, but its sigma from 200 samples of its extracted netlist is about 3.5 mV, so a 40-sample reading can fall under 3 mV with other draws. It read 2.71 mV to 2.73 mV in two earlier layouts of this design. The better loads lower every offset, the fault's too.

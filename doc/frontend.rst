@@ -3,7 +3,9 @@ Pixel front end
 
 The front end converts light into a pulse width. The photodiode cathode PD is reset to VRST while RST is high. When RST falls, the photocurrent discharges PD, and the comparator raises OUT when PD crosses VREF. The time from the fall of RST to the rise of OUT is the integration time, t_int = (Vrst - Vref) C_PD / I_ph.
 
-The comparator has two stages. A pfet input pair (M1 on VREF, M2 on PD) with a tail of ten pfet units works into an nfet mirror (M3 diode-connected on the M1 side, M4 on the M2 side). The second stage M6 has the W/L of M4 and carries the current of M7, five pfet units, so it trips where the first stage balances. An inverter (M8, M9) drives OUT. Every mirror counts units of one 0.42 / 4 pfet, and the bias diode that the array shares is two such units fed with 80 nA.
+PD floats during integration on a few hundred picoamperes, so any charge that the comparator pushes back onto PD while it decides stalls the crossing. Three parts of the block keep that charge small. Each unit of the input pair drives its load through a pfet cascode whose gate is on VSS, so the drain of the PD-side device hardly moves when the first stage switches. A MiM capacitor of about 100 fF from PD to VSS raises C_PD to about 200 fF, which raises the photocurrent for the specified ramp and dilutes what is left of the kick. A pfet under the bias gate holds VBP to VDD, so the second stage's fall does not pull the tail current through VBP.
+
+The comparator has two stages. A pfet input pair (M1 on VREF, M2 on PD) with a tail of ten pfet units works through the cascodes (M1C, M2C) into an nfet mirror (M3 diode-connected on the M1 side, M4 on the M2 side). The second stage M6 has the W/L of M4 and carries the current of M7, five pfet units, so it trips where the first stage balances. An inverter (M8, M9) drives OUT. Every mirror counts units of one 0.42 / 4 pfet, and the bias diode that the array shares is two such units fed with 80 nA.
 
 Ports
 -----
@@ -24,49 +26,289 @@ OUT     output     low during integration, rises when PD crosses VREF
 Devices
 -------
 
-The sizes are the first sizes of the plan, read from params/frontend.toml.
+The sizes are read from params/frontend.toml.
 
-======  ===============================  =====================================================
-Device  Kit device                       Size (W / L in um)
-======  ===============================  =====================================================
-D1      sky130_fd_pr__diode_pw2nd_05v5   6 x 6 drawn, anode VSS, cathode PD
-MR      sky130_fd_pr__nfet_01v8          0.42 / 0.15, VRST to PD
-M1      sky130_fd_pr__pfet_01v8          two units of 3 / 3, each drawn as two 1.5 / 3 fingers
-M2      sky130_fd_pr__pfet_01v8          as M1
-MD      sky130_fd_pr__pfet_01v8          1.5 / 3, one end dummy at each end of the pair row
-M3, M4  sky130_fd_pr__nfet_01v8          1 / 8
-M5      sky130_fd_pr__pfet_01v8          ten units of 0.42 / 4
-M6      sky130_fd_pr__nfet_01v8          0.42 / 3.36
-M7      sky130_fd_pr__pfet_01v8          five units of 0.42 / 4
-M8, M9  nfet_01v8, pfet_01v8             0.42 / 0.15
-======  ===============================  =====================================================
+========  ===============================  =======================================================
+Device    Kit device                       Size (W / L in um)
+========  ===============================  =======================================================
+D1        sky130_fd_pr__diode_pw2nd_05v5   6 x 6 drawn, anode VSS, cathode PD
+C_1, C_2  sky130_fd_pr__cap_mim_m3_1       5 x 5 each, top plate PD, bottom plate VSS
+MR        sky130_fd_pr__nfet_01v8          0.42 / 0.15, VRST to PD
+M1        sky130_fd_pr__pfet_01v8          two units of 3.5 / 3, each drawn as two 1.75 / 3 fingers
+M2        sky130_fd_pr__pfet_01v8          as M1
+MD        sky130_fd_pr__pfet_01v8          1.75 / 3, one end dummy at each end of the pair row
+M1C, M2C  sky130_fd_pr__pfet_01v8          two units of 1 / 0.5 each, gate on VSS
+M3, M4    sky130_fd_pr__nfet_01v8          2 / 8
+M5        sky130_fd_pr__pfet_01v8          ten units of 0.42 / 4
+MDC       sky130_fd_pr__pfet_01v8          2 / 4, gate VBP, source, drain and well on VDD
+M6        sky130_fd_pr__nfet_01v8          0.42 / 1.68
+M7        sky130_fd_pr__pfet_01v8          five units of 0.42 / 4
+M8, M9    nfet_01v8, pfet_01v8             0.42 / 0.15
+========  ===============================  =======================================================
 
 Layout
 ------
 
-The cell is 34.57 um by 11.005 um, 380.44 um2. The upper band is an n-well with the input-pair row, drawn as dummy, A, B, B, A, dummy, where each unit's two fingers share their drain so that every unit and the row itself end on the tail. The dummies' sources and drains are on the tail and their gates on VDD. The lower band holds the photodiode in the bottom left corner with the reset switch beside it, and the nfets, in one p+ ring tied to VSS. The n-well continues down at the right, with the tail and second-load units under one bias gate and the inverter pfet, inside one L-shaped n+ ring tied to VDD. M3 and M4 are stacked under one gate. Routing uses li1, met1 and met2, and leaves met3 and above to the array. No metal lies on the photodiode.
+The cell is 34.87 um by 11.255 um, 392.52 um2. The upper band is an n-well with the input-pair row, drawn as dummy, A, B, B, A, dummy, where each unit's two fingers share their drain so that every unit and the row itself end on the tail. M2's gate contacts and PD's li bar lie below the row, VREF's above it. The tail and casc2 buses run on met1 over the row, and casc1 rises on met2 to a bus above it.
+
+The lower band holds the photodiode in the bottom left corner with the reset switch beside it, and the nfets, in one p+ ring tied to VSS. M3 lies at the bottom and M4 above it under one gate, drains on the right, and M6 with M8 sits above M4, so that stage1 runs a few micrometres from M4's drain to M6's gate. The well continues down at the right inside an L-shaped n+ ring tied to VDD. It holds the cascodes as a column next to the p ring, in the order A, B, B, A of the pair's units, the inverter pfet above them, and the tail, second-load and decoupling units under one bias gate.
+
+A met3 plate tied to VSS covers the comparator from the loads to the right ring. The two MiM top plates sit on it over the well, and reach PD through met4 and a via stack at the first of M2's gate contacts. The plate shields every wire below it from PD's met4. Between PD's li bar and the stage2 and OUT lines, a met1 and a met2 line tied to VSS run along the gap between the two rings. Routing otherwise uses li1, met1 and met2. Nothing but the photodiode's own contact column and the li that joins it to the reset switch lies over the photodiode.
+
+The extracted coupling from PD is 0.020 fF to stage1, 0.022 fF to stage2 and 0.011 fF to OUT, against a bound of 0.05 fF that tests/test_checks.py holds. Its coupling to VDD is 2.98 fF and to VSS 6.37 fF. These are from ``signoff extract signoff/frontend.toml`` on the layout that the sign-off run below checked.
 
 Operating point
 ---------------
 
-At 1.8 V the front end draws 0.40 uA with PD above VREF and 0.60 uA with PD below it, where the second stage conducts. The tail node sits at 1.24 V to 1.44 V over the five corners at 1.8 V. At sf_cold and 1.62 V the tail device keeps 0.213 V across it, against a saturation voltage of about 0.1 V. The falling edge of RST leaves a pedestal of 2.97 mV to 5.04 mV, and C_PD near the reset level is 73.6 fF to 94.4 fF. These figures are from the supply and pwm benches in the sign-off run named below, except the headroom at 1.62 V, which is from the supply bench run at each corner's own supply with catpix.spice.runner on the schematic.
+At 1.8 V the front end draws 0.39 uA to 0.40 uA with PD above VREF and 0.60 uA with PD below it, where the second stage conducts. The tail node sits at 1.22 V to 1.44 V over the five corners at 1.8 V. At sf_cold and 1.62 V, with PD at VREF, the tail device keeps 0.228 V across it and the input pair 0.232 V, against saturation voltages of about 0.1 V (runner, schematic and extracted netlist alike). The falling edge of RST leaves a pedestal of 1.2 mV to 2.2 mV, and C_PD near the reset level is 175 fF to 229 fF. The reset switch's bandwidth on C_PD is 65 MHz to 333 MHz. The other figures are from the supply, pwm and ktc benches in the sign-off run named below.
 
 Specification
 -------------
 
-Every row is judged on the extracted netlist at tt (1.8 V, 27 C), ss (1.62 V, 85 C), ss_cold (1.62 V, -40 C), sf_cold (sf, 1.62 V, -40 C) and ff (1.98 V, -40 C), the offset over 40 mismatch samples at each. The figures are from ``signoff run signoff/frontend.toml`` (signoff 1.6c) on 2026-12-22, the run that CI repeats on every commit.
+Every row is judged on the extracted netlist, with resistance and capacitance, at tt (1.8 V, 27 C), ss (1.62 V, 85 C), ss_cold (1.62 V, -40 C), sf_cold (sf, 1.62 V, -40 C) and ff (1.98 V, -40 C), the offset over 40 mismatch samples at each. The figures are from ``signoff run signoff/frontend.toml`` (signoff 1.6c) on 2026-12-23, whose verdict was SIGNOFF PASS, the run that CI repeats on every commit.
 
-==============  ==================  =============  ================  ======
-Row             Limit               Worst          Range             Status
-==============  ==================  =============  ================  ======
-offset_sigma    at most 3 mV        2.424 mV, ss   2.321 to 2.424    met
-supply_current  at most 2 uA        0.600 uA, ss   0.596 to 0.600    met
-crossing_delay  at most 0.95 us     1.744 us, ss   1.476 to 1.744    missed
-ktc_noise       at most 0.5 mV rms  0.222 mV, ss   0.182 to 0.222    met
-area            at most 400 um2     380.44 um2     one value         met
-reset_settling  at most 1 mV        0.0074 mV, ff  0.0021 to 0.0074 met
-==============  ==================  =============  ================  ======
+==============  ==================  ==================  ================  ======
+Row             Limit               Worst               Range             Status
+==============  ==================  ==================  ================  ======
+offset_sigma    at most 3 mV        1.858 mV, ss        1.793 to 1.858    met
+supply_current  at most 2 uA        0.599 uA, ss        0.595 to 0.599    met
+crossing_delay  at most 0.95 us     0.834 us, ss        0.641 to 0.834    met
+ktc_noise       at most 0.5 mV rms  0.145 mV, tt        0.114 to 0.145    met
+area            at most 400 um2     392.52 um2          one value         met
+reset_settling  at most 1 mV        0.130 mV, ss_cold   0.005 to 0.130    met
+==============  ==================  ==================  ================  ======
 
-The crossing delay is measured with PD floating and discharged by a photocurrent set to 0.3 V per 95 us near VREF, as in the pixel. As PD nears VREF, the first-stage output rises and its gate-drain overlap with M2 pushes PD back up, so PD slows from 3.16 mV/us to about 2.7 mV/us over its last 20 mV and the crossing is late by roughly the kicked charge divided by I_ph. The schematic gives 1.05 us to 1.22 us, and extraction adds 0.6 fF of wiring between PD and the first-stage output. The miss stands on the open-item list. With PD held through the closed reset switch, the schematic gives 0.48 us to 0.60 us, which is how the plan's 0.51 us to 0.63 us were obtained.
+A sigma from 40 samples scatters by about 11 %, and each change of the layout renumbers the extracted devices, so that each device draws other numbers under the same seeds. The layouts on the way to this one read 1.95 mV to 2.70 mV with the same design of the comparator. 200 samples of the extracted netlist at tt give 2.24 mV, and the schematic's device weights 2.24 mV, which is the figure to plan with.
 
-The pwm bench also prints t_int (97.1 us to 113.9 us at 280 pA), the charge between the effective reset level and VREF (26.4 fC to 31.0 fC) and the dark current (0.08 pA at tt, 25.5 pA at ss, about 1 fA in the cold corners).
+Both planted comparator faults are caught: one tail unit left gives 2.76 us to 3.44 us, and a quarter-area input pair 4.00 mV to 4.03 mV. The quarter pair's own sigma is about 3.5 mV (200 samples of its extracted netlist at tt), so its 40-sample reading depends on the draws. In two earlier layouts of the same design it read 2.71 mV to 2.73 mV and was not caught.
+
+The crossing delay misses the 0.7 us that the sizer of Release 0.1 aims for at tt (0.751 us) and ss (0.834 us). The comparator is now limited by its own lag rather than by the kick: a larger capacitor (three units of 4.8 x 5.5 um) left the delay at ss unchanged on an earlier layout, and twelve tail units with six in M7 gave 0.745 us at ss and 0.678 us at tt after extraction of an earlier layout of this design, at 0.72 uA. The tail stays at ten units here, because the tail_tenth fault is defined on ten.
+
+The crossing
+------------
+
+The ramp bench lets PD float and discharges it with a photocurrent scaled to 0.3 V in 95 us between 40 mV and 20 mV above VREF. It prints the delay from PD's crossing of VREF and from the extrapolated crossing, where the line through those two points reaches VREF, and delay_us is the larger. The cascodes leave a small kick of the other sense: PD speeds up to about 3.2 mV/us over its last 20 mV, so the delay from the crossing is the larger, by 0.05 us to 0.13 us. On the landed design, which PD's stall delayed, the extrapolated reading was the larger by 0.32 us to 0.44 us.
+
+A second case steps VDD up by 10 mV 20 us after reset, with VREF a fixed fraction of VDD as a tap of the trim DAC gives it. PD then moves up by 1.39 mV to 1.63 mV and VREF by 1.01 mV to 1.23 mV, and the crossing moves later by 0.024 us to 0.161 us (0.19 % of t_int at ff). PD follows VDD through its wiring (2.98 fF), through M2's gate-to-well capacitance and through the pair's common source, which the body effect lifts with VDD and which couples to PD through M2's gate-to-source capacitance. The wiring alone predicts a shift of the other sense. The hand calculation in tests/test_benches.py with all three terms gives 1.35 mV for PD's step at tt against the bench's 1.49 mV, and a shift of 0.074 us against 0.094 us.
+
+OUT rises once. The ramp bench prints OUT's lowest level in the 20 us after its edge, and tests/test_benches.py holds it above VDD/2 at every corner on the schematic and the extracted netlist. Before the decoupling pfet was added, the second stage's fall pulled VBP down through M7's gate-drain capacitance, the tail current jumped, and the tail node pushed PD back above VREF. OUT then fell again 0.14 us to 0.16 us after its edge on the schematic at sf_cold and ff, and after extraction at ff in one sign-off run.
+
+Study of the kick
+-----------------
+
+Each row below is the schematic netlist of one parameter file in params/study/, run at the five locked corners by the command in its last column. The delay and the VDD-step shift come from the ramp bench, the sigma from 40 fixed-seed mismatch samples of the offset bench at every corner, and the systematic offset from the same bench without mismatch. The area is the estimate of catpix/layout/rules.py; only the chosen design is drawn. The schematic has no junction areas and no wiring, so its delays lie 0.18 us to 0.22 us under the extracted ones (the last row against the sign-off run). The study ran on 2026-12-23 on the commit that the sign-off run checked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Delay tt (us)
+     - Delay ss (us)
+     - Delay ss_cold (us)
+     - Delay sf_cold (us)
+     - Delay ff (us)
+     - Offset sigma tt (mV)
+     - Offset sigma, worst (mV)
+     - Supply at 1.8 V (uA)
+     - Area estimate (um2)
+     - Systematic offset, worst (mV)
+     - kT/C noise, worst (mV)
+     - VDD-step shift, worst (us)
+     - Command
+   * - landed
+     - 1.528
+     - 1.535
+     - 1.430
+     - 1.457
+     - 1.485
+     - 2.66
+     - 2.70 (ss)
+     - 0.599
+     - 380.4
+     - -0.04 (ss_cold)
+     - 0.223 (ss)
+     - +0.556 (sf_cold)
+     - ``python -m catpix study params/study/landed.toml --samples 40 --out build/study``
+   * - cascode
+     - 0.879
+     - 0.983
+     - 0.820
+     - 0.780
+     - 0.746
+     - 2.91
+     - 2.96 (ss)
+     - 0.599
+     - 380.4
+     - -0.03 (ss_cold)
+     - 0.224 (ss)
+     - +0.550 (sf_cold)
+     - ``python -m catpix study params/study/cascode.toml --samples 40 --out build/study``
+   * - cascode_pfet_3
+     - 0.674
+     - 0.760
+     - 0.611
+     - 0.602
+     - 0.588
+     - 2.27
+     - 2.31 (ss)
+     - 0.599
+     - 414.1
+     - -0.03 (ss_cold)
+     - 0.168 (ss)
+     - +0.173 (tt)
+     - ``python -m catpix study params/study/cascode_pfet_3.toml --samples 40 --out build/study``
+   * - cascode_pfet_4
+     - 0.647
+     - 0.714
+     - 0.591
+     - 0.567
+     - 0.560
+     - 2.27
+     - 2.31 (ss)
+     - 0.599
+     - 425.1
+     - -0.03 (ss_cold)
+     - 0.144 (ss)
+     - +0.048 (ff)
+     - ``python -m catpix study params/study/cascode_pfet_4.toml --samples 40 --out build/study``
+   * - cascode_mim_5
+     - 0.679
+     - 0.739
+     - 0.612
+     - 0.614
+     - 0.797
+     - 2.27
+     - 2.31 (ss)
+     - 0.599
+     - 380.4
+     - -0.03 (ss_cold)
+     - 0.174 (ss)
+     - +0.200 (sf_cold)
+     - ``python -m catpix study params/study/cascode_mim_5.toml --samples 40 --out build/study``
+   * - cascode_mim_7
+     - 0.643
+     - 0.717
+     - 0.602
+     - 0.577
+     - 0.564
+     - 2.27
+     - 2.31 (ss)
+     - 0.599
+     - 380.4
+     - -0.03 (ss_cold)
+     - 0.149 (ss)
+     - +0.063 (ff)
+     - ``python -m catpix study params/study/cascode_mim_7.toml --samples 40 --out build/study``
+   * - cascode_diode_8
+     - 0.920
+     - 0.755
+     - 0.633
+     - 0.800
+     - 0.781
+     - 2.91
+     - 2.96 (ss)
+     - 0.599
+     - 449.6
+     - -0.03 (ss_cold)
+     - 0.187 (ss)
+     - +0.344 (sf_cold)
+     - ``python -m catpix study params/study/cascode_diode_8.toml --samples 40 --out build/study``
+   * - cascode_diode_10
+     - 0.654
+     - 0.711
+     - 0.605
+     - 0.609
+     - 0.590
+     - 2.91
+     - 2.96 (ss)
+     - 0.599
+     - 546.8
+     - -0.03 (ss_cold)
+     - 0.158 (ss)
+     - +0.182 (sf_cold)
+     - ``python -m catpix study params/study/cascode_diode_10.toml --samples 40 --out build/study``
+   * - loads_2x8
+     - 0.541
+     - 0.617
+     - 0.482
+     - 0.457
+     - 0.463
+     - 2.02
+     - 2.04 (ss)
+     - 0.599
+     - 380.4
+     - -0.08 (ss_cold)
+     - 0.149 (ss)
+     - +0.063 (ff)
+     - ``python -m catpix study params/study/loads_2x8.toml --samples 40 --out build/study``
+   * - pair_wide
+     - 0.560
+     - 0.634
+     - 0.485
+     - 0.471
+     - 0.460
+     - 1.80
+     - 1.81 (ss)
+     - 0.599
+     - 406.4
+     - -0.08 (ss_cold)
+     - 0.143 (ss)
+     - +0.192 (sf_cold)
+     - ``python -m catpix study params/study/pair_wide.toml --samples 40 --out build/study``
+   * - tail_14
+     - 0.562
+     - 0.615
+     - 0.519
+     - 0.517
+     - 0.504
+     - 2.17
+     - 2.21 (ss)
+     - 0.838
+     - 402.6
+     - -0.03 (ss_cold)
+     - 0.148 (ss)
+     - +0.063 (ff)
+     - ``python -m catpix study params/study/tail_14.toml --samples 40 --out build/study``
+   * - chosen_tail_12
+     - 0.487
+     - 0.547
+     - 0.435
+     - 0.410
+     - 0.396
+     - 2.33
+     - 2.36 (ss)
+     - 0.718
+     - 408.3
+     - -0.08 (ss_cold)
+     - 0.145 (ss)
+     - +0.101 (ff)
+     - ``python -m catpix study params/study/chosen_tail_12.toml --samples 40 --out build/study``
+   * - frontend
+     - 0.552
+     - 0.628
+     - 0.470
+     - 0.454
+     - 0.459
+     - 2.36
+     - 2.39 (ss)
+     - 0.599
+     - 389.1
+     - -0.08 (ss_cold)
+     - 0.146 (ss)
+     - +0.101 (ff)
+     - ``python -m catpix study params/frontend.toml --samples 40 --out build/study``
+
+The landed design and the cascodes alone miss the 0.95 us row. Every capacitor brings the delay under it, and beyond about 100 fF more capacitance buys little, because the first stage's own lag then sets the delay. The candidates differ in area and in the supply step. A pfet gate capacitor needs an n-well of its own tied to VSS and 1.27 um from the VDD well, which takes the block past 400 um2. A larger photodiode gives about 1 fF per um2 and takes 70 um2 to 170 um2 more. A MiM capacitor takes no silicon area, because it lies over the comparator, but it occupies met3 and met4 there. The design uses two 5 x 5 um MiM units, about 100 fF.
+
+The lag is set by the first stage's transconductance and the capacitance on stage1, which the gate of M6 dominates. Loads of 2 / 8 in place of 1 / 8 let M6 shrink to 0.42 / 1.68 at the same W/L as M4, which lowers the delay by 0.1 us, and lower the loads' share of the offset (the loads_2x8 row). Fingers of 1.75 um in place of 1.5 um lower the offset further, from 2.36 mV to 2.24 mV by the schematic's device weights, for 8.6 um2. A 2.25 um finger (the pair_wide row) would take the block past 400 um2 once drawn. More tail current shortens the lag (the tail_14 and chosen_tail_12 rows) at the cost of supply current, of area beyond 400 um2 by the estimate, and of the tail_tenth fault's definition. The cascodes are 1 / 0.5 um, narrower than the plan's 1.5 / 0.5 um, which lowered the delay at ss after extraction by 0.02 us. Longer cascodes (1 / 1 to 1 / 2 um) moved M2's drain by 7 mV to 9 mV in place of 10 mV near the trip and left the delay on the schematic unchanged.
+
+Extraction with resistance
+--------------------------
+
+The sign-off configuration extracts resistance and capacitance. Against capacitance alone on the same layout (``signoff run signoff/frontend.toml --only spec`` on a copy of the same commit with parasitics = "c"), offset_sigma, supply_current and area moved by less than 0.2 % and crossing_delay by up to 1.9 %. reset_settling rose from 0.003 mV to 0.008 mV to 0.005 mV to 0.130 mV, because the resistance of the photodiode's diffusion slows the reset of its far side, and ktc_noise rose by 5 % to 18 %. Every row still holds.
+
+ktc_noise needed a change of its bench. Integrated from 1 Hz to 100 GHz on the PD port, the resistance of the photodiode's diffusion and of the wiring adds the thermal noise of its own pieces, and the figure rose from 0.15 mV to 0.47 mV to 0.58 mV, although the charge that the reset switch leaves on PD is still kT over the total capacitance. The ktc bench therefore integrates up to ten times the reset switch's bandwidth, which it finds from an AC run first. That band holds 97 % of the sampled noise, and gives 0.114 mV to 0.145 mV after extraction.
+
+Two more benches changed with the design. The offset bench finds the trip point by bisection between VREF - 30 mV and VREF + 30 mV, to 4 nV. The cascoded first stage made every point of the old 600-point DC sweep start a gmin stepping in ngspice's compatibility mode, so that one run took 40 s on the extracted netlist where the bisection takes 6 s. The pwm bench uses 700 pA and 1.4 nA, so that t_int stays near 90 us with the larger C_PD.
+
+The pwm bench prints t_int (83.0 us to 103.3 us at 700 pA), the charge between the effective reset level and VREF (57.7 fC to 71.8 fC) and the dark current (0.08 pA at tt, 25.2 pA at ss, about 1 fA in the cold corners).
