@@ -76,7 +76,7 @@ The plan of the front end was reviewed before any design work, and each finding 
      - Units of one width against a diode of another mirror by the wrong ratio, because the threshold depends on width.
      - high
      - Every mirror counts 0.42 / 4 units, the bias diode too.
-     - tests/test_benches.py: I(M5) / I(bias) is 4.89 to 4.96 against 5, and I(M7) / I(bias) 2.488 to 2.498 against 2.5, at every locked corner on the schematic.
+     - tests/test_benches.py: I(M5) / I(bias) is 4.89 to 4.96 against 5, and I(M7) / I(bias) 2.489 to 2.498 against 2.5, at every locked corner on the schematic.
    * - DR14
      - M6 tripped early, and with a strong tail the delay went negative.
      - high
@@ -153,7 +153,7 @@ A second reading of the plan raised four cases. Each was run on the shortest ben
    * - R2-2
      - reset_error_mv read as PD minus VRST is negative after an incomplete reset from a discharged PD, so the max-only row would pass a reset that failed by 100 mV.
      - The pwm bench now prints the magnitude. tests/test_benches.py cuts the reset short from 0 V and from 0.8 V.
-     - Held and fixed: the cut resets give 125.5 mV below and 180.9 mV above VRST with the larger C_PD, both printed as positive errors, and the full reset gives 0.005 mV to 0.130 mV in sign-off.
+     - Held and fixed: the cut resets give 131.1 mV below and 183.5 mV above VRST with the larger C_PD, both printed as positive errors, and the full reset gives 0.005 mV to 0.130 mV in sign-off.
    * - R2-3
      - An array that varies only the offset is corrected exactly by one gain from a flat field, so the calibration's residual would be zero by construction.
      - Not run: the behavioural array is not built. The rule stands in the reason of catpix:calibration:residual: each pixel carries the extracted dark current at the corner's temperature, the crossing delay as a function of the slope and C_PD(V), and the residual is the worst over at least four photocurrents other than the flat field's, over two decades, at every corner.
@@ -180,7 +180,7 @@ The block follows the plan's revision with these changes, each measured on the b
 Open misses
 -----------
 
-The two-slope C_PD lies 15 % to 17 % below the C_PD that the kT/C noise implies on the schematic and 7 % to 28 % above it on the extracted netlist, at tt and ss, against DR4's 5 %. The ktc bench's band holds 97 % of the sampled noise, and after extraction the resistance of the photodiode's diffusion adds noise of its own pieces, so the two checks do not see one C_PD. The case stays in tests/test_benches.py as an expected failure and on the open-item list as catpix:miss:dr4_cpd_against_noise.
+The two-slope C_PD lies 15 % to 16 % below the C_PD that the kT/C noise implies on the schematic at tt and ss, and 7.7 % below it at ss on the extracted netlist, against DR4's 5 %. The extracted netlist at tt agrees within 2.6 %. The ktc bench's band holds 97 % of the sampled noise, and after extraction the resistance of the photodiode's diffusion adds noise of its own pieces, so the two checks do not see one C_PD. The case stays in tests/test_benches.py as an expected failure and on the open-item list as catpix:miss:dr4_cpd_against_noise.
 
 The decision loop of DR19 gives 1.11 us at tt on the extracted netlist against the ramp bench's 0.68 us. Its coupling-free lag alone is 0.82 us, because stage1 already rises when PD passes VREF, and the tail's 7 mV rise up to the OUT edge comes mostly near the trip, so that Cc taken there overstates the feedback over the rise. The case stays as an expected failure and on the open-item list as catpix:miss:dr19_loop_against_ramp. The sizer's delay budget must be fitted on the ramp bench, which that row's reason says.
 

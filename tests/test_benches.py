@@ -273,22 +273,26 @@ def pair(fets, gate):
     return devices
 
 
+def pair_values(fets, value) -> dict[str, float]:
+    """The input pair's small-signal values at balance, summed over the fingers of a side."""
+    m1, m2 = pair(fets, "VREF"), pair(fets, "PD")
+    return {"gm1": sum(value(device, "gm") for device in m1),
+            "gm2": sum(value(device, "gm") for device in m2),
+            "gmb": sum(value(device, "gmbs") for device in m1 + m2),
+            "cgs2": -sum(value(device, "cgs") for device in m2),
+            "cgb2": -sum(value(device, "cgb") for device in m2)}
+
+
 @pytest.mark.extracted
 def test_vdd_step_against_hand_calculation(extracted_ramp, balance):
     found, fets, value = balance
     ramp = extracted_ramp
     slope = ramp["slope_mv_us"] * 1e3
     c_ramp = ramp["iph_pa"] * 1e-12 / slope
-    m1, m2 = pair(fets, "VREF"), pair(fets, "PD")
+    values = pair_values(fets, value)
     vref_gain = ramp["vdd_step_vref_mv"] / 10
-    gain = loop.supply_gain(
-        found.coupling("PD", "VDD") * 1e-15,
-        -sum(value(device, "cgb") for device in m2),
-        -sum(value(device, "cgs") for device in m2),
-        sum(value(device, "gm") for device in m1),
-        sum(value(device, "gm") for device in m2),
-        sum(value(device, "gmbs") for device in m1 + m2),
-        vref_gain, c_ramp)
+    gain = loop.supply_gain(found.coupling("PD", "VDD") * 1e-15, values["cgb2"], values["cgs2"],
+                            values["gm1"], values["gm2"], values["gmb"], vref_gain, c_ramp)
     step_mv = gain * 10
     assert relative_error(ramp["vdd_step_pd_mv"], step_mv, "PD's step") <= HAND_TOLERANCE, (
         ramp["vdd_step_pd_mv"], step_mv)
@@ -309,10 +313,8 @@ def test_decision_loop_against_ramp(extracted_ramp, balance):
     ramp = extracted_ramp
     slope = ramp["slope_mv_us"] * 1e3
     c_pd = ramp["iph_pa"] * 1e-12 / slope
-    m1, m2 = pair(fets, "VREF"), pair(fets, "PD")
-    gm1 = sum(value(device, "gm") for device in m1)
-    gm2 = sum(value(device, "gm") for device in m2)
-    gmb = sum(value(device, "gmbs") for device in m1 + m2)
+    values = pair_values(fets, value)
+    gm1, gm2, gmb = values["gm1"], values["gm2"], values["gmb"]
 
     # C1: the second stage's gate, the junctions and overlaps of the drains on stage1,
     # and stage1's wiring
@@ -328,7 +330,7 @@ def test_decision_loop_against_ramp(extracted_ramp, balance):
     # common source's share of PD's own movement, over the first stage's rise. M2's drain
     # under its cascode moves about 10 mV on 1 fF, a hundredth of the tail's share, and is
     # left out, because the ramp bench also serves designs without that node.
-    c_tail = -sum(value(device, "cgs") for device in m2) + found.coupling("PD", "tail") * 1e-15
+    c_tail = values["cgs2"] + found.coupling("PD", "tail") * 1e-15
     pd_rise = -ramp["pd_fall_mv"] * 1e-3
     tail_kick = ramp["tail_rise_mv"] * 1e-3 - gm2 / (gm1 + gm2 + gmb) * pd_rise
     swing = ramp["stage1_rise_v"]
@@ -396,12 +398,16 @@ def test_ktc_against_reset_capacitance(levels):
         ktc["noise_mv"], ktc_mv(pwm["cpd_reset_ff"], temperature))
 
 
-# listed as catpix:miss:dr4_cpd_against_noise in signoff/pending
-@pytest.mark.xfail(strict=True, reason="two-slope C_PD sits 7 % to 28 % from kT/noise^2; "
-                   "catpix:miss:dr4_cpd_against_noise")
+# listed as catpix:miss:dr4_cpd_against_noise in signoff/pending; extracted at tt passes
+DR4_MISSES = {("schematic", "tt"), ("schematic", "ss"), ("extracted", "ss")}
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_two_slope_cpd_against_noise_capacitance(levels, corner):
+def test_two_slope_cpd_against_noise_capacitance(levels, corner, request):
     pwm, ktc = levels[f"pwm-{corner}"], levels[f"ktc-{corner}"]
+    if (pwm.run.name.rsplit("-", 1)[1], corner) in DR4_MISSES:
+        request.applymarker(pytest.mark.xfail(strict=True, reason=(
+            "two-slope C_PD sits 8 % to 16 % from kT/noise^2; catpix:miss:dr4_cpd_against_noise")))
     temperature = ktc.run.corner.temp
     assert cpd_agrees(pwm["cpd_reset_ff"], ktc["noise_mv"], temperature), (
         pwm["cpd_reset_ff"], noise_capacitance_ff(ktc["noise_mv"], temperature))
