@@ -270,6 +270,12 @@ def summarise(results: Mapping[tuple[str, str, int | None], Result], corners: li
 
 # report
 
+def _area_text(result: Mapping[str, Any], unit: str = "") -> str:
+    if result["area_um2"] is None:
+        return f"not estimated: {result['area_error']}"
+    return f"{result['area_um2']:.1f}{unit}"
+
+
 def describe(result: Mapping[str, Any]) -> str:
     """The result as lines for the terminal."""
     corners = list(result["delay_us"])
@@ -282,8 +288,7 @@ def describe(result: Mapping[str, Any]) -> str:
     offset = result["systematic_offset_worst"]
     noise = result["ktc_noise_worst"]
     shift = result["vdd_step_shift_worst"]
-    area = (f"{result['area_um2']:.1f} um2" if result["area_um2"] is not None
-            else f"not estimated ({result['area_error']})")
+    area = _area_text(result, " um2")
     return "\n".join([
         f"study {result['name']}: {result['params']}, schematic {result['netlist']}, "
         f"{result['samples']} mismatch samples per corner",
@@ -313,8 +318,7 @@ def cells(result: Mapping[str, Any]) -> list[str]:
     offset = result["systematic_offset_worst"]
     noise = result["ktc_noise_worst"]
     shift = result["vdd_step_shift_worst"]
-    area = (f"{result['area_um2']:.1f}" if result["area_um2"] is not None
-            else f"not estimated: {result['area_error']}")
+    area = _area_text(result)
     return ([result["name"]]
             + [f"{value:.3f}" for value in result["delay_us"].values()]
             + [f"{result['offset_sigma_tt_mv']:.2f}",

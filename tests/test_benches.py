@@ -273,6 +273,12 @@ def pair(fets, gate):
     return devices
 
 
+def ramp_slope(ramp) -> tuple[float, float]:
+    """PD's slope on the ramp in V/s, and the capacitance that the photocurrent sees there."""
+    slope = ramp["slope_mv_us"] * 1e3
+    return slope, ramp["iph_pa"] * 1e-12 / slope
+
+
 def pair_values(fets, value) -> dict[str, float]:
     """The input pair's small-signal values at balance, summed over the fingers of a side."""
     m1, m2 = pair(fets, "VREF"), pair(fets, "PD")
@@ -287,8 +293,7 @@ def pair_values(fets, value) -> dict[str, float]:
 def test_vdd_step_against_hand_calculation(extracted_ramp, balance):
     found, fets, value = balance
     ramp = extracted_ramp
-    slope = ramp["slope_mv_us"] * 1e3
-    c_ramp = ramp["iph_pa"] * 1e-12 / slope
+    slope, c_ramp = ramp_slope(ramp)
     values = pair_values(fets, value)
     vref_gain = ramp["vdd_step_vref_mv"] / 10
     gain = loop.supply_gain(found.coupling("PD", "VDD") * 1e-15, values["cgb2"], values["cgs2"],
@@ -311,8 +316,7 @@ def test_vdd_step_against_hand_calculation(extracted_ramp, balance):
 def test_decision_loop_against_ramp(extracted_ramp, balance):
     found, fets, value = balance
     ramp = extracted_ramp
-    slope = ramp["slope_mv_us"] * 1e3
-    c_pd = ramp["iph_pa"] * 1e-12 / slope
+    slope, c_pd = ramp_slope(ramp)
     values = pair_values(fets, value)
     gm1, gm2, gmb = values["gm1"], values["gm2"], values["gmb"]
 

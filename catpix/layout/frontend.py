@@ -496,7 +496,6 @@ def draw(params: FrontEndParams) -> Canvas:
 
     # PD: from the B bar along met1 to the reset switch
     mcon(canvas, pd_x, pd_y)
-    pd_drop_x = (pd_cut[0] + pd_cut[2]) // 2 // r.GRID * r.GRID
     pd_drop_y = (pd_cut[1] + pd_cut[3]) // 2 // r.GRID * r.GRID
     mcon(canvas, pd_drop_x, pd_drop_y, horizontal=False)
     canvas.box("met1", pd_drop_x - half, pd_y - half, pd_x + half, pd_y + half)
