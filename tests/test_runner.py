@@ -1,7 +1,11 @@
+import math
+import os
+import re
 from pathlib import Path
 
 import pytest
 
+from catpix.params import Corner
 from catpix.spice import runner
 from catpix.spice.runner import BenchError, Run, SimulationError
 
@@ -187,3 +191,241 @@ def test_seeds_are_fixed_by_sample():
     assert first["difference_na"] == again["difference_na"]
     assert first["difference_na"] != other["difference_na"]
     assert first["difference_na"] != 0
+
+
+# cards that would override the kit, the temperature or the supply
+
+CASES = runner.ROOT / "tests" / "cases" / "runner"
+
+
+@pytest.mark.parametrize("card, message", [
+    (".lib nokit.lib tt", "supplies its own models"),
+    (".include nokit.spice", "supplies its own models"),
+    (".inc nokit.spice", "supplies its own models"),
+    (".model nokit_nfet nmos", "supplies its own models"),
+    (".temp 85", "supplies its own models"),
+    (".options temp=85", "supplies its own models"),
+    (".param vdd=1.8", "sets vdd"),
+    (".PARAM VDD=1.8", "sets vdd"),
+    (".param  Vdd =  1.8", "sets vdd"),
+    (".param a=1 vdd = 1.8", "sets vdd"),
+    (".param a=1, vdd=1.8", "sets vdd"),
+    (".param a={vdd/2} vdd=1.8", "sets vdd"),
+    (".csparam vdd=1.8", "sets vdd"),
+])
+def test_deck_card_that_overrides_the_runner_is_refused(card, message):
+    deck = DIVIDER.replace("V1 top", f"{card}\nV1 top")
+    with pytest.raises(BenchError, match=rf"own-card: deck line 2 \({re.escape(card)}\) {message}"):
+        runner.compose(Run("own-card", deck, runner.corner("ss")))
+
+
+def test_vdd_on_a_continuation_line_is_refused():
+    deck = DIVIDER.replace("V1 top", ".param a=1\n+ vdd=1.8\nV1 top")
+    with pytest.raises(BenchError, match=r"continued: deck line 2 .*vdd=1.8.*sets vdd"):
+        runner.compose(Run("continued", deck, tt()))
+
+
+@pytest.mark.parametrize("params, message", [
+    ({"vdd": "1.8"}, "params key vdd sets vdd"),
+    ({"VDD": "1.8"}, "params key VDD sets vdd"),
+    ({"a": "1 vdd=1.8"}, "params line 1 .* sets vdd"),
+    ({"a": "1\n.temp 85"}, "params line 2 .* own models or temperature"),
+    ({"a b": "1"}, "params key 'a b' is not a parameter name"),
+])
+def test_params_that_set_the_supply_are_refused(params, message):
+    with pytest.raises(BenchError, match=rf"own-params: {message}"):
+        runner.compose(Run("own-params", DIVIDER, tt(), params=params))
+
+
+@pytest.mark.parametrize("extra, message", [
+    ((".param vdd=1.8",), "sets vdd"),
+    ((".temp 85",), "own models or temperature"),
+    ((".lib nokit.lib tt",), "own models"),
+])
+def test_extra_lines_that_override_the_runner_are_refused(extra, message):
+    with pytest.raises(BenchError, match=rf"own-extra: extra line 1 .* {message}"):
+        runner.compose(Run("own-extra", DIVIDER, tt(), extra=extra))
+
+
+@pytest.mark.parametrize("card", [
+    ".param vddx=1",
+    ".param xvdd=1",
+    ".param vdd_half={vdd/2}",
+    ".csparam half={vdd/2}",
+    ".param a={vdd} b='vdd*2'",
+    ".option seed=3",
+])
+def test_cards_that_only_read_vdd_pass(card):
+    deck = DIVIDER.replace("V1 top", f"{card}\nV1 top")
+    assert card in runner.compose(Run("reads-vdd", deck, runner.corner("ss"))).splitlines()
+
+
+def test_params_that_only_read_vdd_pass():
+    text = runner.compose(Run("reads-vdd", DIVIDER, tt(), params={"vddx": "{vdd/2}"}))
+    assert ".param vddx={vdd/2}" in text.splitlines()
+
+
+def test_supply_comes_from_the_corner():
+    deck = DIVIDER.replace("V1 top", ".param vddx=1.8\n.csparam half={vdd/2}\nV1 top")
+    result = runner.simulate(Run("runner-corner-supply", deck, runner.corner("ss"),
+                                 expect=("mid_v",)))
+    assert result["mid_v"] == pytest.approx(0.81, rel=1e-6)
+
+
+# corners and limits files
+
+@pytest.mark.parametrize("case, message", [
+    ("vdd_bool", "corner tt has vdd = True"),
+    ("vdd_string", "corner tt has vdd = '1.8'"),
+    ("vdd_negative", "corner tt has vdd = -1.8"),
+    ("vdd_zero", "corner tt has vdd = 0"),
+    ("vdd_nan", "corner tt has vdd = nan"),
+    ("vdd_inf", "corner tt has vdd = inf"),
+    ("temp_string", "corner tt has temp = '27'"),
+    ("temp_bool", "corner tt has temp = False"),
+    ("temp_below_absolute_zero", "corner tt has temp = -400"),
+    ("temp_absolute_zero", r"corner tt has temp = -273\.15"),
+    ("temp_nan", "corner tt has temp = nan"),
+    ("temp_minus_inf", "corner tt has temp = -inf"),
+    ("vdd_missing", "corner tt is incomplete, it lacks key vdd"),
+    ("temp_missing", "corner tt is incomplete, it lacks key temp"),
+    ("name_missing", "corner 1 is incomplete, it lacks key name"),
+    ("name_not_a_string", "corner 1 has name = 7"),
+    ("name_with_space", "corner 1 has name = 'tt hot'"),
+    ("corner_twice", "corner tt is given twice"),
+    ("corner_not_a_list", "key corner must be an array"),
+    ("corner_not_a_table", "corner 1 must be a table"),
+    ("no_corners", r"has no \[\[corner\]\] rows"),
+    ("empty_corner_list", r"has no \[\[corner\]\] rows"),
+    ("garbled", "is not valid TOML"),
+    ("vdd_with_unit", "is not valid TOML"),
+    ("not_text", "is not valid TOML"),
+])
+def test_bad_corner_rows_are_refused(case, message):
+    path = CASES / f"{case}.toml"
+    with pytest.raises(BenchError, match=rf"{re.escape(str(path))}.*{message}"):
+        runner.corners(path)
+
+
+@pytest.mark.parametrize("case, key, value", [
+    ("vdd_just_above_zero", "vdd", 0.001),
+    ("temp_just_above_absolute_zero", "temp", -273.14),
+])
+def test_corner_just_inside_its_limit_passes(case, key, value):
+    corner = runner.corners(CASES / f"{case}.toml")["tt"]
+    assert getattr(corner, key) == value
+    assert type(corner.vdd) is float and type(corner.temp) is float
+
+
+@pytest.mark.parametrize("vdd, temp, message", [
+    (True, 27.0, "vdd = True"),
+    (0.0, 27.0, "vdd = 0.0"),
+    (1.8, "27", "temp = '27'"),
+    (1.8, -273.15, r"temp = -273\.15"),
+])
+def test_run_with_a_bad_corner_is_refused(vdd, temp, message):
+    corner = Corner(name="odd", process="tt", vdd=vdd, temp=temp)
+    with pytest.raises(BenchError, match=rf"run odd-corner: corner odd has {message}"):
+        runner.compose(Run("odd-corner", DIVIDER, corner))
+
+
+@pytest.mark.parametrize("sample", [-1, True, 1.5, "3"])
+def test_bad_sample_is_refused(sample):
+    with pytest.raises(BenchError, match=r"bad-sample: sample must be a whole number"):
+        runner.compose(Run("bad-sample", DIVIDER, tt(), sample=sample))
+
+
+def test_first_sample_passes():
+    assert f".option seed={runner.SEED_BASE}" in runner.compose(Run("sample", DIVIDER, tt(), sample=0))
+
+
+@pytest.mark.parametrize("name", ["", ".", "..", "../runs", "a/b", "with space", "-lead", "tt\n"])
+def test_bad_run_name_is_refused(name):
+    with pytest.raises(BenchError, match="run name"):
+        runner.folder(Run(name, DIVIDER, tt()))
+
+
+@pytest.mark.parametrize("name", ["a", "7", "runner-name.ok_1"])
+def test_good_run_name_passes(name):
+    assert runner.folder(Run(name, DIVIDER, tt())) == runner.RUNS / name
+
+
+def test_bad_run_name_is_refused_before_anything_is_written():
+    with pytest.raises(BenchError, match="'with space'"):
+        runner.simulate(Run("with space", DIVIDER, tt()))
+    assert not (runner.RUNS / "with space").exists()
+
+
+# hang guard, tool and kit
+
+def fake_ngspice(folder: Path, body: str) -> None:
+    folder.mkdir(exist_ok=True)
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\n{body}\n")
+    script.chmod(0o755)
+
+
+def ended(pid: int) -> bool:
+    stat = Path(f"/proc/{pid}/stat")
+    try:
+        return stat.read_text().rsplit(")", 1)[1].split()[0] == "Z"
+    except FileNotFoundError:
+        return True
+
+
+def test_default_guard_is_ten_normal_times():
+    run = Run("guard", DIVIDER, tt())
+    assert run.normal_s == runner.NORMAL_S
+    assert run.guard_s == 10 * runner.NORMAL_S
+
+
+def test_hang_is_ended_by_the_guard(tmp_path, monkeypatch):
+    tools = tmp_path / "bin"
+    fake_ngspice(tools, f'echo "Circuit: hanging"\nsleep 30 &\necho $! > {tmp_path}/child\n'
+                        f'echo $$ > {tmp_path}/parent\nexec sleep 30')
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    run = Run("runner-hang", DIVIDER, tt(), normal_s=0.1)
+
+    with pytest.raises(SimulationError, match=r"run runner-hang: ngspice on .*runner-hang/deck\.sp "
+                                              r".*hang guard of 1 s"):
+        runner.simulate(run)
+
+    for name in ("parent", "child"):
+        assert ended(int((tmp_path / name).read_text()))
+    assert "Circuit: hanging" in (runner.RUNS / "runner-hang" / "run.log").read_text()
+
+
+def test_missing_ngspice_is_named_and_keeps_the_last_run(tmp_path, monkeypatch):
+    runner.simulate(Run("runner-no-ngspice", DIVIDER, tt(), expect=("mid_v",)))
+    log = runner.RUNS / "runner-no-ngspice" / "run.log"
+    kept = log.read_text()
+
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    with pytest.raises(SimulationError, match=r"runner-no-ngspice: ngspice is not on PATH"):
+        runner.simulate(Run("runner-no-ngspice", DIVIDER, tt(), expect=("mid_v",)))
+    assert log.read_text() == kept
+
+
+def test_missing_kit_names_the_library(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    path = tmp_path / runner.LIBRARY
+    with pytest.raises(BenchError, match=rf"model library {re.escape(str(path))} does not exist"):
+        runner.simulate(Run("runner-no-kit", DIVIDER, tt()))
+
+
+def test_unset_kit_is_refused(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(BenchError, match="PDK_ROOT is not set"):
+        runner.simulate(Run("runner-no-kit", DIVIDER, tt()))
+
+
+@pytest.mark.parametrize("normal_s", [0, 0.0, -1.0, True, "30", None, math.nan, math.inf])
+def test_bad_normal_time_is_refused(normal_s):
+    with pytest.raises(BenchError, match=r"bad-normal: normal_s must be .* got"):
+        runner.compose(Run("bad-normal", DIVIDER, tt(), normal_s=normal_s))
+
+
+def test_small_normal_time_passes():
+    assert runner.compose(Run("small-normal", DIVIDER, tt(), normal_s=0.001))

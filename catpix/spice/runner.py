@@ -6,6 +6,7 @@ import math
 import os
 import re
 import shutil
+import signal
 import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -24,6 +25,14 @@ RUNS = ROOT / "build" / "runs"
 LIBRARY = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
 SECTIONS = ("tt", "ss", "sf", "ff", "fs")
 SEED_BASE = 1
+ABSOLUTE_ZERO = -273.15
+RUN_NAME = re.compile(r"[A-Za-z0-9][A-Za-z0-9_.-]*")
+CORNER_NAME = re.compile(r"[A-Za-z0-9_]+")
+PARAMETER_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+# pwm on the extracted netlist, the longest bench, took 24 s to 29 s here on 8 cores
+NORMAL_S = 30.0
+GUARD_FACTOR = 10
 
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
@@ -35,6 +44,12 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # ngspice's own meas lines may end in "at= t", "from= t1 to= t2" or "targ= t2 trig= t1"
 MEAS_TAIL = re.compile(
     rf"^\s*({NUMBER})(?:\s+(?:at|from|to|targ|trig)=\s*{NUMBER})*\s*$")
+
+# cards that set the kit's models, the temperature or the supply
+OWN_MODELS = (".lib", ".inc", ".model", ".temp")
+SETS_VDD = re.compile(r"(?<![\w.])vdd\s*=(?!=)", re.IGNORECASE)
+SETS_TEMP = re.compile(r"(?<![\w.])temp\s*=(?!=)", re.IGNORECASE)
+EXPRESSION = re.compile(r"\{[^{}]*\}|'[^']*'|\"[^\"]*\"")
 
 ERRORS = re.compile(
     r"^\s*error|^\s*fatal|failed!|could not find|unknown subckt|unknown model|no such vector"
@@ -51,6 +66,20 @@ class BenchError(ValueError):
     """A deck, netlist, corner or option given to the runner is unusable."""
 
 
+def _number(value: object) -> bool:
+    return (isinstance(value, (int, float)) and not isinstance(value, bool)
+            and math.isfinite(value))
+
+
+def _check_corner(corner: Corner, where: str) -> None:
+    if not _number(corner.vdd) or corner.vdd <= 0:
+        raise BenchError(f"{where}: corner {corner.name} has vdd = {corner.vdd!r}; "
+                         f"it must be a finite number of volts above 0")
+    if not _number(corner.temp) or corner.temp <= ABSOLUTE_ZERO:
+        raise BenchError(f"{where}: corner {corner.name} has temp = {corner.temp!r}; "
+                         f"it must be a finite number of degrees C above {ABSOLUTE_ZERO:g}")
+
+
 def corners(path: Path = LIMITS) -> dict[str, Corner]:
     """The locked corners, by name, read from the limits file."""
     path = Path(path)
@@ -58,21 +87,35 @@ def corners(path: Path = LIMITS) -> dict[str, Corner]:
         raise BenchError(f"limits file {path} does not exist")
     try:
         table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise BenchError(f"limits file {path} is not valid TOML: {error}") from None
+    rows = table.get("corner", [])
+    if not isinstance(rows, list):
+        raise BenchError(f"{path}: key corner must be an array of [[corner]] tables, got {rows!r}")
+
     found: dict[str, Corner] = {}
-    for index, row in enumerate(table.get("corner", [])):
-        try:
-            corner = Corner(name=row["name"], process=row["process"],
-                            vdd=float(row["vdd"]), temp=float(row["temp"]))
-        except (KeyError, TypeError, ValueError) as error:
-            raise BenchError(f"{path}: corner {index + 1} is incomplete: {error!r}") from None
-        if corner.process not in SECTIONS:
-            raise BenchError(f"{path}: corner {corner.name} has unknown process "
-                             f"{corner.process!r}; the kit has {', '.join(SECTIONS)}")
-        if corner.name in found:
-            raise BenchError(f"{path}: corner {corner.name} is given twice")
-        found[corner.name] = corner
+    for index, row in enumerate(rows, start=1):
+        if not isinstance(row, dict):
+            raise BenchError(f"{path}: corner {index} must be a table, got {row!r}")
+        label = row.get("name", index)
+        missing = [key for key in ("name", "process", "vdd", "temp") if key not in row]
+        if missing:
+            raise BenchError(f"{path}: corner {label} is incomplete, it lacks key "
+                             f"{', '.join(missing)}")
+        name, process = row["name"], row["process"]
+        if not isinstance(name, str) or not CORNER_NAME.fullmatch(name):
+            raise BenchError(f"{path}: corner {index} has name = {name!r}; "
+                             f"it must be letters, digits or '_'")
+        if process not in SECTIONS:
+            raise BenchError(f"{path}: corner {name} has unknown process "
+                             f"{process!r}; the kit has {', '.join(SECTIONS)}")
+        corner = Corner(name=name, process=process, vdd=row["vdd"], temp=row["temp"])
+        _check_corner(corner, str(path))
+        if name in found:
+            raise BenchError(f"{path}: corner {name} is given twice")
+        found[name] = Corner(name=name, process=process, vdd=float(corner.vdd),
+                             temp=float(corner.temp))
+
     if not found:
         raise BenchError(f"limits file {path} has no [[corner]] rows")
     return found
@@ -115,10 +158,15 @@ class Run:
     expect: tuple[str, ...] = ()
     params: dict[str, str] = field(default_factory=dict)
     extra: tuple[str, ...] = ()
+    normal_s: float = NORMAL_S
 
     @property
     def seed(self) -> int | None:
         return None if self.sample is None else SEED_BASE + self.sample
+
+    @property
+    def guard_s(self) -> float:
+        return GUARD_FACTOR * self.normal_s
 
 
 @dataclass(frozen=True)
@@ -134,23 +182,71 @@ class Result:
         return self.figures[name]
 
 
+def _cards(lines: list[str], start: int) -> list[tuple[int, str]]:
+    """Cards with their '+' continuation lines joined, by the number of their first line."""
+    cards: list[tuple[int, str]] = []
+    for number, line in enumerate(lines, start=start):
+        text = line.strip()
+        if text.startswith("+") and cards:
+            cards[-1] = (cards[-1][0], f"{cards[-1][1]} {text[1:].strip()}")
+        else:
+            cards.append((number, text))
+    return cards
+
+
+def _check_cards(run: Run, lines: list[str], where: str, start: int = 1) -> None:
+    for number, card in _cards(lines, start):
+        keyword = card.lower()
+        bare = card
+        while EXPRESSION.search(bare):
+            bare = EXPRESSION.sub(" ", bare)
+        if keyword.startswith(OWN_MODELS) or (
+                keyword.startswith(".option") and SETS_TEMP.search(bare)):
+            raise BenchError(f"run {run.name}: {where} {number} ({card}) supplies its "
+                             f"own models or temperature; the runner adds them")
+        if keyword.startswith((".param", ".csparam")) and SETS_VDD.search(bare):
+            raise BenchError(f"run {run.name}: {where} {number} ({card}) sets vdd; the "
+                             f"runner sets it from corner {run.corner.name}")
+
+
 def _check_deck(run: Run) -> list[str]:
     lines = run.deck.splitlines()
     if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
         raise BenchError(f"run {run.name}: the deck must begin with a title line")
-    for number, line in enumerate(lines, start=1):
-        card = line.strip().lower()
-        if card.startswith((".lib", ".include", ".inc ", ".model", ".temp")):
-            raise BenchError(f"run {run.name}: deck line {number} ({line.strip()}) supplies its "
-                             f"own models or temperature; the runner adds them")
+    _check_cards(run, lines[1:], "deck line", start=2)
     return lines
+
+
+def _overrides(run: Run) -> list[str]:
+    overrides = []
+    for name, value in run.params.items():
+        if not isinstance(name, str) or not PARAMETER_NAME.fullmatch(name):
+            raise BenchError(f"run {run.name}: params key {name!r} is not a parameter name")
+        if name.lower() == "vdd":
+            raise BenchError(f"run {run.name}: params key {name} sets vdd; the runner sets "
+                             f"it from corner {run.corner.name}")
+        overrides.append(f".param {name}={value}")
+    lines = "\n".join(overrides).splitlines()
+    _check_cards(run, lines, "params line")
+    extra = "\n".join(run.extra).splitlines()
+    _check_cards(run, extra, "extra line")
+    return lines + extra
+
+
+def _check_run(run: Run) -> None:
+    if run.sample is not None and (not isinstance(run.sample, int) or isinstance(run.sample, bool)
+                                   or run.sample < 0):
+        raise BenchError(f"run {run.name}: sample must be a whole number from 0, got {run.sample!r}")
+    if not _number(run.normal_s) or run.normal_s <= 0:
+        raise BenchError(f"run {run.name}: normal_s must be a finite number of seconds above 0, "
+                         f"got {run.normal_s!r}")
+    _check_corner(run.corner, f"run {run.name}")
 
 
 def compose(run: Run) -> str:
     """The deck as ngspice reads it: title, kit models, corner, netlist, bench."""
     lines = _check_deck(run)
-    if run.sample is not None and (isinstance(run.sample, bool) or run.sample < 0):
-        raise BenchError(f"run {run.name}: sample must be a whole number from 0, got {run.sample!r}")
+    _check_run(run)
     netlist = Path(run.netlist)
     if not netlist.is_file():
         raise BenchError(f"run {run.name}: netlist {netlist} does not exist")
@@ -166,8 +262,7 @@ def compose(run: Run) -> str:
     ]
     body = lines[1:]
     # overrides go after the deck's own .param lines, since the last definition wins
-    overrides = [f".param {name}={value}" for name, value in run.params.items()]
-    overrides += list(run.extra)
+    overrides = _overrides(run)
     end = next((index for index in range(len(body) - 1, -1, -1)
                 if body[index].strip().lower() == ".end"), len(body))
     body = body[:end] + overrides + body[end:]
@@ -200,24 +295,58 @@ def parse(text: str, name: str, expect: tuple[str, ...] = ()) -> dict[str, float
 
 
 def folder(run: Run) -> Path:
-    if not re.fullmatch(r"[A-Za-z0-9_.-]+", run.name):
-        raise BenchError(f"run name {run.name!r} must be letters, digits, '.', '_' or '-'")
+    if not isinstance(run.name, str) or not RUN_NAME.fullmatch(run.name):
+        raise BenchError(f"run name {run.name!r} must begin with a letter or digit and hold "
+                         f"only letters, digits, '.', '_' or '-'")
     return RUNS / run.name
+
+
+def _end(process: subprocess.Popen) -> None:
+    try:
+        os.killpg(process.pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
 
 
 def simulate(run: Run) -> Result:
     deck = compose(run)
     where = folder(run)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    command = ["ngspice", "-b", "deck.sp"]
+    if shutil.which(command[0], path=environment.get("PATH", os.defpath)) is None:
+        raise SimulationError(f"run {run.name}: ngspice is not on PATH, so {where / 'deck.sp'} "
+                              f"cannot be simulated")
+
     if where.exists():
         shutil.rmtree(where)
     where.mkdir(parents=True)
     (where / ".spiceinit").write_text(SPICEINIT)
     (where / "deck.sp").write_text(deck)
 
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=where, env=environment,
-                             capture_output=True, text=True, errors="replace")
-    log = process.stdout + process.stderr
+    # ngspice leads its own session, so the guard can end it and anything it started as one group
+    try:
+        process = subprocess.Popen(command, cwd=where, env=environment, start_new_session=True,
+                                   stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                                   stderr=subprocess.PIPE, text=True, errors="replace")
+    except OSError as error:
+        raise SimulationError(f"run {run.name}: ngspice could not be started for "
+                              f"{where / 'deck.sp'}: {error}") from None
+    try:
+        stdout, stderr = process.communicate(timeout=run.guard_s)
+    except subprocess.TimeoutExpired:
+        _end(process)
+        stdout, stderr = process.communicate()
+        (where / "run.log").write_text(stdout + stderr)
+        raise SimulationError(f"run {run.name}: ngspice on {where / 'deck.sp'} was still running "
+                              f"after its hang guard of {run.guard_s:g} s "
+                              f"({GUARD_FACTOR} x normal_s {run.normal_s:g} s) and was ended; "
+                              f"see {where / 'run.log'}") from None
+    except BaseException:
+        _end(process)
+        process.wait()
+        raise
+
+    log = stdout + stderr
     (where / "run.log").write_text(log)
     if process.returncode != 0:
         reported = next((line.strip() for line in log.splitlines() if ERRORS.search(line)),

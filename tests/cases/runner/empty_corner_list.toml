@@ -1,0 +1,2 @@
+kind = "analog"
+corner = []
