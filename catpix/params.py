@@ -164,8 +164,9 @@ class ComparatorParams:
             size = getattr(self, name)
             if (size.w, size.l, size.fingers) != unit:
                 raise ParameterError(
-                    f"{path}.{name} must count units of {path}.bias "
-                    f"({self.bias.w:g} / {self.bias.l:g} um), got {size.w:g} / {size.l:g} um")
+                    f"{path}.{name} must count units of {path}.bias ({self.bias.w:g} / "
+                    f"{self.bias.l:g} um in {self.bias.fingers} finger(s)), got {size.w:g} / "
+                    f"{size.l:g} um in {size.fingers}")
 
     @property
     def tail_current_na(self) -> float:

@@ -1,4 +1,5 @@
 import dataclasses
+from operator import attrgetter
 
 import pytest
 
@@ -69,6 +70,7 @@ def test_tail_unit_of_a_fifth_micron_is_refused():
 
 @pytest.mark.parametrize("case, message", [
     ("load_l_missing.toml", r"frontend\.comparator\.load\.l is missing"),
+    ("window_vrst_missing.toml", r"frontend\.window\.vrst is missing"),
     ("load_w_text.toml", r"frontend\.comparator\.load\.w must be a number"),
     ("load_w_negative.toml", r"frontend\.comparator\.load\.w must be positive"),
     ("tail_units_bool.toml", r"frontend\.comparator\.tail\.units must be a whole number"),
@@ -100,6 +102,63 @@ def test_cascode_for_each_pair_unit_is_accepted():
     comparator = ComparatorParams(input_pair=DeviceSize(w=3.0, l=3.0, units=4, fingers=2),
                                   cascode=DeviceSize(w=1.5, l=0.5, units=4))
     assert comparator.cascode.units == comparator.input_pair.units == 4
+
+
+@pytest.mark.parametrize("case, message", [
+    ("window_vref_0.toml", r"frontend\.window\.vref must be above 0 V, got 0\.0 V"),
+    ("window_vrst_0.2.toml",
+     r"frontend\.window\.vrst \(0\.2 V\) must be above frontend\.window\.vref \(0\.2 V\)"),
+    ("photodiode_side_0.99.toml", r"frontend\.photodiode_side = 0\.99 um is below 1 um"),
+    ("tail_units_0.toml", r"frontend\.comparator\.tail\.units must be at least 1, got 0"),
+    ("reset_fingers_0.toml", r"frontend\.reset\.fingers must be at least 1, got 0"),
+    ("pair_units_3.toml", r"frontend\.comparator\.input_pair\.units must be even .*, got 3"),
+    ("bias_current_na_0.toml", r"frontend\.comparator\.bias_current_na must be positive, got 0\.0 nA"),
+])
+def test_parameter_past_its_limit_is_refused(case, message):
+    with pytest.raises(ParameterError, match=message):
+        params.load(PARAMS / case)
+
+
+@pytest.mark.parametrize("case, name, value", [
+    ("window_vref_0.001.toml", "window.vref", 0.001),
+    ("window_vrst_0.201.toml", "window.vrst", 0.201),
+    ("photodiode_side_1.toml", "photodiode_side", 1.0),
+    ("tail_units_1.toml", "comparator.tail.units", 1),
+    ("pair_units_4.toml", "comparator.input_pair.units", 4),
+    ("bias_current_na_0.001.toml", "comparator.bias_current_na", 0.001),
+    ("mirrors_w_0.84.toml", "comparator.second_load.w", 0.84),
+    ("mirrors_l_8.toml", "comparator.tail.l", 8.0),
+    ("mirrors_fingers_2.toml", "comparator.second_load.fingers", 2),
+])
+def test_parameter_just_inside_its_limit_is_accepted(case, name, value):
+    assert attrgetter(name)(params.load(PARAMS / case)) == value
+
+
+@pytest.mark.parametrize("case, mirror", [
+    ("tail_w_0.84.toml", "tail"),
+    ("tail_l_8.toml", "tail"),
+    ("tail_fingers_2.toml", "tail"),
+    ("second_load_w_0.84.toml", "second_load"),
+    ("second_load_l_8.toml", "second_load"),
+    ("second_load_fingers_2.toml", "second_load"),
+])
+def test_mirror_file_that_does_not_count_bias_units_is_refused(case, mirror):
+    with pytest.raises(ParameterError, match=rf"frontend\.comparator\.{mirror} must count units "
+                                             r"of frontend\.comparator\.bias"):
+        params.load(PARAMS / case)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("photodiode_side_inf.toml", r"frontend\.photodiode_side must be finite, got inf"),
+    ("window_vrst_nan.toml", r"frontend\.window\.vrst must be finite, got nan"),
+    ("bias_current_na_negative_inf.toml",
+     r"frontend\.comparator\.bias_current_na must be finite, got -inf"),
+    ("load_w_inf.toml", r"frontend\.comparator\.load\.w must be finite, got inf"),
+    ("capacitor_w_inf.toml", r"frontend\.capacitor\.w must be finite, got inf"),
+])
+def test_number_that_is_not_finite_is_refused(case, message):
+    with pytest.raises(ParameterError, match=message):
+        params.load(PARAMS / case)
 
 
 @pytest.mark.parametrize("case, message", [
