@@ -1,4 +1,6 @@
 import dataclasses
+import itertools
+import math
 
 import gdstk
 import pytest
@@ -11,25 +13,172 @@ from catpix.spice.netlist import PORTS
 
 from conftest import ROOT
 
+
+def units_of_length(l: float) -> ComparatorParams:
+    unit = DeviceSize(w=0.42, l=l)
+    return ComparatorParams(tail=dataclasses.replace(unit, units=10),
+                            bias=dataclasses.replace(unit, units=2),
+                            second_load=dataclasses.replace(unit, units=5),
+                            decoupling=DeviceSize(w=2.0, l=l))
+
+
+# each variant with the taller of photodiode and nfet column, then of p region and stack
 VARIANTS = {
-    "first sizes": FrontEndParams(),
-    "quarter pair": FrontEndParams(comparator=ComparatorParams(
-        input_pair=DeviceSize(w=1.5, l=1.5, units=2, fingers=2))),
-    "one tail unit": FrontEndParams(comparator=ComparatorParams(
-        tail=DeviceSize(w=0.42, l=4.0, units=1))),
-    "larger photodiode": dataclasses.replace(FrontEndParams(), photodiode_side=8.0),
-    "shorter loads": FrontEndParams(comparator=ComparatorParams(load=DeviceSize(w=2.0, l=6.0))),
+    "first sizes": (FrontEndParams(), "photodiode", "p_region"),
+    "quarter pair": (FrontEndParams(comparator=ComparatorParams(
+        input_pair=DeviceSize(w=1.5, l=1.5, units=2, fingers=2))), "photodiode", "p_region"),
+    "one tail unit": (FrontEndParams(comparator=ComparatorParams(
+        tail=DeviceSize(w=0.42, l=4.0, units=1))), "photodiode", "p_region"),
+    "larger photodiode": (dataclasses.replace(FrontEndParams(), photodiode_side=8.0),
+                          "photodiode", "p_region"),
+    "shorter loads": (FrontEndParams(comparator=ComparatorParams(load=DeviceSize(w=2.0, l=6.0))),
+                      "photodiode", "p_region"),
+    "3 um photodiode": (dataclasses.replace(FrontEndParams(), photodiode_side=3.0),
+                        "nfets", "p_region"),
+    "12 um units": (FrontEndParams(comparator=units_of_length(12.0)), "photodiode", "stack"),
+    "5.2 um units by a 5.75 um photodiode": (FrontEndParams(
+        photodiode_side=5.75, comparator=units_of_length(5.2)), "nfets", "stack"),
 }
+
+# M8 over M6 and M6 over M8, each above the 6 um photodiode
+WIDE_NFETS = {
+    "wide inverter nfet": FrontEndParams(comparator=ComparatorParams(
+        inverter_n=DeviceSize(w=1.0, l=0.15))),
+    "wide second stage": FrontEndParams(comparator=ComparatorParams(
+        second_stage=DeviceSize(w=1.0, l=1.68))),
+}
+
+
+def taller(**heights: int) -> str:
+    first, second = sorted(heights, key=heights.get, reverse=True)
+    return first if heights[first] > heights[second] else "neither"
+
+
+@pytest.mark.parametrize("name", VARIANTS)
+def test_taller_side_of_each_lower_band_height(name):
+    params, column, band = VARIANTS[name]
+    heights = rules.lower_band_heights(params)
+    assert taller(photodiode=heights.photodiode, nfets=heights.nfets) == column, heights
+    assert taller(p_region=heights.p_region, stack=heights.stack) == band, heights
 
 
 @pytest.mark.parametrize("name", VARIANTS)
 def test_area_estimate_within_ten_percent_of_the_drawn_box(name):
-    params = VARIANTS[name]
+    params = VARIANTS[name][0]
     canvas = frontend.draw(params)
     x0, y0, x1, y1 = canvas.bounds()
     drawn = (x1 - x0) * (y1 - y0) / 1e6
     estimate = rules.estimate_area_um2(params)
     assert abs(estimate - drawn) <= 0.10 * drawn, (estimate, drawn)
+
+
+def test_lower_band_follows_the_taller_side_in_either_order():
+    column = rules.lower_band_heights(FrontEndParams()).nfets
+
+    def heights(side: int, length: int = 4000) -> rules.LowerBand:
+        return rules.lower_band_heights(FrontEndParams(
+            photodiode_side=side / 1000, comparator=units_of_length(length / 1000)))
+
+    # photodiode against the nfet column
+    level = heights(column)
+    short = heights(column - 5)
+    tall = heights(column + 5)
+    assert short.photodiode < short.nfets and tall.photodiode > tall.nfets
+    assert short.p_region == level.p_region
+    assert tall.p_region == level.p_region + 5
+
+    # p region against the stack, which grows with the units' length
+    crossing = 4000 + level.p_region - level.stack
+    low = heights(column, crossing - 5)
+    high = heights(column, crossing + 5)
+    assert low.stack < low.p_region and high.stack > high.p_region
+    assert low.height == level.p_region
+    assert high.height == level.p_region + 5
+    assert heights(column, crossing).height == level.p_region
+
+
+def drawn_height(params: FrontEndParams) -> int:
+    _, y0, _, y1 = frontend.draw(params).bounds()
+    return y1 - y0
+
+
+def test_shorter_photodiode_is_drawn_in_a_band_as_tall_as_the_nfet_column():
+    column = rules.lower_band_heights(FrontEndParams()).nfets
+
+    def height(side: int) -> int:
+        return drawn_height(dataclasses.replace(FrontEndParams(), photodiode_side=side / 1000))
+
+    level = height(column)
+    assert height(column - 5) == level
+    assert height(3000) == level
+    assert height(column + 5) == level + 5
+
+
+@pytest.mark.parametrize("name", WIDE_NFETS)
+def test_band_follows_the_taller_nfet_of_the_column(name):
+    wide = WIDE_NFETS[name]
+    heights = rules.lower_band_heights(wide)
+    assert heights.nfets > heights.photodiode
+    grown = heights.p_region - rules.lower_band_heights(FrontEndParams()).p_region
+    assert drawn_height(wide) == drawn_height(FrontEndParams()) + grown
+
+
+def test_band_follows_the_taller_of_p_region_and_stack_in_either_order():
+    level = rules.lower_band_heights(FrontEndParams(comparator=units_of_length(4.0)))
+    crossing = 4000 + level.p_region - level.stack
+
+    def height(length: int) -> int:
+        return drawn_height(FrontEndParams(comparator=units_of_length(length / 1000)))
+
+    below = height(crossing - 5)
+    assert height(crossing) == below
+    assert height(crossing + 5) == below + 5
+
+
+def test_decoupling_pfet_takes_the_units_length():
+    tail_l = ComparatorParams().tail.l
+    frontend.draw(FrontEndParams(comparator=ComparatorParams(
+        decoupling=DeviceSize(w=2.0, l=tail_l))))
+    for l in (tail_l - 0.005, tail_l + 0.005):
+        with pytest.raises(LayoutError, match=r"comparator\.decoupling\.l = .* must equal "
+                                              r"comparator\.tail\.l = 4 um"):
+            frontend.draw(FrontEndParams(comparator=ComparatorParams(
+                decoupling=DeviceSize(w=2.0, l=l))))
+
+
+def _gap(first: tuple, second: tuple) -> float:
+    dx = max(first[0] - second[2], second[0] - first[2], 0)
+    dy = max(first[1] - second[3], second[1] - first[3], 0)
+    return math.hypot(dx, dy)
+
+
+@pytest.mark.parametrize("name", [*VARIANTS, *WIDE_NFETS])
+def test_diffusion_keeps_clear_of_every_tap(name):
+    params = WIDE_NFETS[name] if name in WIDE_NFETS else VARIANTS[name][0]
+    canvas = frontend.draw(params)
+    for diff in canvas.on("diff"):
+        for tap in canvas.on("tap"):
+            assert _gap(diff, tap) >= rules.DIFF_SPACE, (diff, tap)
+
+
+def _met1(params: FrontEndParams) -> list[gdstk.Polygon]:
+    number, datatype = rules.LAYERS["met1"]
+    cell = frontend.draw(params).cell("met1")
+    return [shape for shape in cell.polygons if (shape.layer, shape.datatype) == (number, datatype)]
+
+
+@pytest.mark.parametrize("name", [*VARIANTS, *WIDE_NFETS])
+def test_met1_nets_stay_apart(name):
+    # every variant has the default's met1 nets, so a merged count below the default's is
+    # a short; each shape grown by just under half the spacing must touch no other
+    params = WIDE_NFETS[name] if name in WIDE_NFETS else VARIANTS[name][0]
+    shapes = _met1(params)
+    assert len(shapes) == len(_met1(FrontEndParams()))
+    reach = rules.MET1_SPACE / 2000 - 0.0005
+    grown = [gdstk.offset(shape, reach, join="round") for shape in shapes]
+    for first, second in itertools.combinations(range(len(grown)), 2):
+        assert not gdstk.boolean(grown[first], grown[second], "and"), \
+            (shapes[first].bounding_box(), shapes[second].bounding_box())
 
 
 def test_built_gds_labels_every_port_on_metal(tmp_path):

@@ -45,6 +45,17 @@ def draw(params: FrontEndParams) -> Canvas:
     capacitor = params.capacitor
     if capacitor is not None and capacitor.kind != "mim":
         raise LayoutError(f"the layout draws a MiM capacitor only, not a {capacitor.kind} one")
+    decoupling = comparator.decoupling
+    if decoupling is not None:
+        if decoupling.instances != 1:
+            raise LayoutError(
+                f"comparator.decoupling is drawn as one device, got {decoupling.units} unit(s) "
+                f"of {decoupling.fingers} finger(s)")
+        if nm(decoupling.l) != nm(comparator.tail.l):
+            raise LayoutError(
+                f"comparator.decoupling.l = {decoupling.l:g} um must equal comparator.tail.l = "
+                f"{comparator.tail.l:g} um, because the decoupling pfet is drawn under the "
+                "bias gate of the tail and second-load units")
     canvas = Canvas()
     e = r.IMPLANT_ENCLOSE
     tap = r.TAP_WIDTH
@@ -146,11 +157,36 @@ def draw(params: FrontEndParams) -> Canvas:
     canvas.box("li1", m8_head[0], m8_head[1], stage2_strip[2], m8_head[3])
     canvas.box("li1", stage2_strip[0], m8_head[1], stage2_strip[2], stage2_strip[1] + r.GRID)
 
-    # p ring around photodiode, reset switch and nfets
+    # the stage2 line runs at M6's drain, or higher where a long stack brings the tail's via
+    # on its top drains near, because the line passes over that via to the second loads
+    half = r.MCON // 2 + r.MET1_ENCLOSE_MCON
+    ntap_in = r.NWELL_ENCLOSE_NTAP
+    stack_y0 = ntap_in + tap + space
+    unit_l = nm(comparator.tail.l)
+    stack_drain_y = stack_y0 + end + unit_l + r.GATE_TO_CONTACT + r.CONTACT // 2
+    tail_pad = r.VIA // 2 + r.MET1_ENCLOSE_VIA
+    m6_drain_y = (stage2_strip[1] + stage2_strip[3]) // 2 // r.GRID * r.GRID
+    stage2_y = max(m6_drain_y, stack_drain_y + tail_pad + r.MET1_SPACE + half)
+
+    # inverter pfet M9 in the well beside the p ring, its gate head on the stage2 line
     ring_p_x1 = nfet_x1 + space + tap
-    ring_p_y1 = diode_y1 + space + tap
-    if m6.y1 + space > ring_p_y1 - tap:
-        raise LayoutError("the loads, second stage and inverter nfet are taller than the photodiode")
+    well_x0 = ring_p_x1 + r.PTAP_TO_NWELL
+    well_tap_x = well_x0 + ntap_in
+    inv_p = comparator.inverter_p
+    m9_w, m9_l = nm(inv_p.finger_w), nm(inv_p.l)
+    m9_y0 = stage2_y + r.CONTACT // 2 + r.POLY_CONTACT_TO_PDIFF
+    m9_y0 += (-m9_y0) % r.GRID
+    m9 = mos_row(canvas, "p", well_tap_x + tap + space, m9_y0, m9_w, [m9_l])
+    m9_head = poly_contact(canvas, m9.gates[0], m9.y0, False, "p")
+    m9_source = m9.strips[0]
+    canvas.box("li1", well_tap_x + tap - r.GRID, m9_source[1], m9_source[2], m9_source[3])
+    m9_drain = m9.strips[-1]
+    out_y = (m9_drain[1] + m9_drain[3]) // 2 // r.GRID * r.GRID
+
+    # p ring around photodiode, reset switch and nfets, as tall as the taller of the
+    # photodiode and the nfet column, and with OUT clear of the shield along its top side
+    ring_p_y1 = max(diode_y1, m6.y1, m8.y1) + space + tap
+    ring_p_y1 = max(ring_p_y1, r.snap(out_y + 2 * half + r.MET1_SPACE + tap / 2))
     p_sides = [
         (ring_p0, ring_p0, ring_p_x1, ring_p0 + tap),
         (ring_p0, ring_p_y1 - tap, ring_p_x1, ring_p_y1),
@@ -167,9 +203,7 @@ def draw(params: FrontEndParams) -> Canvas:
     canvas.box("li1", m8_source[0], m8_source[1], m8_source[2], ring_p_y1 - tap + r.GRID)
 
     # n-well: upper band over everything, lower right part beside the p ring
-    well_x0 = ring_p_x1 + r.PTAP_TO_NWELL
     well_y0 = ring_p_y1 + r.PTAP_TO_NWELL
-    ntap_in = r.NWELL_ENCLOSE_NTAP
 
     # upper band: the input-pair row
     pair = comparator.input_pair
@@ -186,8 +220,6 @@ def draw(params: FrontEndParams) -> Canvas:
 
     # lower right: the cascodes next to the p ring, A B B A as in the pair row, drawn
     # along x and turned so that the row runs up the well with every gate head on its left
-    well_tap_x = well_x0 + ntap_in
-    stack_y0 = ntap_in + tap + space
     cascode = comparator.cascode
     if cascode.fingers != 1:
         raise LayoutError("each cascode is drawn as one finger")
@@ -244,16 +276,12 @@ def draw(params: FrontEndParams) -> Canvas:
                                max(last_b, x_casc[CASC2]) + 2 * met2_half + r.MET2_SPACE))
     tail = comparator.tail
     second_load = comparator.second_load
-    unit_w, unit_l = nm(tail.finger_w), nm(tail.l)
+    unit_w = nm(tail.finger_w)
     stack_x0 = r.snap(x_casc[CASC1] + r.MCON // 2 + li_end + space)
     units = tail.instances + second_load.instances
     widths = [unit_w] * units
-    decoupling = comparator.decoupling
     if decoupling is not None:
         # the decoupling pfet is one more device under the bias gate, its channel on VDD
-        if decoupling.instances != 1 or nm(decoupling.l) != unit_l:
-            raise LayoutError("the decoupling pfet is drawn as one device under the bias gate, "
-                              f"with the units' length of {tail.l:g} um")
         widths.append(nm(decoupling.w))
     stack = mos_stack(canvas, "p", stack_x0, stack_y0, widths, unit_l, len(widths))
     vdd_bar = li_bar(canvas, stack.bottom)
@@ -293,21 +321,11 @@ def draw(params: FrontEndParams) -> Canvas:
     canvas.box("psdm", ntap_in + tap + e, inside_top, right_x0 - e, height - ntap_in - tap - e)
     canvas.box("psdm", well_tap_x + tap + e, ntap_in + tap + e, right_x0 - e, inside_top)
 
-    # inverter pfet M9 above the stack, its gate head on the stage2 line
-    half = r.MCON // 2 + r.MET1_ENCLOSE_MCON
-    stage2_y = (stage2_strip[1] + stage2_strip[3]) // 2 // r.GRID * r.GRID
-    inv_p = comparator.inverter_p
-    m9_w, m9_l = nm(inv_p.finger_w), nm(inv_p.l)
-    m9_y0 = stage2_y + r.CONTACT // 2 + r.POLY_CONTACT_TO_PDIFF
-    m9_y0 += (-m9_y0) % r.GRID
-    m9 = mos_row(canvas, "p", well_tap_x + tap + space, m9_y0, m9_w, [m9_l])
+    # inverter pfet M9 over the cascodes
     if casc_y1 + r.POLY_TO_DIFF > m9_y0 - r.POLY_CONTACT_TO_PDIFF - r.CONTACT \
             - r.POLY_ENCLOSE_CONTACT:
         raise LayoutError("the second stage sits too low for the inverter pfet above it to "
                           "clear the cascodes")
-    m9_head = poly_contact(canvas, m9.gates[0], m9.y0, False, "p")
-    m9_source = m9.strips[0]
-    canvas.box("li1", well_tap_x + tap - r.GRID, m9_source[1], m9_source[2], m9_source[3])
 
     # pair row: gate contacts, A (VREF) on top, B (PD) and nothing else below
     a_heads, b_heads = [], []
@@ -421,7 +439,9 @@ def draw(params: FrontEndParams) -> Canvas:
 
     # stage2: M6 drain, M9 gate and the second-load drains on one met1 line
     stage2_x = (stage2_strip[0] + stage2_strip[2]) // 2 // r.GRID * r.GRID
-    mcon(canvas, stage2_x, stage2_y)
+    mcon(canvas, stage2_x, m6_drain_y)
+    if stage2_y > m6_drain_y:
+        canvas.box("met1", stage2_x - half, m6_drain_y, stage2_x + half, stage2_y)
     m9_gate_x = (m9_head[0] + m9_head[2]) // 2 // r.GRID * r.GRID
     mcon(canvas, m9_gate_x, stage2_y)
     load2_x = (load2_bar[0] + load2_bar[2]) // 2 // r.GRID * r.GRID
@@ -432,14 +452,13 @@ def draw(params: FrontEndParams) -> Canvas:
     canvas.box("met1", load2_x - pad, load2_y - half, load2_x + pad, stage2_y + half)
 
     # OUT: M8 and M9 drains on one met1 line above
-    m9_drain = m9.strips[-1]
-    out_y = (m9_drain[1] + m9_drain[3]) // 2 // r.GRID * r.GRID
     m8_drain = m8.strips[0]
+    m8_drain_y = (m8_drain[1] + m8_drain[3]) // 2 // r.GRID * r.GRID
     out_x0 = (m8_drain[0] + m8_drain[2]) // 2 // r.GRID * r.GRID
     out_x1 = (m9_drain[0] + m9_drain[2]) // 2 // r.GRID * r.GRID
-    mcon(canvas, out_x0, stage2_y, horizontal=False)
+    mcon(canvas, out_x0, m8_drain_y, horizontal=False)
     mcon(canvas, out_x1, out_y)
-    canvas.box("met1", out_x0 - half, stage2_y - half, out_x0 + half, out_y + half)
+    canvas.box("met1", out_x0 - half, m8_drain_y - half, out_x0 + half, out_y + half)
     canvas.pin("met1", "OUT", out_x0 - half, out_y - half, out_x1 + half, out_y + half)
 
     # tail: from the stack's drains straight up to the bus

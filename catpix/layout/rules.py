@@ -2,6 +2,8 @@
 
 from __future__ import annotations
 
+from typing import NamedTuple
+
 # GDS layer and datatype, as in the kit's KLayout technology
 LAYERS = {
     "nwell": (64, 20),
@@ -133,6 +135,73 @@ END_STRIP = snap(max(GATE_TO_CONTACT + CONTACT + DIFF_ENCLOSE_CONTACT_END, DIFF_
 INNER_STRIP = GATE_TO_CONTACT + CONTACT + GATE_TO_CONTACT
 
 
+def _nm(um: float) -> int:
+    return round(um * 1000)
+
+
+class LowerBand(NamedTuple):
+    """Heights in nm that set the lower band, the greater of each pair winning.
+
+    The photodiode's side stands against the nfet column beside it in the p ring, and
+    the p region so found against the tail stack in the well.  With the cascodes, the
+    column counts OUT's line under the shield in the ring's top side, and the stack
+    counts the stage2 line over its top drains with the inverter pfet and OUT above.
+    """
+
+    photodiode: int
+    nfets: int
+    p_region: int
+    stack: int
+
+    @property
+    def height(self) -> int:
+        return max(self.p_region, self.stack)
+
+
+def _half_to_grid(length: int) -> int:
+    return length // 2 // GRID * GRID
+
+
+def lower_band_heights(params) -> LowerBand:
+    c = params.comparator
+    ring_n = NWELL_ENCLOSE_NTAP + TAP_WIDTH
+    ring_p = IMPLANT_ENCLOSE + TAP_WIDTH
+    head_p = POLY_CONTACT_TO_PDIFF + CONTACT
+    head_n = POLY_CONTACT_TO_DIFF + CONTACT
+    side = _nm(params.photodiode_side)
+    gap = 2 * POLY_CONTACT_TO_DIFF + CONTACT
+    heads = POLY_ENDCAP + POLY_SPACE + POLY_ENCLOSE_CONTACT + head_n
+    loads = 2 * _nm(c.load.finger_w) + gap
+    second_w, inverter_w = _nm(c.second_stage.finger_w), _nm(c.inverter_n.finger_w)
+
+    if c.cascode is None:
+        nfets = loads + second_w + inverter_w + 2 * heads
+        stack = 2 * (ring_n + DIFF_SPACE) + 2 * END_STRIP + _nm(c.tail.l)
+    else:
+        # from the stage2 line up to the p ring's top
+        half = MCON // 2 + MET1_ENCLOSE_MCON
+        above_stage2 = (CONTACT // 2 + POLY_CONTACT_TO_PDIFF
+                        + _half_to_grid(_nm(c.inverter_p.finger_w))
+                        + 2 * half + MET1_SPACE + TAP_WIDTH // 2)
+
+        # p region: the loads, second stage and inverter nfet, and OUT over them
+        column = loads + heads + max(second_w, inverter_w)
+        drain = loads + heads + _half_to_grid(second_w)
+        nfets = max(column, drain + above_stage2 - DIFF_SPACE - TAP_WIDTH)
+
+        # n region: the tail and second-load units under the bias gate, and the stage2 line
+        # over the tail's via on their top drains
+        drains = ring_n + DIFF_SPACE + END_STRIP + _nm(c.tail.l) + GATE_TO_CONTACT + CONTACT // 2
+        stage2 = drains + VIA // 2 + MET1_ENCLOSE_VIA + MET1_SPACE + half
+        stack = stage2 + above_stage2 + IMPLANT_ENCLOSE
+
+    p_region = 2 * (ring_p + DIFF_SPACE) + max(side, nfets)
+    capacitor = params.capacitor
+    if capacitor is not None and capacitor.kind == "pfet":
+        p_region = max(p_region, 2 * (NWELL_ENCLOSE_PDIFF + END_STRIP) + _nm(capacitor.l) + head_p)
+    return LowerBand(side, nfets, p_region, stack)
+
+
 def estimate_area_um2(params) -> float:
     """Bounding-box area of the front end before routing, from the sizes alone.
 
@@ -151,62 +220,46 @@ def estimate_area_um2(params) -> float:
     end = END_STRIP
     inner = INNER_STRIP
     head_p = POLY_CONTACT_TO_PDIFF + CONTACT
-    head_n = POLY_CONTACT_TO_DIFF + CONTACT
     clear = max(LI_SPACE, POLY_CONTACT_TO_DIFF)
 
-    def um(value: float) -> int:
-        return round(value * 1000)
-
     def row_length(lengths: list[float]) -> int:
-        return 2 * end + sum(um(length) for length in lengths) + (len(lengths) - 1) * inner
+        return 2 * end + sum(_nm(length) for length in lengths) + (len(lengths) - 1) * inner
 
     # upper band
     pair = c.input_pair
     gates = pair.instances * 2 + 2
     pair_length = row_length([pair.l] * gates)
     upper_width = 2 * (ring_n + DIFF_SPACE) + pair_length
-    upper_height = 2 * (ring_n + clear + head_p) + um(pair.finger_w)
+    upper_height = 2 * (ring_n + clear + head_p) + _nm(pair.finger_w)
 
     # lower band, p region
-    side = um(params.photodiode_side)
+    side = _nm(params.photodiode_side)
     reset = params.reset
-    reset_width = um(reset.finger_w) + POLY_CONTACT_TO_DIFF + CONTACT + POLY_CONTACT_TO_DIFF
+    reset_width = _nm(reset.finger_w) + POLY_CONTACT_TO_DIFF + CONTACT + POLY_CONTACT_TO_DIFF
     load_length = row_length([c.load.l])
     p_width = 2 * (ring_p + DIFF_SPACE) + side + DIFF_SPACE + reset_width + load_length
-    gap = 2 * POLY_CONTACT_TO_DIFF + CONTACT
-    if c.cascode is None:
-        nfet_height = (2 * um(c.load.finger_w) + gap + um(c.second_stage.finger_w)
-                       + um(c.inverter_n.finger_w)
-                       + 2 * (POLY_ENDCAP + POLY_SPACE + POLY_ENCLOSE_CONTACT + head_n))
-    else:
-        nfet_height = (2 * um(c.load.finger_w) + gap + POLY_ENDCAP + POLY_SPACE
-                       + POLY_ENCLOSE_CONTACT + head_n
-                       + max(um(c.second_stage.finger_w), um(c.inverter_n.finger_w)))
-    p_height = 2 * (ring_p + DIFF_SPACE) + max(side, nfet_height)
 
     # lower band, n region: the stack, with the cascodes and their wires or the inverter pfet
     units = c.tail.instances + c.second_load.instances
-    stack_width = units * um(c.tail.finger_w) + (units - 1) * DIFF_SPACE
+    stack_width = units * _nm(c.tail.finger_w) + (units - 1) * DIFF_SPACE
     if c.decoupling is not None:
-        stack_width += DIFF_SPACE + um(c.decoupling.w)
+        stack_width += DIFF_SPACE + _nm(c.decoupling.w)
     stack_width += head_p + LI_ENCLOSE_CONTACT_END + LI_SPACE
     well = PTAP_TO_NWELL - IMPLANT_ENCLOSE + 2 * ring_n
     if c.cascode is None:
         n_width = well + 2 * DIFF_SPACE + row_length([c.inverter_p.l]) + DIFF_SPACE + stack_width
     else:
         via_pad = VIA // 2 + MET1_ENCLOSE_VIA_END
-        cascodes = POLY_CONTACT_TO_DIFF + head_p + um(c.cascode.finger_w)
+        cascodes = POLY_CONTACT_TO_DIFF + head_p + _nm(c.cascode.finger_w)
         wires = DIFF_SPACE + 4 * via_pad + MET1_SPACE + MCON // 2 + LI_ENCLOSE_CONTACT_END
         n_width = well + cascodes + wires + DIFF_SPACE + stack_width
-    stack_height = 2 * (ring_n + DIFF_SPACE) + 2 * end + um(c.tail.l)
 
     capacitor = params.capacitor
     if capacitor is not None and capacitor.kind == "pfet":
         fingers = capacitor.units
-        n_width += (NWELL_SPACE + fingers * um(capacitor.w) + (fingers - 1) * DIFF_SPACE
+        n_width += (NWELL_SPACE + fingers * _nm(capacitor.w) + (fingers - 1) * DIFF_SPACE
                     + 2 * NWELL_ENCLOSE_PDIFF + DIFF_SPACE + tap)
-        p_height = max(p_height, 2 * (NWELL_ENCLOSE_PDIFF + end) + um(capacitor.l) + head_p)
 
     width = max(upper_width, p_width + n_width)
-    height = upper_height + PTAP_TO_NWELL - IMPLANT_ENCLOSE + max(p_height, stack_height)
+    height = upper_height + PTAP_TO_NWELL - IMPLANT_ENCLOSE + lower_band_heights(params).height
     return width * height / 1e6
