@@ -15,14 +15,19 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-views: build/netlist/pixel_frontend.spice build/gds/pixel_frontend.gds
+BENCHES := $(patsubst catpix/spice/templates/benches/%.sp.j2,build/benches/%.sp,\
+	$(wildcard catpix/spice/templates/benches/*.sp.j2))
+VIEWS := build/netlist/pixel_frontend.spice build/gds/pixel_frontend.gds $(BENCHES)
 
-build/netlist/pixel_frontend.spice build/gds/pixel_frontend.gds &: $(VENV)/installed $(SOURCES)
+views: $(VIEWS)
+
+$(VIEWS) &: $(VENV)/installed $(SOURCES)
 	$(PY) -m catpix build --params $(PARAMS) --out build
 
-# refresh the committed schematic from the generator
-netlist: build/netlist/pixel_frontend.spice
+# refresh the committed schematic and benches from the generator
+netlist: views
 	cp build/netlist/pixel_frontend.spice netlist/pixel_frontend.spice
+	cp $(BENCHES) benches/
 
 # signoff runs even when a test fails, so that CI shows both
 test: views

@@ -12,7 +12,7 @@ from catpix import study as studies
 from catpix.layout import frontend
 from catpix.layout.primitives import LayoutError
 from catpix.params import ParameterError
-from catpix.spice import netlist
+from catpix.spice import benches, netlist
 from catpix.spice.runner import BenchError, SimulationError
 from catpix.study import StudyError
 
@@ -20,10 +20,12 @@ from catpix.study import StudyError
 def build(arguments: argparse.Namespace) -> None:
     params = parameters.load(arguments.params)
     out = Path(arguments.out)
-    # both views are made in memory first, so a failure leaves the earlier pair alone
+    # every view is made in memory first, so a failure leaves the earlier ones alone
     text = netlist.render(params, str(arguments.params))
+    decks = benches.render(params, str(arguments.params))
     library = None if arguments.netlist_only else frontend.library(params)
     netlist.save(text, out / "netlist" / "pixel_frontend.spice")
+    benches.write(decks, out / "benches")
     if library is not None:
         frontend.save(library, out / "gds" / "pixel_frontend.gds")
 
@@ -54,7 +56,7 @@ def study(arguments: argparse.Namespace) -> None:
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m catpix")
     commands = parser.add_subparsers(dest="command", required=True)
-    command = commands.add_parser("build", help="write the schematic netlist and the GDS")
+    command = commands.add_parser("build", help="write the schematic netlist, the benches and the GDS")
     command.add_argument("--params", default="params/frontend.toml")
     command.add_argument("--out", default="build")
     command.add_argument("--netlist-only", action="store_true")

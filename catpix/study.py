@@ -12,7 +12,7 @@ from typing import Any
 from catpix import params as parameters
 from catpix.layout import rules
 from catpix.params import Corner, ParameterError
-from catpix.spice import netlist, runner
+from catpix.spice import benches, netlist, runner
 from catpix.spice.runner import Result, Run
 
 BENCHES = ("ramp", "offset", "ktc", "supply")
@@ -106,15 +106,18 @@ def sigma(samples: Sequence[float], what: str = "vos_mv") -> float:
 
 # runs
 
-def plan(name: str, schematic: Path, corners: Mapping[str, Corner],
-         samples: int) -> dict[tuple[str, str, int | None], Run]:
+def plan(name: str, schematic: Path, corners: Mapping[str, Corner], samples: int,
+         decks: Mapping[str, str]) -> dict[tuple[str, str, int | None], Run]:
     """Every run of the study, keyed by bench, corner and sample; long runs first."""
-    decks = {bench: runner.bench(bench) for bench in BENCHES}
+    missing = [bench for bench in BENCHES if bench not in decks]
+    if missing:
+        raise StudyError(f"study {name}: no deck for bench(es) {', '.join(missing)}")
 
     def run(key: tuple[str, str, int | None], label: str, expect: tuple[str, ...]) -> Run:
         bench, corner, sample = key
         return Run(f"study-{name}-{label}", decks[bench], corners[corner], netlist=schematic,
-                   sample=sample, expect=expect)
+                   sample=sample, expect=expect,
+                   normal_s=benches.NORMAL_S[bench]["schematic"])
 
     keys: list[tuple[tuple[str, str, int | None], str, tuple[str, ...]]] = []
     for corner in corners:
@@ -188,7 +191,8 @@ def run(path: str | Path, samples: int, out: str | Path, command: str,
     netlist.save(text, schematic)
     sources["netlist"] = _digest(text)
 
-    planned = plan(name, schematic, corners, samples)
+    # the benches carry the window and the bias of this file, not of the product
+    planned = plan(name, schematic, corners, samples, benches.render(params, str(path)))
     for (bench, _, _), planned_run in planned.items():
         sources[f"benches/{bench}.sp"] = _digest(planned_run.deck)
     results = dict(zip(planned, runner.simulate_all(list(planned.values()), workers)))

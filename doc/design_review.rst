@@ -148,7 +148,7 @@ A second reading of the plan raised four cases. Each was run on the shortest ben
      - Result
    * - R2-1
      - The plan measured the crossing delay with PD held through the closed reset switch, which absorbs the charge that M2's gate-drain overlap pushes onto PD when the first stage switches. In the pixel PD floats, and the kick delays the crossing instead of speeding it.
-     - benches/ramp.sp lets PD float and sets the photocurrent to 0.3 V per 95 us near VREF. It prints the delay from PD's crossing and from the extrapolated crossing and takes the larger. tests/cases/benches/ramp_through_switch.sp keeps the old stimulus for comparison.
+     - benches/ramp.sp lets PD float and sets the photocurrent to 0.3 V per 95 us near VREF. It prints the delay from PD's crossing and from the extrapolated crossing and takes the larger. tests/cases/benches/ramp_through_switch.sp.j2 keeps the old stimulus, and tests/test_benches.py holds its delay to the decision loop without coupling.
      - Held on the landed design: 1.05 us to 1.22 us floating against 0.48 us to 0.60 us held on the schematic, 1.48 us to 1.74 us extracted. Fixed: with the cascodes, the MiM capacitor and the shielded PD, sign-off gives 0.641 us to 0.834 us, and the tail_tenth fault is caught. tests/test_benches.py shows each of the two readings as the larger, on the revised and on the landed design.
    * - R2-2
      - reset_error_mv read as PD minus VRST is negative after an incomplete reset from a discharged PD, so the max-only row would pass a reset that failed by 100 mV.

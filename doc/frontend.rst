@@ -312,3 +312,20 @@ ktc_noise needed a change of its bench. Integrated from 1 Hz to 100 GHz on the P
 Two more benches changed with the design. The offset bench finds the trip point by bisection between VREF - 30 mV and VREF + 30 mV, to 4 nV. The cascoded first stage made every point of the old 600-point DC sweep start a gmin stepping in ngspice's compatibility mode, so that one run took 40 s on the extracted netlist where the bisection takes 6 s. The pwm bench uses 700 pA and 1.4 nA, so that t_int stays near 90 us with the larger C_PD.
 
 The pwm bench prints t_int (83.0 us to 103.3 us at 700 pA), the charge between the effective reset level and VREF (57.7 fC to 71.8 fC) and the dark current (0.08 pA at tt, 25.2 pA at ss, about 1 fA in the cold corners).
+
+The benches are generated with the netlist. ``python -m catpix build`` writes them into build/benches/ from the templates in catpix/spice/templates/benches/, with VRST, VREF, the bias current and the bias diode's units taken from the parameter file, and signoff runs those copies. The copies in benches/ are committed, and signoff's rebuilt check holds them equal to the built ones, so the window in params/frontend.toml is the one that is signed off. The study renders the benches from each of its own parameter files.
+
+Three figures of the operating point are checked against a second source at tt on the schematic, in tests/test_benches.py (run of 2026-12-23 on the working tree of this revision):
+
+================  ===========  ===========================================================  ===========
+Figure            Bench        Second source                                                Value
+================  ===========  ===========================================================  ===========
+dark current      0.0927 pA    operating point with PD held 2 mV below the effective         0.0919 pA
+                               reset level and RST low
+pedestal          1.62 mV      (Cgso VDD + W L Cox (VDD - VRST - Vth) / 2) / C_PD, with      1.59 mV
+                               Cgso and Vth from an operating point and the kit's 4.148 nm
+                               oxide
+tail node         1.3103 V     VDD less M5's source-to-drain voltage at the same point       1.3104 V
+================  ===========  ===========================================================  ===========
+
+The pedestal is positive, with PD below VRST, because the falling gate pulls PD down through the overlap and half of the channel's charge goes to PD. The approach slope of the ramp bench is held to the two readings of its delay, since the difference of the two readings is 20 mV over the approach slope less 20 mV over the ramp's slope. With PD held through the closed reset switch (tests/cases/benches/ramp_through_switch.sp.j2) nothing couples back onto PD, and the delay after extraction at tt, 0.719 us, lies 13 % under the decision loop's coupling-free lag of 0.831 us, with Gm and C1 from the extracted netlist at balance.

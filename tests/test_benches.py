@@ -1,13 +1,15 @@
+import dataclasses
 import math
 
 import pytest
 
 from catpix import params
 from catpix.model import loop
-from catpix.spice import extracted, netlist, runner
+from catpix.spice import benches, extracted, netlist, runner
 from catpix.spice.runner import Run
 
 CASES = runner.ROOT / "tests" / "cases" / "benches"
+PRODUCT = params.load(runner.ROOT / "params" / "frontend.toml")
 WORKERS = 3
 BOLTZMANN = 1.380649e-23
 SLOPE_MV_US = 0.3 / 95 * 1e3
@@ -32,9 +34,30 @@ def case(name: str) -> tuple[str, ...]:
     return tuple((CASES / name).read_text().splitlines())
 
 
+def template(name: str, design=PRODUCT, **names) -> str:
+    """A test's own deck from tests/cases/benches, with the window and bias of `design`."""
+    return benches.render_text((CASES / name).read_text(), design, **names)
+
+
 def run(name, bench, corner, netlist="schematic", **options) -> Run:
-    deck = runner.bench(bench) if not bench.endswith(".sp") else (CASES / bench).read_text()
+    if bench.endswith(".sp.j2"):
+        deck = template(bench)
+    else:
+        deck = runner.bench(bench)
+        options.setdefault("normal_s", benches.NORMAL_S[bench][netlist])
     return Run(name, deck, runner.corner(corner), netlist=NETLISTS[netlist], **options)
+
+
+def probe_names(design, prefix: str) -> list[str]:
+    """Instance names of the block's devices whose name starts with `prefix`, as ngspice has them."""
+    return [f"x{device.name.lower()}" for device in netlist.devices(design)
+            if device.name.split("_")[0] == prefix]
+
+
+def mirror_deck(design) -> str:
+    bias = [f"xb{index}" for index in range(1, design.comparator.bias.instances + 1)]
+    return template("mirror.sp.j2", design, bias_names=bias, tail_names=probe_names(design, "M5"),
+                    second_names=probe_names(design, "M7"))
 
 
 # project checks
@@ -168,20 +191,28 @@ def nominal(request):
 
 @pytest.fixture(scope="module")
 def mirrors():
-    runs = [run(f"test-mirror-{corner}", "mirror.sp", corner,
-                expect=("tail_ratio", "second_ratio", "stage2_v", "bias_na"))
-            for corner in CORNERS]
+    runs = [Run(f"test-mirror-{corner}", mirror_deck(PRODUCT), runner.corner(corner),
+                expect=MIRROR_FIGURES) for corner in CORNERS]
     return {result.run.corner.name: result for result in runner.simulate_all(runs, WORKERS)}
+
+
+MIRROR_FIGURES = ("tail_ratio", "second_ratio", "stage2_v", "bias_na")
+
+
+def check_mirrors(result, design) -> None:
+    comparator = design.comparator
+    vdd = result.run.corner.vdd
+    assert 0.3 < result["stage2_v"] < vdd - 0.3, "comparator not at its balanced point"
+    assert result["bias_na"] == pytest.approx(comparator.bias_current_na, rel=0.01)
+    tail_units = comparator.tail.units / comparator.bias.units
+    second_units = comparator.second_load.units / comparator.bias.units
+    assert mirror_holds(result["tail_ratio"], tail_units), result["tail_ratio"]
+    assert mirror_holds(result["second_ratio"], second_units), result["second_ratio"]
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_mirrors_count_units(mirrors, corner):
-    result = mirrors[corner]
-    vdd = result.run.corner.vdd
-    assert 0.3 < result["stage2_v"] < vdd - 0.3, "comparator not at its balanced point"
-    assert result["bias_na"] == pytest.approx(80, rel=0.01)
-    assert mirror_holds(result["tail_ratio"], 10 / 2), result["tail_ratio"]
-    assert mirror_holds(result["second_ratio"], 5 / 2), result["second_ratio"]
+    check_mirrors(mirrors[corner], PRODUCT)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -222,6 +253,17 @@ def test_ramp_delay_is_the_larger_reading(readings, design, larger):
     assert result["delay_us"] == result[larger]
 
 
+# the approach slope from 20 mV above VREF to the crossing puts the crossing where the
+# two readings of the delay say it is
+
+def test_approach_slope_places_the_crossing(readings):
+    for design, result in readings.items():
+        from_slopes = 20 / result["approach_mv_us"] - 20 / result["slope_mv_us"]
+        from_readings = result["delay_extrapolated_us"] - result["delay_cross_us"]
+        assert from_slopes == pytest.approx(from_readings, abs=2e-3), (design, from_slopes,
+                                                                      from_readings)
+
+
 # OUT rises once: a second edge would count twice in the pixel's counter
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -256,7 +298,7 @@ def extracted_ramp():
 def balance():
     found = extracted.Extraction(runner.EXTRACTED)
     fets = [device for device in found.devices if "fet" in device.model]
-    deck = (CASES / "balance_op.sp").read_text().replace("* probes", device_probes(fets))
+    deck = template("balance_op.sp.j2").replace("* probes", device_probes(fets))
     result = runner.simulate(Run("test-balance-tt", deck, runner.corner("tt"),
                                  netlist=runner.EXTRACTED))
 
@@ -320,15 +362,7 @@ def test_decision_loop_against_ramp(extracted_ramp, balance):
     values = pair_values(fets, value)
     gm1, gm2, gmb = values["gm1"], values["gm2"], values["gmb"]
 
-    # C1: the second stage's gate, the junctions and overlaps of the drains on stage1,
-    # and stage1's wiring
-    (second,) = [device for device in fets if device.nets[1] == "stage1"]
-    c1 = value(second, "cgg") + found.wiring("stage1") * 1e-15
-    for device in fets:
-        if device is second or "stage1" not in (device.nets[0], device.nets[2]):
-            continue
-        side = "d" if device.nets[0] == "stage1" else "s"
-        c1 += value(device, f"capb{side}") + value(device, f"cg{side}o")
+    c1 = stage1_capacitance(found, fets, value)
 
     # Cc: the charge pushed onto PD by the nodes that move up to the OUT edge, less the
     # common source's share of PD's own movement, over the first stage's rise. M2's drain
@@ -343,6 +377,35 @@ def test_decision_loop_against_ramp(extracted_ramp, balance):
     hand_us = loop.fire_time(gm2, c1, cc, c_pd, slope, swing) * 1e6
     assert relative_error(ramp["delay_extrapolated_us"], hand_us, "delay") <= HAND_TOLERANCE, (
         ramp["delay_extrapolated_us"], hand_us, c1, cc)
+
+
+def stage1_capacitance(found, fets, value) -> float:
+    """C1: the second stage's gate, the junctions and overlaps of the drains on stage1,
+    and stage1's wiring."""
+    (second,) = [device for device in fets if device.nets[1] == "stage1"]
+    c1 = value(second, "cgg") + found.wiring("stage1") * 1e-15
+    for device in fets:
+        if device is second or "stage1" not in (device.nets[0], device.nets[2]):
+            continue
+        side = "d" if device.nets[0] == "stage1" else "s"
+        c1 += value(device, f"capb{side}") + value(device, f"cg{side}o")
+    return c1
+
+
+# with PD held through the closed switch nothing couples back, so the delay is the loop's
+# coupling-free lag at the ramp's slope
+
+@pytest.mark.extracted
+def test_held_delay_against_coupling_free_loop(balance):
+    found, fets, value = balance
+    held = runner.simulate(run("test-held-ramp-tt", "ramp_through_switch.sp.j2", "tt",
+                               "extracted", expect=("delay_us", "stage1_rise_v")))
+    gm2 = pair_values(fets, value)["gm2"]
+    slope = SLOPE_MV_US * 1e3
+    hand_us = loop.fire_time(gm2, stage1_capacitance(found, fets, value), 0.0, 1e-13, slope,
+                             held["stage1_rise_v"]) * 1e6
+    assert relative_error(held["delay_us"], hand_us, "held delay") <= HAND_TOLERANCE, (
+        held["delay_us"], hand_us)
 
 
 # reset, kT/C and integration
@@ -384,7 +447,7 @@ def test_reset_error_of_the_bench(levels):
 
 
 def check_reset(result, side):
-    vrst = 0.5
+    vrst = PRODUCT.window.vrst
     difference_mv = (result["pd_end"] - vrst) * 1e3
     assert result["reset_error_mv"] >= 0
     assert result["reset_error_mv"] == pytest.approx(abs(difference_mv), abs=2e-3)
@@ -428,7 +491,7 @@ def test_tint_against_window_charge(levels):
 LOADS = {
     "above": ("Gload vdd vss pd vss 40u",),
     "below": ("Iload vdd vss 20u", "Gload vdd vss vss pd 40u"),
-    "crossing": ("Bload vdd vss I=10u*exp(-((v(pd)-0.2)/20m)**2)",),
+    "crossing": (f"Bload vdd vss I=10u*exp(-((v(pd)-{PRODUCT.window.vref:g})/20m)**2)",),
 }
 
 
@@ -453,5 +516,134 @@ def test_supply_takes_the_largest(supplies, state):
 
 def test_supply_excludes_the_bias_branch(supplies):
     result = supplies["plain"]
-    assert result["idd_above_ua"] == pytest.approx(0.4, rel=0.1)
-    assert result["idd_below_ua"] == pytest.approx(0.6, rel=0.1)
+    comparator = PRODUCT.comparator
+    tail_ua = comparator.tail_current_na * 1e-3
+    assert result["idd_above_ua"] == pytest.approx(tail_ua, rel=0.1)
+    assert result["idd_below_ua"] == pytest.approx(
+        tail_ua + comparator.second_stage_current_na * 1e-3, rel=0.1)
+
+
+# second sources at tt for the datasheet's dark current, pedestal and tail node
+
+# the kit's electrical oxide thickness of nfet_01v8, and the oxide's permittivity
+NFET_TOX_M = 4.148e-9
+OXIDE_PERMITTIVITY = 3.9 * 8.8541878128e-12
+OP_TOLERANCE = 0.02
+# PD is held 2 mV below the effective reset level, in the middle of the dark run's band
+DARK_HOLD_MV = 2.0
+
+
+def pedestal_mv(vdd, vrst, vth, cgso, w_um, l_um, cpd_ff) -> float:
+    """The step that RST's fall leaves on PD, positive when PD ends below VRST.
+
+    The overlap couples the whole fall of the gate, and half of the channel's charge
+    goes to PD, because the edge is fast against the switch's own time constant.
+    """
+    values = [number(value, what) for value, what in ((vdd, "VDD"), (vrst, "VRST"), (vth, "Vth"),
+                                                     (cgso, "Cgso"), (w_um, "W"), (l_um, "L"),
+                                                     (cpd_ff, "C_PD"))]
+    vdd, vrst, vth, cgso, w_um, l_um, cpd_ff = values
+    if cpd_ff <= 0 or w_um <= 0 or l_um <= 0 or cgso < 0:
+        raise ValueError("the pedestal needs a positive C_PD, W and L and no negative overlap")
+    overdrive = max(vdd - vrst - vth, 0.0)
+    channel = OXIDE_PERMITTIVITY / NFET_TOX_M * w_um * l_um * 1e-12 * overdrive
+    return (cgso * vdd + channel / 2) / (cpd_ff * 1e-15) * 1e3
+
+
+class TestPedestal:
+    def test_hand_figure(self):
+        # 0.19 fC of overlap and 0.114 fC of channel on 189 fF
+        assert pedestal_mv(1.8, 0.5, 0.866, 1.0345e-16, 0.42, 0.15, 188.8) == \
+            pytest.approx(1.589, rel=1e-3)
+
+    def test_switch_that_stays_off_injects_its_overlap_only(self):
+        assert pedestal_mv(1.8, 0.5, 1.5, 1e-16, 0.42, 0.15, 100) == pytest.approx(1.8)
+
+    @pytest.mark.parametrize("arguments", [
+        (1.8, 0.5, 0.866, 1e-16, 0.42, 0.15, 0),
+        (1.8, 0.5, 0.866, -1e-16, 0.42, 0.15, 189),
+        (1.8, 0.5, math.nan, 1e-16, 0.42, 0.15, 189),
+        (1.8, "0.5", 0.866, 1e-16, 0.42, 0.15, 189),
+    ])
+    def test_bad_input_is_refused(self, arguments):
+        with pytest.raises(ValueError):
+            pedestal_mv(*arguments)
+
+
+@pytest.fixture(scope="module")
+def second_sources():
+    runs = [run("test-second-pwm-tt", "pwm", "tt", expect=PWM_FIGURES + ("pd_dark",)),
+            run("test-second-supply-tt", "supply", "tt", expect=("tail_above_v",)),
+            run("test-second-op-tt", "reset_and_tail_op.sp.j2", "tt",
+                expect=("reset_vth", "reset_cgso", "reset_pd", "tail_vds", "supply_v"))]
+    pwm, supply, operating = runner.simulate_all(runs, workers=WORKERS)
+    hold = pwm["pd_dark"] - DARK_HOLD_MV * 1e-3
+    dark = runner.simulate(run("test-second-dark-tt", "dark_op.sp.j2", "tt",
+                               params={"hold": f"{hold:.7g}"}, expect=("dark_pa",)))
+    return {"pwm": pwm, "supply": supply, "op": operating, "dark": dark}
+
+
+def test_dark_current_against_held_pd(second_sources):
+    bench, held = second_sources["pwm"]["dark_pa"], second_sources["dark"]["dark_pa"]
+    assert held > 0, held
+    assert relative_error(bench, held, "dark_pa") <= TINT_TOLERANCE, (bench, held)
+
+
+def test_pedestal_against_charge_injection(second_sources):
+    pwm, operating = second_sources["pwm"], second_sources["op"]
+    reset = PRODUCT.reset
+    assert operating["reset_pd"] == pytest.approx(PRODUCT.window.vrst, abs=1e-4)
+    hand = pedestal_mv(pwm.run.corner.vdd, PRODUCT.window.vrst, operating["reset_vth"],
+                       operating["reset_cgso"] * reset.units, reset.w, reset.l,
+                       pwm["cpd_reset_ff"])
+    assert pwm["pedestal_mv"] > 0, "RST's fall must leave PD below VRST"
+    assert relative_error(pwm["pedestal_mv"], hand, "pedestal_mv") <= HAND_TOLERANCE, (
+        pwm["pedestal_mv"], hand)
+
+
+def test_tail_node_against_supply_less_tail_drop(second_sources):
+    supply, operating = second_sources["supply"], second_sources["op"]
+    assert operating["supply_v"] == pytest.approx(supply.run.corner.vdd)
+    # ngspice gives a pfet's vds with the type's sign, as the source's height above the drain
+    expected = operating["supply_v"] - operating["tail_vds"]
+    assert 0 < expected < operating["supply_v"]
+    assert relative_error(supply["tail_above_v"], expected, "tail_above_v") <= OP_TOLERANCE, (
+        supply["tail_above_v"], expected)
+
+
+# the window and the bias reach the benches
+
+OTHER_WINDOW = dataclasses.replace(
+    PRODUCT, window=params.Window(vrst=0.6, vref=0.3),
+    comparator=dataclasses.replace(PRODUCT.comparator, bias_current_na=100.0,
+                                   tail=dataclasses.replace(PRODUCT.comparator.tail, units=12)))
+
+
+@pytest.mark.parametrize("name", benches.NAMES)
+def test_bench_takes_window_and_bias_from_the_parameters(name):
+    deck = benches.render(OTHER_WINDOW, "a test's parameters")[name]
+    lines = deck.splitlines()
+    assert ".param vrst=0.6 vref=0.3" in " ".join(lines[:4])
+    assert "Ibias vbp vss 100n" in lines
+    diodes = [line for line in lines if line.startswith("XB")]
+    assert len(diodes) == OTHER_WINDOW.comparator.bias.instances
+    assert all("w=0.42 l=4 " in line + " " for line in diodes)
+    assert "a test's parameters" in lines[1]
+
+
+def test_committed_benches_are_the_product_parameters():
+    for name, deck in benches.render(PRODUCT, "params/frontend.toml").items():
+        assert (runner.BENCHES / f"{name}.sp").read_text() == deck, name
+
+
+def test_mirrors_and_window_of_other_parameters():
+    folder = runner.RUNS.parent / "test_benches"
+    path = folder / "other_window.spice"
+    netlist.write(OTHER_WINDOW, path, "a test's parameters")
+    mirror = Run("test-other-mirror-tt", mirror_deck(OTHER_WINDOW), runner.corner("tt"),
+                 netlist=path, expect=MIRROR_FIGURES)
+    offset = Run("test-other-offset-tt", benches.render(OTHER_WINDOW)["offset"],
+                 runner.corner("tt"), netlist=path, expect=("vos_mv",))
+    mirror, offset = runner.simulate_all([mirror, offset], workers=WORKERS)
+    check_mirrors(mirror, OTHER_WINDOW)
+    assert trips_at_vref(offset["vos_mv"]), offset["vos_mv"]

@@ -1,53 +1,0 @@
-tail and second-stage currents of the comparator against the bias diode, at the balanced point
-.param vrst=0.5 vref=0.2
-.csparam threshold={vref}
-.csparam half={vdd/2}
-VDD vdd 0 {vdd}
-VBIAS vbias 0 {vdd}
-VSS vss 0 0
-Ibias vbp vss 80n
-XB1 vbp vbp vbias vbias sky130_fd_pr__pfet_01v8 w=0.42 l=4
-XB2 vbp vbp vbias vbias sky130_fd_pr__pfet_01v8 w=0.42 l=4
-VREF vref vss {vref}
-VRST vrst vss {vrst}
-VRSTG rst vss {vdd}
-Xdut vdd vss vrst rst vref vbp pd out pixel_frontend
-
-* the first stage's output balances where stage2 sits at mid-supply, M7 then in saturation
-.control
-let low = threshold - 5m
-let high = threshold + 5m
-dc vrst $&low $&high 0.1m
-meas dc coarse when v(out)=$&half fall=1
-let low = coarse - 0.2m
-let high = coarse + 0.2m
-dc vrst $&low $&high 2u
-meas dc balance when v(xdut.stage2)=$&half rise=1
-alter vrst dc = $&balance
-op
-let bias = abs(@m.xb1.msky130_fd_pr__pfet_01v8[id])+abs(@m.xb2.msky130_fd_pr__pfet_01v8[id])
-let tail = abs(@m.xdut.xm5_1.msky130_fd_pr__pfet_01v8[id])
-let tail = tail+abs(@m.xdut.xm5_2.msky130_fd_pr__pfet_01v8[id])
-let tail = tail+abs(@m.xdut.xm5_3.msky130_fd_pr__pfet_01v8[id])
-let tail = tail+abs(@m.xdut.xm5_4.msky130_fd_pr__pfet_01v8[id])
-let tail = tail+abs(@m.xdut.xm5_5.msky130_fd_pr__pfet_01v8[id])
-let tail = tail+abs(@m.xdut.xm5_6.msky130_fd_pr__pfet_01v8[id])
-let tail = tail+abs(@m.xdut.xm5_7.msky130_fd_pr__pfet_01v8[id])
-let tail = tail+abs(@m.xdut.xm5_8.msky130_fd_pr__pfet_01v8[id])
-let tail = tail+abs(@m.xdut.xm5_9.msky130_fd_pr__pfet_01v8[id])
-let tail = tail+abs(@m.xdut.xm5_10.msky130_fd_pr__pfet_01v8[id])
-let second = abs(@m.xdut.xm7_1.msky130_fd_pr__pfet_01v8[id])
-let second = second+abs(@m.xdut.xm7_2.msky130_fd_pr__pfet_01v8[id])
-let second = second+abs(@m.xdut.xm7_3.msky130_fd_pr__pfet_01v8[id])
-let second = second+abs(@m.xdut.xm7_4.msky130_fd_pr__pfet_01v8[id])
-let second = second+abs(@m.xdut.xm7_5.msky130_fd_pr__pfet_01v8[id])
-let bias_na = bias*1e9
-let tail_ratio = tail/bias
-let second_ratio = second/bias
-let stage2_v = v(xdut.stage2)
-echo "bias_na = $&bias_na"
-echo "tail_ratio = $&tail_ratio"
-echo "second_ratio = $&second_ratio"
-echo "stage2_v = $&stage2_v"
-.endc
-.end

@@ -37,8 +37,8 @@ The sky130A kit is read from $PDK_ROOT. Simulations use the kit's combined model
 | catpix/study.py | the study of the candidates at every locked corner |
 | params/frontend.toml | the sizes that `make` builds |
 | params/study/ | the study's candidates, written by make_variants.py |
-| netlist/pixel_frontend.spice | the generated schematic, committed; the Makefile's netlist target refreshes it |
-| benches/ | the ngspice benches that signoff runs |
+| netlist/pixel_frontend.spice | the generated schematic, committed; `make netlist` refreshes it and the benches |
+| benches/ | the ngspice benches, generated from catpix/spice/templates/benches/ with the window and bias current of params/frontend.toml and committed; signoff runs the copies in build/benches/ and holds the two equal |
 | signoff/ | sign-off configuration, the locked limits and the open-item list |
 | tests/ | unit tests, their input cases and the planted faults |
 | doc/ | datasheet of the front end and the design review table |
