@@ -236,12 +236,32 @@ class FrontEndParams:
         self.comparator.check(f"{path}.comparator")
 
 
+ABSOLUTE_ZERO_C = -273.15
+
+
 @dataclass(frozen=True)
 class Corner:
+    """A process section with its supply in volts and its temperature in degrees C."""
+
     name: str
     process: str
     vdd: float
     temp: float
+
+    def __post_init__(self) -> None:
+        if not _finite(self.vdd) or self.vdd <= 0:
+            raise ParameterError(f"corner {self.name} has vdd = {self.vdd!r}; "
+                                 f"it must be a finite number of volts above 0")
+        if not _finite(self.temp) or self.temp <= ABSOLUTE_ZERO_C:
+            raise ParameterError(f"corner {self.name} has temp = {self.temp!r}; it must be a "
+                                 f"finite number of degrees C above {ABSOLUTE_ZERO_C:g}")
+        object.__setattr__(self, "vdd", float(self.vdd))
+        object.__setattr__(self, "temp", float(self.temp))
+
+
+def _finite(value: Any) -> bool:
+    return (isinstance(value, (int, float)) and not isinstance(value, bool)
+            and math.isfinite(value))
 
 
 def _build(cls: type, table: Any, path: str) -> Any:

@@ -25,8 +25,8 @@ TYPICAL = "tt"
 SUPPLY_CORNER = "tt"
 SUPPLY_VDD = 1.8
 
-# the ramp bench aims at 0.3 V in 95 us; a delay measured at another slope is not comparable
-SLOPE_MV_US = 0.3 / 95 * 1e3
+# a delay measured at another slope than the ramp bench's aim is not comparable
+SLOPE_MV_US = benches.RAMP_SLOPE_MV_US
 SLOPE_TOLERANCE = 0.01
 
 FIELDS = ("name", "command", "params", "netlist", "samples", "corners", "sources", "delay_us",

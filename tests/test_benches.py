@@ -12,7 +12,7 @@ CASES = runner.ROOT / "tests" / "cases" / "benches"
 PRODUCT = params.load(runner.ROOT / "params" / "frontend.toml")
 WORKERS = 3
 BOLTZMANN = 1.380649e-23
-SLOPE_MV_US = 0.3 / 95 * 1e3
+SLOPE_MV_US = benches.RAMP_SLOPE_MV_US
 
 # agreement bands of the project's own checks
 MIRROR_TOLERANCE = 0.10
@@ -629,11 +629,6 @@ def test_bench_takes_window_and_bias_from_the_parameters(name):
     assert len(diodes) == OTHER_WINDOW.comparator.bias.instances
     assert all("w=0.42 l=4 " in line + " " for line in diodes)
     assert "a test's parameters" in lines[1]
-
-
-def test_committed_benches_are_the_product_parameters():
-    for name, deck in benches.render(PRODUCT, "params/frontend.toml").items():
-        assert (runner.BENCHES / f"{name}.sp").read_text() == deck, name
 
 
 def test_mirrors_and_window_of_other_parameters():

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from catpix.params import Corner
+from catpix.params import Corner, ParameterError
 from catpix.spice import runner
 from catpix.spice.runner import BenchError, Run, SimulationError
 
@@ -323,10 +323,15 @@ def test_corner_just_inside_its_limit_passes(case, key, value):
     (1.8, "27", "temp = '27'"),
     (1.8, -273.15, r"temp = -273\.15"),
 ])
-def test_run_with_a_bad_corner_is_refused(vdd, temp, message):
-    corner = Corner(name="odd", process="tt", vdd=vdd, temp=temp)
-    with pytest.raises(BenchError, match=rf"run odd-corner: corner odd has {message}"):
-        runner.compose(Run("odd-corner", DIVIDER, corner))
+def test_corner_built_by_hand_is_checked_too(vdd, temp, message):
+    with pytest.raises(ParameterError, match=rf"corner odd has {message}"):
+        Corner(name="odd", process="tt", vdd=vdd, temp=temp)
+
+
+def test_corner_built_by_hand_holds_floats():
+    corner = Corner(name="cold", process="tt", vdd=2, temp=-273)
+    assert (corner.vdd, corner.temp) == (2.0, -273.0)
+    assert type(corner.vdd) is float and type(corner.temp) is float
 
 
 @pytest.mark.parametrize("sample", [-1, True, 1.5, "3"])

@@ -165,7 +165,7 @@ def draw(params: FrontEndParams) -> Canvas:
     unit_l = nm(comparator.tail.l)
     stack_drain_y = stack_y0 + end + unit_l + r.GATE_TO_CONTACT + r.CONTACT // 2
     tail_pad = r.VIA // 2 + r.MET1_ENCLOSE_VIA
-    m6_drain_y = (stage2_strip[1] + stage2_strip[3]) // 2 // r.GRID * r.GRID
+    m6_drain_y = r.centre(stage2_strip[1], stage2_strip[3])
     stage2_y = max(m6_drain_y, stack_drain_y + tail_pad + r.MET1_SPACE + half)
 
     # inverter pfet M9 in the well beside the p ring, its gate head on the stage2 line
@@ -181,7 +181,7 @@ def draw(params: FrontEndParams) -> Canvas:
     m9_source = m9.strips[0]
     canvas.box("li1", well_tap_x + tap - r.GRID, m9_source[1], m9_source[2], m9_source[3])
     m9_drain = m9.strips[-1]
-    out_y = (m9_drain[1] + m9_drain[3]) // 2 // r.GRID * r.GRID
+    out_y = r.centre(m9_drain[1], m9_drain[3])
 
     # p ring around photodiode, reset switch and nfets, as tall as the taller of the
     # photodiode and the nfet column, and with OUT clear of the shield along its top side
@@ -359,7 +359,7 @@ def draw(params: FrontEndParams) -> Canvas:
                 f"input-pair fingers of {pair.finger_w:g} um leave no room for the row's two buses")
         mcon(canvas, x, bus_y[net])
         spans.setdefault(net, []).append(x)
-    casc1_bus_y = (vref_bar[1] + vref_bar[3]) // 2 // r.GRID * r.GRID
+    casc1_bus_y = r.centre(vref_bar[1], vref_bar[3])
     for x in spans[CASC1]:
         via(canvas, x, bus_y[CASC1], horizontal=True, met2_horizontal=False)
         canvas.box("met2", x - met2_half, bus_y[CASC1], x + met2_half, casc1_bus_y + met2_half)
@@ -373,7 +373,7 @@ def draw(params: FrontEndParams) -> Canvas:
     x_load -= x_load % r.GRID
 
     def centre_y(box: Box) -> int:
-        return (box[1] + box[3]) // 2 // r.GRID * r.GRID
+        return r.centre(box[1], box[3])
 
     load_ys = [centre_y(box) for box in strips[LOAD]]
     for y in load_ys:
@@ -408,8 +408,8 @@ def draw(params: FrontEndParams) -> Canvas:
     casc2_x = min(x_casc.values())
 
     # cascode gates: the head bar reaches the p ring on met1 below the load wire
-    ring_x = (ring_p_x1 - tap + ring_p_x1) // 2 // r.GRID * r.GRID
-    vss_x = (vss_bar[0] + vss_bar[2]) // 2 // r.GRID * r.GRID
+    ring_x = r.centre(ring_p_x1 - tap, ring_p_x1)
+    vss_x = r.centre(vss_bar[0], vss_bar[2])
     vss_y = r.snap(ntap_in + tap + r.LI_SPACE + li_end + r.MCON // 2)
     if vss_y + half + r.MET1_SPACE > min(load_ys) - half:
         raise LayoutError("no room for the cascodes' VSS wire under their first load strip")
@@ -417,10 +417,10 @@ def draw(params: FrontEndParams) -> Canvas:
     mcon(canvas, vss_x, vss_y)
     mcon(canvas, ring_x, vss_y)
     canvas.box("met1", ring_x - r.MCON, vss_y - half, vss_x + r.MCON, vss_y + half)
-    vss_line_y = (ring_p0 + ring_p0 + tap) // 2 // r.GRID * r.GRID
+    vss_line_y = r.centre(ring_p0, ring_p0 + tap)
 
     # load: from the cascodes to M3's drain on met1
-    drain_x = (m3_drain[0] + m3_drain[2]) // 2 // r.GRID * r.GRID
+    drain_x = r.centre(m3_drain[0], m3_drain[2])
     load_y = min(load_ys)
     mcon(canvas, drain_x, load_y)
     canvas.box("met1", mirror_x - half, load_y - half, x_load + half, load_y + half)
@@ -431,21 +431,21 @@ def draw(params: FrontEndParams) -> Canvas:
     mcon(canvas, x_stage1, stage1_y)
     mcon(canvas, drain_x, stage1_y)
     canvas.box("met1", drain_x - r.MCON, stage1_y - half, x_stage1 + r.MCON, stage1_y + half)
-    m6_head_x = (m6_head[0] + m6_head[2]) // 2 // r.GRID * r.GRID
-    m6_head_y = (m6_head[1] + m6_head[3]) // 2 // r.GRID * r.GRID
+    m6_head_x = r.centre(m6_head[0], m6_head[2])
+    m6_head_y = r.centre(m6_head[1], m6_head[3])
     mcon(canvas, m6_head_x, m6_head_y)
     canvas.box("met1", drain_x - half, stage1_y, drain_x + half, m6_head_y + half)
     canvas.box("met1", m6_head_x - r.MCON, m6_head_y - half, drain_x + half, m6_head_y + half)
 
     # stage2: M6 drain, M9 gate and the second-load drains on one met1 line
-    stage2_x = (stage2_strip[0] + stage2_strip[2]) // 2 // r.GRID * r.GRID
+    stage2_x = r.centre(stage2_strip[0], stage2_strip[2])
     mcon(canvas, stage2_x, m6_drain_y)
     if stage2_y > m6_drain_y:
         canvas.box("met1", stage2_x - half, m6_drain_y, stage2_x + half, stage2_y)
-    m9_gate_x = (m9_head[0] + m9_head[2]) // 2 // r.GRID * r.GRID
+    m9_gate_x = r.centre(m9_head[0], m9_head[2])
     mcon(canvas, m9_gate_x, stage2_y)
-    load2_x = (load2_bar[0] + load2_bar[2]) // 2 // r.GRID * r.GRID
-    load2_y = (load2_bar[1] + load2_bar[3]) // 2 // r.GRID * r.GRID
+    load2_x = r.centre(load2_bar[0], load2_bar[2])
+    load2_y = r.centre(load2_bar[1], load2_bar[3])
     mcon(canvas, load2_x, load2_y)
     canvas.box("met1", stage2_x - half, stage2_y - half, load2_x + half, stage2_y + half)
     pad = r.MCON // 2 + r.MET1_ENCLOSE_MCON_END
@@ -453,17 +453,17 @@ def draw(params: FrontEndParams) -> Canvas:
 
     # OUT: M8 and M9 drains on one met1 line above
     m8_drain = m8.strips[0]
-    m8_drain_y = (m8_drain[1] + m8_drain[3]) // 2 // r.GRID * r.GRID
-    out_x0 = (m8_drain[0] + m8_drain[2]) // 2 // r.GRID * r.GRID
-    out_x1 = (m9_drain[0] + m9_drain[2]) // 2 // r.GRID * r.GRID
+    m8_drain_y = r.centre(m8_drain[1], m8_drain[3])
+    out_x0 = r.centre(m8_drain[0], m8_drain[2])
+    out_x1 = r.centre(m9_drain[0], m9_drain[2])
     mcon(canvas, out_x0, m8_drain_y, horizontal=False)
     mcon(canvas, out_x1, out_y)
     canvas.box("met1", out_x0 - half, m8_drain_y - half, out_x0 + half, out_y + half)
     canvas.pin("met1", "OUT", out_x0 - half, out_y - half, out_x1 + half, out_y + half)
 
     # tail: from the stack's drains straight up to the bus
-    tail_x = (tail_bar[0] + tail_bar[2]) // 2 // r.GRID * r.GRID
-    tail_y = (tail_bar[1] + tail_bar[3]) // 2 // r.GRID * r.GRID
+    tail_x = r.centre(tail_bar[0], tail_bar[2])
+    tail_y = r.centre(tail_bar[1], tail_bar[3])
     mcon(canvas, tail_x, tail_y)
     _drop(canvas, tail_x, bus_y[TAIL], tail_y)
     canvas.box("met1", min(spans[TAIL] + [tail_x]) - r.MCON, bus_y[TAIL] - half,
@@ -471,12 +471,12 @@ def draw(params: FrontEndParams) -> Canvas:
 
     # VSS shield under PD's bar, on met1 and met2 along the gap between the p ring and
     # the well's ring, so that stage1, stage2 and OUT below do not see the bar
-    shield_y = (ring_p_y1 - tap + ring_p_y1) // 2 // r.GRID * r.GRID
+    shield_y = r.centre(ring_p_y1 - tap, ring_p_y1)
     pd_x = (b_heads[0][0] + b_heads[0][2]) // 2
     pd_x -= pd_x % r.GRID
-    pd_y = (pd_bar[1] + pd_bar[3]) // 2 // r.GRID * r.GRID
+    pd_y = r.centre(pd_bar[1], pd_bar[3])
     # the shield starts right of PD's own drop to the reset switch
-    pd_drop_x = (pd_cut[0] + pd_cut[2]) // 2 // r.GRID * r.GRID
+    pd_drop_x = r.centre(pd_cut[0], pd_cut[2])
     shield_x0 = max(min(pd_bar[0] - SHIELD_OVERHANG, ring_x - r.MCON),
                     pd_drop_x + 2 * half + r.MET1_SPACE)
     shield_x1 = r.snap(max(pd_bar[2] + SHIELD_OVERHANG, ring_x + r.MCON))
@@ -499,7 +499,7 @@ def draw(params: FrontEndParams) -> Canvas:
     # PD's stack to the MiM capacitor rises at the B head farthest from the wires that
     # drop past PD's bar
     drops = [x_casc[CASC1], x_casc[CASC2], tail_x, last_b]
-    heads_x = [(head[0] + head[2]) // 2 // r.GRID * r.GRID for head in b_heads]
+    heads_x = [r.centre(head[0], head[2]) for head in b_heads]
     stack_x = max(heads_x, key=lambda x: min(abs(x - drop) for drop in drops))
     if min(abs(stack_x - drop) for drop in drops) < ISLAND + r.MET2_SPACE:
         raise LayoutError("PD's stack to the MiM capacitor has no room beside the wires that "
@@ -508,21 +508,21 @@ def draw(params: FrontEndParams) -> Canvas:
     # pins of the upper band
     vref_x = (a_heads[0][0] + a_heads[0][2]) // 2
     vref_x -= vref_x % r.GRID
-    vref_y = (vref_bar[1] + vref_bar[3]) // 2 // r.GRID * r.GRID
+    vref_y = r.centre(vref_bar[1], vref_bar[3])
     mcon(canvas, vref_x, vref_y)
     pin_half = 200
     canvas.pin("met1", "VREF", vref_x - pin_half, vref_y - 115, vref_x + pin_half, vref_y + 115)
 
     # PD: from the B bar along met1 to the reset switch
     mcon(canvas, pd_x, pd_y)
-    pd_drop_y = (pd_cut[1] + pd_cut[3]) // 2 // r.GRID * r.GRID
+    pd_drop_y = r.centre(pd_cut[1], pd_cut[3])
     mcon(canvas, pd_drop_x, pd_drop_y, horizontal=False)
     canvas.box("met1", pd_drop_x - half, pd_y - half, pd_x + half, pd_y + half)
     canvas.box("met1", pd_drop_x - half, pd_drop_y - half, pd_drop_x + half, pd_y + half)
     canvas.pin("met1", "PD", pd_drop_x - half, pd_y - half, pd_drop_x + half + 400, pd_y + half)
 
     # VRST and RST pins at the reset switch
-    vrst_y = (vrst_cut[1] + vrst_cut[3]) // 2 // r.GRID * r.GRID
+    vrst_y = r.centre(vrst_cut[1], vrst_cut[3])
     mcon(canvas, pd_drop_x, vrst_y, horizontal=False)
     canvas.pin("met1", "VRST", pd_drop_x - half, vrst_y - 600, pd_drop_x + half, vrst_y + half)
     rst_x = rst_cx0 + r.CONTACT // 2 - (r.CONTACT // 2) % r.GRID
@@ -531,16 +531,16 @@ def draw(params: FrontEndParams) -> Canvas:
     canvas.pin("met1", "RST", rst_x - half, vrst_y - 600, rst_x + half, rst_y + half)
 
     # supply and bias pins
-    vbp_x = (vbp_li[0] + vbp_li[2]) // 2 // r.GRID * r.GRID
-    vbp_y = (vbp_li[1] + vbp_li[3]) // 2 // r.GRID * r.GRID
+    vbp_x = r.centre(vbp_li[0], vbp_li[2])
+    vbp_y = r.centre(vbp_li[1], vbp_li[3])
     mcon(canvas, vbp_x, vbp_y, horizontal=False)
     canvas.pin("met1", "VBP", vbp_x - half, vbp_y - 400, vbp_x + half, vbp_y + 400)
-    vdd_x = (right_x0 + width - ntap_in) // 2 // r.GRID * r.GRID
+    vdd_x = r.centre(right_x0, width - ntap_in)
     vdd_y = vbp_y
     mcon(canvas, vdd_x, vdd_y, horizontal=False)
     canvas.pin("met1", "VDD", vdd_x - half, vdd_y - 400, vdd_x + half, vdd_y + 400)
-    vss_pin_x = (ring_p0 + ring_p0 + tap) // 2 // r.GRID * r.GRID
-    vss_pin_y = (diode_y0 + diode_y1) // 2 // r.GRID * r.GRID
+    vss_pin_x = r.centre(ring_p0, ring_p0 + tap)
+    vss_pin_y = r.centre(diode_y0, diode_y1)
     mcon(canvas, vss_pin_x, vss_pin_y, horizontal=False)
     canvas.pin("met1", "VSS", vss_pin_x - half, vss_pin_y - 400, vss_pin_x + half, vss_pin_y + 400)
 

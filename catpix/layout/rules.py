@@ -158,8 +158,9 @@ class LowerBand(NamedTuple):
         return max(self.p_region, self.stack)
 
 
-def _half_to_grid(length: int) -> int:
-    return length // 2 // GRID * GRID
+def centre(low: int, high: int) -> int:
+    """The point halfway between two coordinates in nm, on the grid at or below it."""
+    return (low + high) // 2 // GRID * GRID
 
 
 def lower_band_heights(params) -> LowerBand:
@@ -181,12 +182,12 @@ def lower_band_heights(params) -> LowerBand:
         # from the stage2 line up to the p ring's top
         half = MCON // 2 + MET1_ENCLOSE_MCON
         above_stage2 = (CONTACT // 2 + POLY_CONTACT_TO_PDIFF
-                        + _half_to_grid(_nm(c.inverter_p.finger_w))
+                        + centre(0, _nm(c.inverter_p.finger_w))
                         + 2 * half + MET1_SPACE + TAP_WIDTH // 2)
 
         # p region: the loads, second stage and inverter nfet, and OUT over them
         column = loads + heads + max(second_w, inverter_w)
-        drain = loads + heads + _half_to_grid(second_w)
+        drain = loads + heads + centre(0, second_w)
         nfets = max(column, drain + above_stage2 - DIFF_SPACE - TAP_WIDTH)
 
         # n region: the tail and second-load units under the bias gate, and the stage2 line

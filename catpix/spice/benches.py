@@ -11,6 +11,9 @@ from catpix.spice.netlist import save
 
 NAMES = ("ktc", "offset", "pwm", "ramp", "supply")
 
+# the ramp bench's photocurrent makes PD fall 0.3 V in 95 us near VREF
+RAMP_SLOPE_MV_US = 0.3 / 95 * 1e3
+
 # seconds of one run at tt on the schematic and on the extracted netlist, measured with
 # one ngspice thread on an 8-core machine; the runner's hang guard is ten times these
 NORMAL_S = {

@@ -13,7 +13,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from catpix.params import Corner
+from catpix.params import Corner, ParameterError
+from catpix.spice import benches
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "frontend.limits.toml"
@@ -25,13 +26,12 @@ RUNS = ROOT / "build" / "runs"
 LIBRARY = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
 SECTIONS = ("tt", "ss", "sf", "ff", "fs")
 SEED_BASE = 1
-ABSOLUTE_ZERO = -273.15
 RUN_NAME = re.compile(r"[A-Za-z0-9][A-Za-z0-9_.-]*")
 CORNER_NAME = re.compile(r"[A-Za-z0-9_]+")
 PARAMETER_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
-# pwm on the extracted netlist, the longest bench, took 24 s to 29 s here on 8 cores
-NORMAL_S = 30.0
+# a run of no known bench is allowed the longest bench's time
+NORMAL_S = max(time for times in benches.NORMAL_S.values() for time in times.values())
 GUARD_FACTOR = 10
 
 SPICEINIT = """set ngbehavior=hsa
@@ -71,15 +71,6 @@ def _number(value: object) -> bool:
             and math.isfinite(value))
 
 
-def _check_corner(corner: Corner, where: str) -> None:
-    if not _number(corner.vdd) or corner.vdd <= 0:
-        raise BenchError(f"{where}: corner {corner.name} has vdd = {corner.vdd!r}; "
-                         f"it must be a finite number of volts above 0")
-    if not _number(corner.temp) or corner.temp <= ABSOLUTE_ZERO:
-        raise BenchError(f"{where}: corner {corner.name} has temp = {corner.temp!r}; "
-                         f"it must be a finite number of degrees C above {ABSOLUTE_ZERO:g}")
-
-
 def corners(path: Path = LIMITS) -> dict[str, Corner]:
     """The locked corners, by name, read from the limits file."""
     path = Path(path)
@@ -109,12 +100,13 @@ def corners(path: Path = LIMITS) -> dict[str, Corner]:
         if process not in SECTIONS:
             raise BenchError(f"{path}: corner {name} has unknown process "
                              f"{process!r}; the kit has {', '.join(SECTIONS)}")
-        corner = Corner(name=name, process=process, vdd=row["vdd"], temp=row["temp"])
-        _check_corner(corner, str(path))
+        try:
+            corner = Corner(name=name, process=process, vdd=row["vdd"], temp=row["temp"])
+        except ParameterError as error:
+            raise BenchError(f"{path}: {error}") from None
         if name in found:
             raise BenchError(f"{path}: corner {name} is given twice")
-        found[name] = Corner(name=name, process=process, vdd=float(corner.vdd),
-                             temp=float(corner.temp))
+        found[name] = corner
 
     if not found:
         raise BenchError(f"limits file {path} has no [[corner]] rows")
@@ -240,7 +232,6 @@ def _check_run(run: Run) -> None:
     if not _number(run.normal_s) or run.normal_s <= 0:
         raise BenchError(f"run {run.name}: normal_s must be a finite number of seconds above 0, "
                          f"got {run.normal_s!r}")
-    _check_corner(run.corner, f"run {run.name}")
 
 
 def compose(run: Run) -> str:
