@@ -415,9 +415,32 @@ def test_missing_ngspice_is_named_and_keeps_the_last_run(tmp_path, monkeypatch):
 
 def test_missing_kit_names_the_library(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    path = tmp_path / runner.LIBRARY
+    with pytest.raises(BenchError, match=rf"kit sky130A is not installed: "
+                                         rf"{re.escape(str(tmp_path / 'sky130A'))} does not exist"):
+        runner.simulate(Run("runner-no-kit", DIVIDER, tt()))
+
+    (tmp_path / "sky130A").mkdir()
+    path = tmp_path / "sky130A" / runner.LIBRARY
     with pytest.raises(BenchError, match=rf"model library {re.escape(str(path))} does not exist"):
         runner.simulate(Run("runner-no-kit", DIVIDER, tt()))
+
+
+def test_wrong_kit_is_named():
+    with pytest.raises(BenchError, match=r"kit nokit is not installed: .*/nokit does not exist"):
+        runner.compose(Run("runner-nokit", DIVIDER, tt(), kit="nokit"))
+
+
+@pytest.mark.parametrize("kit", ["", "..", "a/b", None, 130])
+def test_garbled_kit_name_is_refused(kit):
+    with pytest.raises(BenchError, match="kit name .* must be a folder name under PDK_ROOT"):
+        runner.compose(Run("runner-bad-kit", DIVIDER, tt(), kit=kit))
+
+
+def test_deck_without_netlist_includes_none():
+    deck = runner.compose(Run("runner-own-devices", DIVIDER, tt(), netlist=None))
+    assert ".include" not in deck.lower()
+    assert runner.simulate(Run("runner-own-devices", DIVIDER, tt(), netlist=None,
+                               expect=("mid_v",)))["mid_v"] > 0
 
 
 def test_unset_kit_is_refused(monkeypatch):

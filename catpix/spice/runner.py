@@ -23,7 +23,9 @@ SCHEMATIC = ROOT / "netlist" / "pixel_frontend.spice"
 EXTRACTED = ROOT / "build" / "extracted" / "pixel_frontend.spice"
 RUNS = ROOT / "build" / "runs"
 
-LIBRARY = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
+KIT = "sky130A"
+LIBRARY = Path("libs.tech") / "combined" / "sky130.lib.spice"
+KIT_NAME = re.compile(r"[A-Za-z0-9][A-Za-z0-9_.-]*")
 SECTIONS = ("tt", "ss", "sf", "ff", "fs")
 SEED_BASE = 1
 RUN_NAME = re.compile(r"[A-Za-z0-9][A-Za-z0-9_.-]*")
@@ -128,29 +130,45 @@ def bench(name: str) -> str:
     return path.read_text()
 
 
-def library() -> Path:
+def kit_folder(kit: str = KIT) -> Path:
+    """The kit's folder under PDK_ROOT."""
+    if not isinstance(kit, str) or not KIT_NAME.fullmatch(kit):
+        raise BenchError(f"kit name {kit!r} must be a folder name under PDK_ROOT")
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise BenchError("PDK_ROOT is not set, so the sky130A models cannot be found")
-    path = Path(root) / LIBRARY
+        raise BenchError(f"PDK_ROOT is not set, so the {kit} models cannot be found")
+    folder = Path(root) / kit
+    if not folder.is_dir():
+        raise BenchError(f"kit {kit} is not installed: {folder} does not exist (PDK_ROOT={root})")
+    return folder
+
+
+def library(kit: str = KIT) -> Path:
+    path = kit_folder(kit) / LIBRARY
     if not path.is_file():
-        raise BenchError(f"the kit's model library {path} does not exist (PDK_ROOT={root})")
+        raise BenchError(f"the kit's model library {path} does not exist "
+                         f"(PDK_ROOT={os.environ['PDK_ROOT']})")
     return path
 
 
 @dataclass(frozen=True)
 class Run:
-    """One ngspice run: a deck at a corner on one netlist, optionally one mismatch sample."""
+    """One ngspice run: a deck at a corner on one netlist, optionally one mismatch sample.
+
+    A deck that holds all its devices itself, such as a pair of single transistors, runs
+    with netlist None.
+    """
 
     name: str
     deck: str
     corner: Corner
-    netlist: Path = SCHEMATIC
+    netlist: Path | None = SCHEMATIC
     sample: int | None = None
     expect: tuple[str, ...] = ()
     params: dict[str, str] = field(default_factory=dict)
     extra: tuple[str, ...] = ()
     normal_s: float = NORMAL_S
+    kit: str = KIT
 
     @property
     def seed(self) -> int | None:
@@ -238,19 +256,19 @@ def compose(run: Run) -> str:
     """The deck as ngspice reads it: title, kit models, corner, netlist, bench."""
     lines = _check_deck(run)
     _check_run(run)
-    netlist = Path(run.netlist)
-    if not netlist.is_file():
-        raise BenchError(f"run {run.name}: netlist {netlist} does not exist")
+    if run.netlist is not None and not Path(run.netlist).is_file():
+        raise BenchError(f"run {run.name}: netlist {run.netlist} does not exist")
     section = run.corner.process + ("_mm" if run.sample is not None else "")
     header = []
     if run.seed is not None:
         header.append(f".option seed={run.seed}")
     header += [
-        f".lib {library()} {section}",
+        f".lib {library(run.kit)} {section}",
         f".temp {run.corner.temp:g}",
         f".param vdd={run.corner.vdd:g}",
-        f".include {netlist.resolve()}",
     ]
+    if run.netlist is not None:
+        header.append(f".include {Path(run.netlist).resolve()}")
     body = lines[1:]
     # overrides go after the deck's own .param lines, since the last definition wins
     overrides = _overrides(run)
