@@ -1,4 +1,4 @@
-"""Command line: python -m catpix build, python -m catpix study."""
+"""Command line: python -m catpix build, study, model, fit and plot."""
 
 from __future__ import annotations
 
@@ -11,6 +11,11 @@ from catpix import params as parameters
 from catpix import study as studies
 from catpix.layout import frontend
 from catpix.layout.primitives import LayoutError
+from catpix.model import budget, figures, noise, pelgrom
+from catpix.model.budget import BudgetError
+from catpix.model.figures import FigureError
+from catpix.model.noise import ModelError
+from catpix.model.pelgrom import FitError
 from catpix.params import ParameterError
 from catpix.spice import benches, netlist
 from catpix.spice.runner import BenchError, SimulationError
@@ -53,6 +58,75 @@ def study(arguments: argparse.Namespace) -> None:
     print(studies.row(result))
 
 
+def fit(arguments: argparse.Namespace) -> None:
+    chosen = pelgrom.sizes(short=arguments.short)
+    words = ["python", "-m", "catpix", "fit"] + (["--short"] if arguments.short else [])
+    if arguments.kit != pelgrom.runner.KIT:
+        words += ["--kit", arguments.kit]
+    fits = pelgrom.fit(chosen, kit=arguments.kit, workers=arguments.workers)
+    print(pelgrom.describe(fits, arguments.kit))
+    found = pelgrom.problems(fits)
+    out = Path(arguments.out) if arguments.out else (
+        pelgrom.SHORT_TABLE if arguments.short else pelgrom.TABLE)
+    pelgrom.write_table(pelgrom.table_text(fits, arguments.kit, shlex.join(words)), out)
+    print(f"written {out}")
+    if found:
+        raise FitError("the fit disagrees with the kit's expression:\n  " + "\n  ".join(found))
+
+
+def model(arguments: argparse.Namespace) -> None:
+    photocurrents = [current * 1e-12 for current in arguments.photocurrents_pa]
+    if arguments.point:
+        point = noise.load_point(arguments.point)
+        print(f"noise budget of {arguments.point}, equation (20) without FPN")
+        print(budget.describe([budget.point_window(point)], photocurrents,
+                              cap(arguments, point.t_int_max)))
+        return
+    windows = budget.measure(arguments.netlist, workers=arguments.workers, kit=arguments.kit)
+    print(f"noise budget of {budget.PARAMS.relative_to(budget.runner.ROOT)} on the "
+          f"{arguments.netlist} netlist, from the pwm bench at each locked corner")
+    print(budget.describe(windows, photocurrents, cap(arguments, budget.T_INT_MAX_S)))
+
+
+def plot(arguments: argparse.Namespace) -> None:
+    out = Path(arguments.out)
+    for name, draw in (("noise_illumination.png", figures.noise_against_illumination),
+                       ("noise_cpd.png", figures.noise_against_cpd),
+                       ("avt_width.png", figures.avt_against_width)):
+        print(f"written {draw(out / name)}")
+    table = Path(arguments.table)
+    pelgrom.write_table(pelgrom.rst_table(pelgrom.load_table()), table)
+    print(f"written {table}")
+
+
+def positive(text: str) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"must be a number, got {text!r}") from None
+    if not value > 0 or value == float("inf"):
+        raise argparse.ArgumentTypeError(f"must be a finite number above 0, got {text}")
+    return value
+
+
+def cap_ms(text: str) -> float:
+    """A longest integration time in ms; 0 for none."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"must be a number, got {text!r}") from None
+    if not 0 <= value < float("inf"):
+        raise argparse.ArgumentTypeError(f"must be a finite number from 0, got {text}")
+    return value
+
+
+def cap(arguments: argparse.Namespace, default: float | None) -> float | None:
+    """The cap in seconds: the default when none was given, none for 0."""
+    if arguments.t_int_max_ms is None:
+        return default
+    return arguments.t_int_max_ms * 1e-3 if arguments.t_int_max_ms > 0 else None
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m catpix")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -70,13 +144,42 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--workers", type=lambda text: count(text, 1), default=None,
                          help="ngspice runs at a time; all cores when left out")
     command.set_defaults(run=study)
+    command = commands.add_parser(
+        "fit", help="fit A_VT of nfet_01v8 and pfet_01v8 from ngspice mismatch runs")
+    command.add_argument("--short", action="store_true",
+                         help="two sizes a device type and the split pair, with the same seeds")
+    command.add_argument("--kit", default=pelgrom.runner.KIT, help="kit folder under PDK_ROOT")
+    command.add_argument("--out", default=None,
+                         help=f"table to write; {pelgrom.TABLE.relative_to(pelgrom.runner.ROOT)} "
+                              f"for the full fit")
+    command.add_argument("--workers", type=lambda text: count(text, 1), default=None,
+                         help="ngspice runs at a time; all cores when left out")
+    command.set_defaults(run=fit)
+    command = commands.add_parser(
+        "model", help="print the noise budget of the front end at each locked corner")
+    command.add_argument("--netlist", choices=("extracted", "schematic"), default="extracted")
+    command.add_argument("--point", default=None,
+                         help="a [point] TOML file of the model's own inputs instead of the block")
+    command.add_argument("--photocurrents-pa", type=positive, nargs="+",
+                         default=[current * 1e12 for current in budget.PHOTOCURRENTS_A])
+    command.add_argument("--t-int-max-ms", type=cap_ms, default=None,
+                         help="longest integration time; 0 for none (default: one frame at "
+                              "30 frames/s, or the point file's own)")
+    command.add_argument("--kit", default=pelgrom.runner.KIT, help="kit folder under PDK_ROOT")
+    command.add_argument("--workers", type=lambda text: count(text, 1), default=None)
+    command.set_defaults(run=model)
+    command = commands.add_parser("plot", help="draw the model's figures for doc/model.rst")
+    command.add_argument("--out", default="doc/figures")
+    command.add_argument("--table", default="doc/avt_fit.rst",
+                         help="the A_VT table of the fit, as reStructuredText")
+    command.set_defaults(run=plot)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (ParameterError, LayoutError) as error:
+    except (ParameterError, LayoutError, ModelError, FigureError) as error:
         print(f"catpix: {error}", file=sys.stderr)
         return 2
-    except (SimulationError, BenchError, StudyError) as error:
+    except (SimulationError, BenchError, StudyError, FitError, BudgetError) as error:
         print(f"catpix: {error}", file=sys.stderr)
         return 1
     return 0

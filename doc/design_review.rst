@@ -21,7 +21,7 @@ The plan of the front end was reviewed before any design work, and each finding 
      - The offset budget used one nfet mismatch constant, while the kit scales nfet mismatch by a geometry factor and the loads run near weak inversion.
      - high
      - A_VT is fitted per size against the kit expression, device weights come from the sized netlist, and the offset is held on 40-sample Monte Carlo at every corner.
-     - Sign-off offset_sigma: 1.79 mV to 1.86 mV, met. 200 samples of the extracted netlist at tt give 2.24 mV (runner). The A_VT fit and the model against Monte Carlo belong to the model, which is not built, so that part is not covered.
+     - Sign-off offset_sigma: 1.79 mV to 1.86 mV, met. 200 samples of the extracted netlist at tt give 2.24 mV (runner). ``python -m catpix fit`` fits A_VT at five sizes a device type against the kit's expression with its factor: the ratio of the sample A_VT to the kit's is 1.206 at 0.42 / 20 and 1.204 at 7 / 1 for nfet (factors 1.55 and 1.06, same draws), and tests/test_pelgrom.py holds the spread over sizes to 3 %. The device weights and the prediction against 40-sample Monte Carlo belong to the sizer and are not covered (catpix:model:mc_agreement).
    * - DR3
      - The trim DAC's taps did not reach the threshold minus the largest pedestal, so the code would pin at 0.
      - medium
@@ -176,6 +176,8 @@ The block follows the plan's revision with these changes, each measured on the b
 - The ktc bench integrates up to ten times the reset switch's bandwidth in place of 100 GHz. With resistance extracted, the photodiode's diffusion and the wiring add the thermal noise of their own pieces at the PD port, which read 0.47 mV to 0.58 mV up to 100 GHz, while the charge that the switch leaves is still kT over the total capacitance (0.15 mV).
 - The pwm bench uses 700 pA and 1.4 nA, so that t_int stays near 90 us with C_PD near 200 fF.
 - The ramp bench's VREF is a fixed fraction of VDD, as the trim DAC's tap will be, so that the VDD-step case sees VREF's own sensitivity.
+- The model's regression is gated on the recomputation with the CODATA constants. The plan's 0.3727 mV and 1.2691 mV follow from k = 1.38e-23 J/K and q = 1.6e-19 C. The CODATA values give 0.37282 mV and 1.27001 mV, within 0.1 % of the plan's and gated against both. The plan's dark-current figures (0.2546 uV and 80.50 uV) are the reference's own Table 3, 0.10 % and 0.12 % from the recomputation (0.25485 uV and 80.592 uV), so they are printed beside it and not gated.
+- The A_VT fit holds each side's drain at half the supply instead of a diode connection, which lets drain-induced barrier lowering hide part of the threshold difference at short channels. Its law covers L from 0.5 um up, because at L = 0.15 um only 93 % of the pfet's drawn threshold reaches the gate.
 
 Open misses
 -----------

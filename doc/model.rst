@@ -1,0 +1,127 @@
+Noise and offset model
+======================
+
+The model estimates the random noise and the fixed-pattern offset of the pixel from the equations of Noise in a CMOS digital pixel sensor (sections 3 and 4). It is coded in catpix/model. Each equation is held once as a sympy expression under the reference's number, and the numeric functions are generated from those expressions with lambdify. Equation (10) is derived at import by putting the integration time (2) into (4) to (6), and the import fails if the result is not (10) as the reference writes it. All functions take SI units and refuse a missing, garbled or out-of-range input with an error that names it (C_PD, Vrst, Vref, I_ph, I_dk, T, t_int_max, Vos).
+
+Noise
+-----
+
+Each pixel integrates until PD reaches VREF, so the charge it collects is the same at every illumination. The photocurrent shot noise is then independent of I_ph, and the dark-current shot noise falls as I_ph rises. Past the longest integration time t_int,max the pixel stops at t_int,max, and both terms follow (11) and (12).
+
+=============================  ========================  =====================================
+Quantity                       Reference equation        Function (catpix/model/noise.py)
+=============================  ========================  =====================================
+integration time               (2)                       integration_time
+photocurrent shot noise v_ph   (8), (11) past t_int,max  photocurrent_noise
+dark-current shot noise v_dk   (9), (12) past t_int,max  dark_noise
+total shot noise               (10)                      shot_noise
+reset noise v_rst              (13)                      reset_noise
+total noise                    (20), FPN optional        total_noise, combined
+=============================  ========================  =====================================
+
+The constants are those of CODATA 2018, k = 1.380649e-23 J/K and q = 1.602176634e-19 C. At the reference's own point (29.8 fF, 1.2 V reset, 0.9 V reference, 1 nA/cm2 over 6 x 6 um2, 300 K) the model gives the figures below, which tests/test_noise.py holds to a hand calculation within 0.1 %. The reference's Table 3 is printed beside them and not gated.
+
+================================  ==========  ===========  ================
+Figure                            Model       Plan         Table 3
+================================  ==========  ===========  ================
+v_rst                             0.37282 mV  0.3727 mV    0.3742 mV
+v_ph                              1.27001 mV  1.2691 mV    1.2759 mV
+v_dk at I_ph = 8.94 nA            0.25485 uV  0.2546 uV    0.2546 uV
+v_dk at I_ph = 89.4 fA            80.592 uV   80.50 uV     80.4973 uV
+================================  ==========  ===========  ================
+
+The plan's reset and photocurrent figures are within 0.1 % of the model and are gated there too. They follow from k = 1.38e-23 J/K and q = 1.6e-19 C, not from the CODATA values that the plan names. The plan's dark-current figures are the reference's own, and the one at 89.4 fA is 0.117 % from the model, so they are printed and not gated. Table 3's figures do not follow from its stated inputs with any rounding of the constants (v_rst would need C_PD near 29.57 fF, and v_ph near 29.5 fF).
+
+.. figure:: figures/noise_illumination.png
+
+   Reset, shot and total noise against photocurrent at the reference's point, the reference's Fig. 3 redrawn by ``python -m catpix plot``. The illumination axis uses the responsivity of Table 1, 9.414 fA per lux. The dashed lines stop the integration at 33 ms, one frame at 30 frames/s, which is an example and not a figure of the reference.
+
+.. figure:: figures/noise_cpd.png
+
+   Total noise against C_PD for four reference voltages at 10^4 lux, the reference's Fig. 4 redrawn by ``python -m catpix plot``. A larger C_PD and a smaller swing Vrst - Vref both lower the noise.
+
+Offset and time error
+---------------------
+
+An input offset Vos moves the crossing, so the integration time becomes (14) and its error (15), Vos C_PD / I_ph. The relative error Vos / (Vrst - Vref) is the same at every illumination, 1 % for the 3 mV of Table 1 over 0.3 V, which tests/test_offset.py holds at both rows of that table.
+
+The offset follows (19), with threshold terms after Pelgrom (18) for the input pair and the load pair. The load pair's terms are weighted by gm3 / gm1. offset_sigma adds independent pair differences in power, and its form is derived from (19) with sympy, so the two cannot disagree.
+
+============================  ==================  ======================================
+Quantity                      Reference equation  Function (catpix/model/offset.py)
+============================  ==================  ======================================
+integration time with offset  (14)                integration_time_with_offset
+time error                    (15)                time_error
+threshold sigma of a pair     (18)                threshold_sigma_mv
+offset of one comparator      (19)                offset
+offset sigma                  (19), in power      offset_sigma
+============================  ==================  ======================================
+
+Threshold mismatch
+------------------
+
+A_VT of nfet_01v8 and pfet_01v8 is fitted from ngspice mismatch runs of single pairs by ``python -m catpix fit`` (catpix/model/pelgrom.py). Each side of a pair is held by a high-gain loop at the same drain current per unit with its drain at half the supply, at 10 nA and at 10 uA per square. The two gate differences give the threshold difference and the current factor's relative difference, because the current factor's share grows with I/gm. The drain is held because a diode-connected pair lets the drain follow the gate, and drain-induced barrier lowering then hides part of the threshold difference at short channels.
+
+Every size takes seeds 1 to 40 at tt, one ngspice run a seed. The kit draws one value per instance, so every size sees the same 40 draws, and the sample sigma of these seeds lies 21 % above the kit's expression at every size. The bench also prints the threshold shift that the kit drew for each instance (delvto). The reach is the slope of the measured threshold difference on the drawn shift, and the fitted A_VT is the reach times the kit's expression. It carries none of the draws' own scatter.
+
+The kit's expression is read from the kit's model files under PDK_ROOT: sw_mm_vth0 / sqrt(W L) per device, 3.356 mV um for nfet_01v8 and 5.856 mV um for pfet_01v8, so 4.746 and 8.282 mV um for a pair. The nfet term is multiplied by (0.064/L + 0.992)(0.245/W + 0.965)(0.056/(W L) + 0.999), which is 1.22 at 1 / 8 and 1.55 at 0.42 / 20 (W and L in um). The pfet term has no such factor.
+
+.. include:: avt_fit.rst
+
+Sample and Kit are A_VT in mV um from the sample sigma and from the kit's expression, and Fitted is the reach times the kit's. The table is catpix/model/avt_fit.toml, written by ``python -m catpix fit`` (520 runs in 4 min on 8 cores).
+
+Over the five sizes of each device type the reach is 0.986 to 0.994, so the law is A_VT = 0.9918 x 4.746 mV um x g(W, L) for nfet_01v8 and 0.9917 x 8.282 mV um for pfet_01v8, with g the nfet factor above. The law holds for W from 0.42 um to 10 um and L from 0.5 um to 20 um, and pelgrom.a_vt refuses a size outside that range. At L = 0.15 um only 93 % of the pfet's drawn shift reaches the gate (nfet 98.6 %), so the shortest channel stands beside the law. The ratio of the sample A_VT to the kit's is 1.199 to 1.209 over the law's sizes, which holds the nfet geometry factor at every size.
+
+The current factor that the runs show follows the threshold, because the mobility in the kit's model depends on the threshold. What remains of its own is at most 0.014 % (sigma), against the 0.24 % that a process with A_beta = 1 % um would show on the largest pair here.
+
+A 3 / 3 pfet pair has a sigma 1.4165 times that of a 6 / 3 pair, against the root of the areas, 1.4142. The 6 / 3 pair drawn as two 3 / 3 units a side has a sample sigma 0.834 times that of the whole one, because its four instances draw other values. Its own draws lie 0.7 % above the kit's sigma where the whole pair's lie 21 % above, and its fitted sigma is 1.0006 times the whole one's.
+
+.. figure:: figures/avt_width.png
+
+   Fitted, sampled and kit A_VT of each size against W, drawn by ``python -m catpix plot`` from the committed table.
+
+The fit checks itself, and ``python -m catpix fit`` fails when any check fails. At every size the sample A_VT over the kit's must lie in the 99.9 % band of a sigma from 40 draws (0.646 to 1.384). At the law's sizes the reach must lie within 5 % of 1, and the ratios to the kit's expression must spread by at most 3 % over a device type. One unit a side must keep every sample within 5 % of the kit's sigma from the reach line. The current factor's own sigma must stay under 0.05 %, and the two area ratios above must hold within 3 %. CI runs the short form, ``python -m catpix fit --short`` (nfet 0.42 / 20 and 7 / 1, pfet 3 / 3 and 6 / 3 and the split pair, with the same seeds), and tests/test_pelgrom.py holds its figures to the committed table.
+
+Noise budget of the front end
+-----------------------------
+
+``python -m catpix model`` runs the pwm bench on the extracted netlist at every locked corner and prints the noise budget of the built front end. The kT/C noise takes C_PD near the reset level. The shot noise takes the charge from the effective reset level (VRST less the pedestal) down to VREF, divided by that swing, and the dark current is the bench's own dark run. ``python -m catpix model --point FILE`` prints the budget of a point of the model's own inputs (tests/cases/model/reference.toml holds the reference's).
+
+=======  ======  ==========  ===========  =========  =========  ========  ========
+Corner   T (C)   C_reset     C_window     Swing      I_dk       v_rst     v_ph
+=======  ======  ==========  ===========  =========  =========  ========  ========
+tt       27      202.07 fF   215.53 fF    297.92 mV  0.083 pA   0.143 mV  0.471 mV
+ss       85      212.03 fF   222.43 fF    298.43 mV  25.2 pA    0.153 mV  0.464 mV
+ss_cold  -40     205.75 fF   223.75 fF    298.67 mV  0.0010 pA  0.125 mV  0.463 mV
+sf_cold  -40     191.40 fF   208.57 fF    298.16 mV  0.0010 pA  0.130 mV  0.479 mV
+ff       -40     190.41 fF   208.72 fF    298.02 mV  0.0009 pA  0.130 mV  0.478 mV
+=======  ======  ==========  ===========  =========  =========  ========  ========
+
+The total noise of (20), without FPN, with t_int,max = 33 ms (one frame at 30 frames/s, an example), is below in mV. An asterisk marks a photocurrent whose integration passes t_int,max.
+
+=======  =======  ======  ======  ======  ======
+Corner   1 pA     10 pA   100 pA  1 nA    10 nA
+=======  =======  ======  ======  ======  ======
+tt       0.381 *  0.494   0.492   0.492   0.492
+ss       1.690 *  0.884   0.541   0.494   0.489
+ss_cold  0.350 *  0.479   0.479   0.479   0.479
+sf_cold  0.374 *  0.496   0.496   0.496   0.496
+ff       0.374 *  0.496   0.496   0.496   0.496
+=======  =======  ======  ======  ======  ======
+
+Both tables come from one run of ``python -m catpix model`` on the extracted netlist of params/frontend.toml. The photocurrent shot noise dominates everywhere but at ss, where the diode's 25 pA of dark current leads up to 100 pA. Equation (2) counts only I_ph as the current that discharges PD, so where the dark current is above 10 % of I_ph (ss up to 100 pA) the pixel fires sooner than the model says and v_dk is overstated, and the command names those entries. tests/test_budget.py holds every figure to a hand calculation from the bench's figures, and v_rst at tt to the ktc bench on the extracted netlist (0.143 mV against 0.145 mV, within 20 %).
+
+Commands
+--------
+
+======================================  ==============================================================
+Command                                 Result
+======================================  ==============================================================
+``python -m catpix model``              noise budget of the built front end at every locked corner
+``python -m catpix model --point F``    noise budget at the model point in file F
+``python -m catpix fit``                the A_VT fit, written to catpix/model/avt_fit.toml
+``python -m catpix fit --short``        the fit's short form, written to build/fit/avt_fit_short.toml
+``python -m catpix plot``               the figures in doc/figures and the table doc/avt_fit.rst
+======================================  ==============================================================
+
+``fit`` and ``model`` take ``--kit`` (default sky130A, under PDK_ROOT) and ``--workers``.

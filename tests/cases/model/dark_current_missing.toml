@@ -1,0 +1,5 @@
+[point]
+c_pd_ff = 29.8
+vrst = 1.2
+vref = 0.9
+temperature_k = 300.0

@@ -1,0 +1,1 @@
+point = 29.8

@@ -15,13 +15,19 @@ The study of the front end's candidates runs one parameter file at every locked 
 
     .venv/bin/python -m catpix study params/study/cascode_mim_7.toml
 
+The noise and offset model of doc/model.rst has three commands. `model` prints the noise budget of the built front end at every locked corner, from the pwm bench on the extracted netlist (run `make extract` first). `fit` fits A_VT of nfet_01v8 and pfet_01v8 from 520 ngspice mismatch runs and writes catpix/model/avt_fit.toml. `plot` redraws the figures and the A_VT table of doc/model.rst.
+
+    .venv/bin/python -m catpix model
+    .venv/bin/python -m catpix fit
+    .venv/bin/python -m catpix plot
+
 ## Tools
 
 The project needs, on PATH:
 
 - `signoff`, the sign-off command. It runs the kit's DRC decks, Magic extraction, netgen LVS and the benches at every corner. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open-item list, signoff/pending, which CI prints.
 - ngspice 45, Magic, netgen and KLayout, which signoff calls.
-- Python 3.11 or newer. make installs numpy, scipy, sympy, jinja2, gdstk, klayout and pytest from PyPI into .venv. Every one of them is served there.
+- Python 3.11 or newer. make installs numpy, scipy, sympy, jinja2, gdstk, klayout, matplotlib and pytest from PyPI into .venv. Every one of them is served there.
 
 The sky130A kit is read from $PDK_ROOT. Simulations use the kit's combined model library, libs.tech/combined/sky130.lib.spice.
 
@@ -33,7 +39,7 @@ The sky130A kit is read from $PDK_ROOT. Simulations use the kit's combined model
 | catpix/spice/ | netlist template and generator, and the ngspice batch runner |
 | catpix/layout/ | layers and rules, drawn primitives, floorplan and routing of the front end |
 | catpix/checks/ | the project's own checks: PD's coupling after extraction, metal over the photodiode |
-| catpix/model/ | the comparator's decision loop and PD's share of a supply step |
+| catpix/model/ | the reference's noise and offset equations, the A_VT fit and its table, the front end's noise budget, the comparator's decision loop and PD's share of a supply step |
 | catpix/study.py | the study of the candidates at every locked corner |
 | params/frontend.toml | the sizes that `make` builds |
 | params/study/ | the study's candidates, written by make_variants.py |
@@ -41,4 +47,4 @@ The sky130A kit is read from $PDK_ROOT. Simulations use the kit's combined model
 | benches/ | the ngspice benches, generated from catpix/spice/templates/benches/ with the window and bias current of params/frontend.toml and committed; signoff runs the copies in build/benches/ and holds the two equal |
 | signoff/ | sign-off configuration, the locked limits and the open-item list |
 | tests/ | unit tests, their input cases and the planted faults |
-| doc/ | datasheet of the front end and the design review table |
+| doc/ | datasheet of the front end, the model's reference manual with its generated figures and A_VT table, and the design review table |
