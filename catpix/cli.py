@@ -66,12 +66,14 @@ def fit(arguments: argparse.Namespace) -> None:
     fits = pelgrom.fit(chosen, kit=arguments.kit, workers=arguments.workers)
     print(pelgrom.describe(fits, arguments.kit))
     found = pelgrom.problems(fits)
+    # a fit that fails its own checks leaves the last table in place
+    if found:
+        raise FitError("the fit disagrees with the kit's expression, so no table is written:"
+                       "\n  " + "\n  ".join(found))
     out = Path(arguments.out) if arguments.out else (
         pelgrom.SHORT_TABLE if arguments.short else pelgrom.TABLE)
     pelgrom.write_table(pelgrom.table_text(fits, arguments.kit, shlex.join(words)), out)
     print(f"written {out}")
-    if found:
-        raise FitError("the fit disagrees with the kit's expression:\n  " + "\n  ".join(found))
 
 
 def model(arguments: argparse.Namespace) -> None:

@@ -80,7 +80,7 @@ A 3 / 3 pfet pair has a sigma 1.4165 times that of a 6 / 3 pair, against the roo
 
    Fitted, sampled and kit A_VT of each size against W, drawn by ``python -m catpix plot`` from the committed table.
 
-The fit checks itself, and ``python -m catpix fit`` fails when any check fails. At every size the sample A_VT over the kit's must lie in the 99.9 % band of a sigma from 40 draws (0.646 to 1.384). At the law's sizes the reach must lie within 5 % of 1, and the ratios to the kit's expression must spread by at most 3 % over a device type. One unit a side must keep every sample within 5 % of the kit's sigma from the reach line. The current factor's own sigma must stay under 0.05 %, and the two area ratios above must hold within 3 %. CI runs the short form, ``python -m catpix fit --short`` (nfet 0.42 / 20 and 7 / 1, pfet 3 / 3 and 6 / 3 and the split pair, with the same seeds), and tests/test_pelgrom.py holds its figures to the committed table.
+The fit checks itself, and ``python -m catpix fit`` fails without writing a table when any check fails. At every size the sample A_VT over the kit's must lie in the 99.9 % band of a sigma from 40 draws (0.646 to 1.384). At the law's sizes the reach must lie within 5 % of 1, and the ratios to the kit's expression must spread by at most 3 % over a device type. One unit a side must keep every sample within 5 % of the kit's sigma from the reach line. The current factor's own sigma must stay under 0.05 %, and the two area ratios above must hold within 3 %. CI runs the short form, ``python -m catpix fit --short`` (nfet 0.42 / 20 and 7 / 1, pfet 3 / 3 and 6 / 3 and the split pair, with the same seeds), and tests/test_pelgrom.py holds its figures to the committed table.
 
 Noise budget of the front end
 -----------------------------

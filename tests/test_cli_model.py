@@ -1,7 +1,7 @@
 import pytest
 
 from catpix import cli
-from catpix.model import budget
+from catpix.model import budget, pelgrom
 from catpix.model.budget import Window
 from catpix.spice import runner
 
@@ -136,3 +136,15 @@ def test_fit_refuses_no_workers(capsys, tmp_path):
     err = capsys.readouterr().err
     assert "--workers" in err and "got 0" in err
     assert list(tmp_path.iterdir()) == []
+
+
+def test_fit_that_fails_its_checks_writes_no_table(capsys, monkeypatch, tmp_path):
+    size = pelgrom.Size("pfet", 3.0, 3.0)
+    kit = 8.282
+    # a reach of 0.9 is 10 % from 1, past the fit's 5 %
+    failing = pelgrom.SizeFit(size, 40, kit / 3, kit, kit, 0.9, 0.9 * kit, 0.1, 0.0, 0.0)
+    monkeypatch.setattr(pelgrom, "fit", lambda *arguments, **options: [failing])
+    table = tmp_path / "table.toml"
+    assert cli.main(["fit", "--out", str(table)]) == 1
+    assert "reaches the gate" in capsys.readouterr().err
+    assert not table.exists()

@@ -320,3 +320,19 @@ def test_terms_of_equation_20_add_in_power():
 def test_garbled_terms_of_equation_20_are_refused(arguments, name):
     with pytest.raises(ModelError, match=name):
         noise.combined(*arguments)
+
+
+def test_cap_is_passed_just_past_t_int_max():
+    t_int = noise.integration_time(*ARGUMENTS, 1e-12)
+    assert noise.capped(*ARGUMENTS, 1e-12, t_int * 0.999)
+    assert not noise.capped(*ARGUMENTS, 1e-12, t_int * 1.001)
+    assert not noise.capped(*ARGUMENTS, 1e-12)
+
+
+@pytest.mark.parametrize("arguments, name", [((0.0, 1.2, 0.9, 1e-12), "C_PD"),
+                                             ((29.8e-15, 0.9, 0.9, 1e-12), "Vrst"),
+                                             ((29.8e-15, 1.2, 0.9, 0.0), "I_ph"),
+                                             ((29.8e-15, 1.2, 0.9, 1e-12, 0.0), "t_int_max")])
+def test_cap_test_refuses_bad_inputs(arguments, name):
+    with pytest.raises(ModelError, match=name):
+        noise.capped(*arguments)

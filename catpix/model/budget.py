@@ -121,7 +121,8 @@ def lines(item: Window, photocurrents=PHOTOCURRENTS_A, t_int_max: float | None =
         photon = noise.photocurrent_noise(item.c_window, item.vrst, item.vref, current, t_int_max)
         dark = noise.dark_noise(item.c_window, item.vrst, item.vref, current, item.dark, t_int_max)
         total = noise.combined(photon, dark, reset, fpn)
-        found.append(Line(current, t_int, t_int_max is not None and t_int > t_int_max,
+        found.append(Line(current, t_int,
+                          noise.capped(item.c_window, item.vrst, item.vref, current, t_int_max),
                           reset, photon, dark, total))
     return found
 

@@ -111,6 +111,14 @@ def _capped(c_pd: float, vrst: float, vref: float, i_ph: float, t_int_max: float
     return t_int_max is not None and _integration_time(c_pd, vrst, vref, i_ph) > t_int_max
 
 
+def capped(c_pd, vrst, vref, i_ph, t_int_max=None) -> bool:
+    """Whether t_int passes t_int_max, so that (11) and (12) hold in place of (8) and (9)."""
+    c_pd = _positive("C_PD", c_pd)
+    vrst, vref = _window(vrst, vref)
+    i_ph = _positive("I_ph", i_ph)
+    return _capped(c_pd, vrst, vref, i_ph, _cap(t_int_max))
+
+
 # noise terms
 def integration_time(c_pd, vrst, vref, i_ph) -> float:
     """Seconds from the end of reset until PD reaches Vref, equation (2)."""
