@@ -72,7 +72,7 @@ def fit(arguments: argparse.Namespace) -> None:
                        "\n  " + "\n  ".join(found))
     out = Path(arguments.out) if arguments.out else (
         pelgrom.SHORT_TABLE if arguments.short else pelgrom.TABLE)
-    pelgrom.write_table(pelgrom.table_text(fits, arguments.kit, shlex.join(words)), out)
+    netlist.save(pelgrom.table_text(fits, arguments.kit, shlex.join(words)), out)
     print(f"written {out}")
 
 
@@ -97,7 +97,7 @@ def plot(arguments: argparse.Namespace) -> None:
                        ("avt_width.png", figures.avt_against_width)):
         print(f"written {draw(out / name)}")
     table = Path(arguments.table)
-    pelgrom.write_table(pelgrom.rst_table(pelgrom.load_table()), table)
+    netlist.save(pelgrom.rst_table(pelgrom.load_table()), table)
     print(f"written {table}")
 
 

@@ -7,11 +7,11 @@ from dataclasses import dataclass
 
 from catpix import params as parameters
 from catpix.model import noise
-from catpix.params import Corner, FrontEndParams
+from catpix.params import ABSOLUTE_ZERO_C, Corner, FrontEndParams
 from catpix.spice import benches, runner
 from catpix.spice.runner import Run
 
-KELVIN = 273.15
+KELVIN = -ABSOLUTE_ZERO_C
 # one frame at 30 frames/s
 T_INT_MAX_S = 1 / 30
 PHOTOCURRENTS_A = (1e-12, 10e-12, 100e-12, 1e-9, 10e-9)

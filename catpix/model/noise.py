@@ -113,10 +113,14 @@ def _capped(c_pd: float, vrst: float, vref: float, i_ph: float, t_int_max: float
 
 def capped(c_pd, vrst, vref, i_ph, t_int_max=None) -> bool:
     """Whether t_int passes t_int_max, so that (11) and (12) hold in place of (8) and (9)."""
+    return _capped(*_shot_inputs(c_pd, vrst, vref, i_ph, t_int_max))
+
+
+def _shot_inputs(c_pd, vrst, vref, i_ph, t_int_max) -> tuple:
     c_pd = _positive("C_PD", c_pd)
     vrst, vref = _window(vrst, vref)
     i_ph = _positive("I_ph", i_ph)
-    return _capped(c_pd, vrst, vref, i_ph, _cap(t_int_max))
+    return c_pd, vrst, vref, i_ph, _cap(t_int_max)
 
 
 # noise terms
@@ -130,10 +134,7 @@ def integration_time(c_pd, vrst, vref, i_ph) -> float:
 
 def photocurrent_noise(c_pd, vrst, vref, i_ph, t_int_max=None) -> float:
     """Photocurrent shot noise in V rms, equation (8), or (11) once t_int passes t_int_max."""
-    c_pd = _positive("C_PD", c_pd)
-    vrst, vref = _window(vrst, vref)
-    i_ph = _positive("I_ph", i_ph)
-    t_int_max = _cap(t_int_max)
+    c_pd, vrst, vref, i_ph, t_int_max = _shot_inputs(c_pd, vrst, vref, i_ph, t_int_max)
     if _capped(c_pd, vrst, vref, i_ph, t_int_max):
         return _photocurrent_capped(CHARGE, c_pd, i_ph, t_int_max)
     return _photocurrent(CHARGE, c_pd, vrst, vref)
@@ -141,11 +142,8 @@ def photocurrent_noise(c_pd, vrst, vref, i_ph, t_int_max=None) -> float:
 
 def dark_noise(c_pd, vrst, vref, i_ph, i_dk, t_int_max=None) -> float:
     """Dark-current shot noise in V rms, equation (9), or (12) once t_int passes t_int_max."""
-    c_pd = _positive("C_PD", c_pd)
-    vrst, vref = _window(vrst, vref)
-    i_ph = _positive("I_ph", i_ph)
+    c_pd, vrst, vref, i_ph, t_int_max = _shot_inputs(c_pd, vrst, vref, i_ph, t_int_max)
     i_dk = _not_negative("I_dk", i_dk)
-    t_int_max = _cap(t_int_max)
     if _capped(c_pd, vrst, vref, i_ph, t_int_max):
         return _dark_capped(CHARGE, c_pd, i_dk, t_int_max)
     return _dark(CHARGE, c_pd, vrst, vref, i_ph, i_dk)
@@ -153,11 +151,8 @@ def dark_noise(c_pd, vrst, vref, i_ph, i_dk, t_int_max=None) -> float:
 
 def shot_noise(c_pd, vrst, vref, i_ph, i_dk, t_int_max=None) -> float:
     """Total shot noise in V rms, equation (10), or (11) and (12) added in power past t_int_max."""
-    c_pd = _positive("C_PD", c_pd)
-    vrst, vref = _window(vrst, vref)
-    i_ph = _positive("I_ph", i_ph)
+    c_pd, vrst, vref, i_ph, t_int_max = _shot_inputs(c_pd, vrst, vref, i_ph, t_int_max)
     i_dk = _not_negative("I_dk", i_dk)
-    t_int_max = _cap(t_int_max)
     if _capped(c_pd, vrst, vref, i_ph, t_int_max):
         return math.hypot(_photocurrent_capped(CHARGE, c_pd, i_ph, t_int_max),
                           _dark_capped(CHARGE, c_pd, i_dk, t_int_max))

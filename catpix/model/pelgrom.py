@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import functools
 import math
-import os
 import re
 import tomllib
 from tokenize import TokenError
@@ -485,15 +484,6 @@ def table_text(fits: list[SizeFit], kit: str, command: str) -> str:
             f"worst_residual = {_number(item.worst_residual)}",
         ]
     return "\n".join(lines) + "\n"
-
-
-def write_table(text: str, path: Path) -> None:
-    """Write the table whole or not at all."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    os.replace(partial, path)
 
 
 def load_table(path: Path = TABLE) -> dict:
