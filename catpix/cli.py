@@ -144,7 +144,7 @@ def main(argv: list[str] | None = None) -> int:
                          help="mismatch samples of the offset bench per corner")
     command.add_argument("--out", default="build/study")
     command.add_argument("--workers", type=lambda text: count(text, 1), default=None,
-                         help="ngspice runs at a time; all cores when left out")
+                         help="ngspice runs at a time; all usable CPUs when left out")
     command.set_defaults(run=study)
     command = commands.add_parser(
         "fit", help="fit A_VT of nfet_01v8 and pfet_01v8 from ngspice mismatch runs")
@@ -155,7 +155,7 @@ def main(argv: list[str] | None = None) -> int:
                          help=f"table to write; {pelgrom.TABLE.relative_to(pelgrom.runner.ROOT)} "
                               f"for the full fit")
     command.add_argument("--workers", type=lambda text: count(text, 1), default=None,
-                         help="ngspice runs at a time; all cores when left out")
+                         help="ngspice runs at a time; all usable CPUs when left out")
     command.set_defaults(run=fit)
     command = commands.add_parser(
         "model", help="print the noise budget of the front end at each locked corner")
@@ -168,7 +168,8 @@ def main(argv: list[str] | None = None) -> int:
                          help="longest integration time; 0 for none (default: one frame at "
                               "30 frames/s, or the point file's own)")
     command.add_argument("--kit", default=pelgrom.runner.KIT, help="kit folder under PDK_ROOT")
-    command.add_argument("--workers", type=lambda text: count(text, 1), default=None)
+    command.add_argument("--workers", type=lambda text: count(text, 1), default=None,
+                         help="ngspice runs at a time; all usable CPUs when left out")
     command.set_defaults(run=model)
     command = commands.add_parser("plot", help="draw the model's figures for doc/model.rst")
     command.add_argument("--out", default="doc/figures")

@@ -1,6 +1,9 @@
 import math
 import os
 import re
+import subprocess
+import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -106,6 +109,41 @@ def test_missing_netlist_is_refused():
 def test_missing_bench_is_refused():
     with pytest.raises(BenchError, match="nokit"):
         runner.bench("nokit")
+
+
+# pool size
+
+def test_two_usable_cpus_give_two_workers():
+    usable = sorted(os.sched_getaffinity(0))
+    if len(usable) < 2:
+        pytest.fail(f"this test needs two usable CPUs, the process has {usable}")
+    chosen = set(usable[:2])
+    script = ("import os, sys\n"
+              f"os.sched_setaffinity(0, {chosen!r})\n"
+              "from catpix.spice import runner\n"
+              "print(runner.usable_cpus(), runner.pool_size(8), runner.pool_size(8, 5),"
+              " runner.pool_size(1), runner.pool_size(8, 1))\n")
+    printed = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True,
+                             check=True).stdout.split()
+    assert printed == ["2", "2", "2", "1", "1"]
+
+
+def test_pool_follows_the_affinity_not_the_core_count(monkeypatch):
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {4, 6})
+    monkeypatch.setattr(os, "cpu_count", lambda: 64)
+    sizes = []
+
+    class Pool(runner.ThreadPoolExecutor):
+        def __init__(self, max_workers):
+            sizes.append(max_workers)
+            super().__init__(max_workers=max_workers)
+
+    monkeypatch.setattr(runner, "ThreadPoolExecutor", Pool)
+    monkeypatch.setattr(runner, "simulate", lambda run: run.name)
+    runs = [Run(f"pool-{index}", DIVIDER, tt()) for index in range(6)]
+    assert runner.simulate_all(runs) == [run.name for run in runs]
+    assert runner.simulate_all(runs, workers=8) == [run.name for run in runs]
+    assert sizes == [2, 2]
 
 
 def test_repeated_run_names_are_refused():
@@ -378,6 +416,20 @@ def ended(pid: int) -> bool:
         return True
 
 
+# A killed process closes its pipes before the kernel marks it a zombie, so on a busy
+# machine it can still read as running when the runner returns. The state is polled a
+# bounded number of times, 5 ms apart.
+POLLS = 2000
+
+
+def ended_soon(pid: int, polls: int = POLLS) -> bool:
+    for _ in range(polls):
+        if ended(pid):
+            return True
+        time.sleep(0.005)
+    return ended(pid)
+
+
 def test_default_guard_is_ten_normal_times():
     run = Run("guard", DIVIDER, tt())
     assert run.normal_s == runner.NORMAL_S
@@ -396,7 +448,7 @@ def test_hang_is_ended_by_the_guard(tmp_path, monkeypatch):
         runner.simulate(run)
 
     for name in ("parent", "child"):
-        assert ended(int((tmp_path / name).read_text()))
+        assert ended_soon(int((tmp_path / name).read_text())), name
     assert "Circuit: hanging" in (runner.RUNS / "runner-hang" / "run.log").read_text()
 
 

@@ -366,15 +366,24 @@ def simulate(run: Run) -> Result:
     return Result(run, figures, where, log)
 
 
+def usable_cpus() -> int:
+    """The CPUs that this process may run on, which taskset or a cpuset can narrow."""
+    return max(len(os.sched_getaffinity(0)), 1)
+
+
+def pool_size(runs: int, workers: int | None = None) -> int:
+    """Workers for `runs` runs: as asked, but no more than the usable CPUs or the runs."""
+    limit = usable_cpus()
+    return min(workers or limit, limit, max(runs, 1))
+
+
 def simulate_all(runs: list[Run], workers: int | None = None) -> list[Result]:
     """Results in the order of `runs`; the first failure is raised once every run has ended."""
     names = [run.name for run in runs]
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
         raise BenchError(f"run names must be distinct: {', '.join(repeated)}")
-    limit = os.cpu_count() or 1
-    workers = min(workers or limit, limit, max(len(runs), 1))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    with ThreadPoolExecutor(max_workers=pool_size(len(runs), workers)) as pool:
         futures = [pool.submit(simulate, run) for run in runs]
         errors = [future.exception() for future in futures]
     for error in errors:
