@@ -237,18 +237,28 @@ class FrontEndParams:
 
 
 ABSOLUTE_ZERO_C = -273.15
+# resistor and capacitor sections of a corner, as the kit names them in its combined library
+PASSIVE_SECTIONS = ("typical", "high", "low")
 
 
 @dataclass(frozen=True)
 class Corner:
-    """A process section with its supply in volts and its temperature in degrees C."""
+    """A process section with its supply in volts, its temperature in degrees C and the
+    section of its resistors and capacitors (typical, high or low)."""
 
     name: str
     process: str
     vdd: float
     temp: float
+    res: str = "typical"
+    cap: str = "typical"
 
     def __post_init__(self) -> None:
+        for key in ("res", "cap"):
+            value = getattr(self, key)
+            if value not in PASSIVE_SECTIONS:
+                raise ParameterError(f"corner {self.name} has {key} = {value!r}; it must be "
+                                     f"one of {', '.join(PASSIVE_SECTIONS)}")
         if not _finite(self.vdd) or self.vdd <= 0:
             raise ParameterError(f"corner {self.name} has vdd = {self.vdd!r}; "
                                  f"it must be a finite number of volts above 0")

@@ -309,7 +309,7 @@ The sign-off configuration extracts resistance and capacitance. Against capacita
 
 ktc_noise needed a change of its bench. Integrated from 1 Hz to 100 GHz on the PD port, the resistance of the photodiode's diffusion and of the wiring adds the thermal noise of its own pieces, and the figure rose from 0.15 mV to 0.47 mV to 0.58 mV, although the charge that the reset switch leaves on PD is still kT over the total capacitance. The ktc bench therefore integrates up to ten times the reset switch's bandwidth, which it finds from an AC run first. That band holds 97 % of the sampled noise, and gives 0.114 mV to 0.145 mV after extraction.
 
-Two more benches changed with the design. The offset bench finds the trip point by bisection between VREF - 30 mV and VREF + 30 mV, to 4 nV. The cascoded first stage made every point of the old 600-point DC sweep start a gmin stepping in ngspice's compatibility mode, so that one run took 40 s on the extracted netlist where the bisection takes 6 s. The pwm bench uses 700 pA and 1.4 nA, so that t_int stays near 90 us with the larger C_PD.
+Two more benches changed with the design. The offset bench finds the trip point by bisection between VREF - 30 mV and VREF + 30 mV, in 16 halvings to 0.9 uV. The cascoded first stage made every point of the old 600-point DC sweep start a gmin stepping in ngspice's compatibility mode, so that one run took 40 s on the extracted netlist where the bisection takes 6 s. The pwm bench uses 700 pA and 1.4 nA, so that t_int stays near 90 us with the larger C_PD.
 
 The pwm bench prints t_int (83.0 us to 103.3 us at 700 pA), the charge between the effective reset level and VREF (57.7 fC to 71.8 fC) and the dark current (0.08 pA at tt, 25.2 pA at ss, about 1 fA in the cold corners).
 

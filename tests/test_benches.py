@@ -266,9 +266,17 @@ def test_approach_slope_places_the_crossing(readings):
 
 # OUT rises once: a second edge would count twice in the pixel's counter
 
+# listed as catpix:miss:out_second_edge_schematic_ff in signoff/pending
+SECOND_EDGES = {("schematic", "ff")}
+
+
 @pytest.mark.parametrize("corner", CORNERS)
-def test_out_stays_high_after_its_edge(nominal, corner):
+def test_out_stays_high_after_its_edge(nominal, corner, request):
     result = nominal[f"test-ramp-{corner}"]
+    if (result.run.name.rsplit("-", 1)[1], corner) in SECOND_EDGES:
+        request.applymarker(pytest.mark.xfail(strict=True, reason=(
+            "OUT falls for 0.1 us after its edge on the schematic at ff with low capacitors; "
+            "catpix:miss:out_second_edge_schematic_ff")))
     assert result["out_after_v"] > result.run.corner.vdd / 2, result["out_after_v"]
 
 

@@ -66,20 +66,139 @@ def test_missing_limits_file_is_refused(tmp_path):
         runner.corners(tmp_path / "absent.toml")
 
 
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "combined"
+
+
+def includes(text: str) -> list[str]:
+    return [line.split()[1].removeprefix(f"{KIT}/") for line in text.splitlines()
+            if line.startswith(f".include {KIT}/")]
+
+
 def test_header_names_section_temperature_supply_and_netlist():
     text = runner.compose(Run("header", DIVIDER, runner.corner("sf_cold")))
     lines = text.splitlines()
     assert lines[0] == "resistor divider"
-    assert lines[1].startswith(".lib ") and lines[1].endswith("sky130.lib.spice sf")
+    assert ".param MC_MM_SWITCH=0" in lines
+    assert includes(text)[0] == "continuous/parameters_fet_sf.spice"
+    assert "corners/sf.spice" in includes(text)
     assert ".temp -40" in lines
     assert ".param vdd=1.62" in lines
     assert f".include {runner.SCHEMATIC}" in lines
+    assert not any(line.startswith(".lib") for line in lines)
 
 
 def test_mismatch_uses_the_mm_section_and_a_seed_by_sample():
     text = runner.compose(Run("header", DIVIDER, tt(), sample=4))
     assert f".option seed={runner.SEED_BASE + 4}" in text
-    assert "sky130.lib.spice tt_mm" in text
+    assert ".param MC_MM_SWITCH=1" in text.splitlines()
+
+
+# the corners of the limits file carry their resistor and capacitor sections
+
+TYPICAL_PASSIVES = ["continuous/parameters_res_nom.spice", "continuous/parameters_cap_nom.spice",
+                    "rescap/res_typical__cap_typical.spice",
+                    "rescap/res_typical__cap_typical__lin.spice"]
+
+
+@pytest.mark.parametrize("name, res, cap", [("tt", "typical", "typical"), ("ss", "high", "high"),
+                                            ("ss_cold", "high", "high"),
+                                            ("sf_cold", "high", "high"), ("ff", "low", "low")])
+def test_each_locked_corner_takes_its_passives(name, res, cap):
+    corner = runner.corner(name)
+    assert (corner.res, corner.cap) == (res, cap)
+    found = includes(runner.compose(Run("header", DIVIDER, corner, sample=0)))
+    files = {"typical": "nom", "high": "high", "low": "low"}
+    assert f"continuous/parameters_res_{files[res]}.spice" in found
+    assert f"continuous/parameters_cap_{files[cap]}.spice" in found
+    assert f"rescap/res_{res}__cap_{cap}.spice" in found
+    assert f"rescap/res_{res}__cap_{cap}__lin.spice" in found
+    if (res, cap) != ("typical", "typical"):
+        assert not set(TYPICAL_PASSIVES) & set(found)
+
+
+def test_mixed_passives_take_their_own_file():
+    corner = runner.corners(CASES / "res_low_cap_high.toml")["ff"]
+    found = includes(runner.compose(Run("header", DIVIDER, corner)))
+    assert "rescap/res_low__cap_high.spice" in found
+    assert "continuous/parameters_res_low.spice" in found
+    assert "continuous/parameters_cap_high.spice" in found
+
+
+def test_passives_the_kit_has_no_file_for_are_refused():
+    corner = runner.corners(CASES / "res_without_its_cap.toml")["ss"]
+    with pytest.raises(BenchError, match=r"corner ss \(res high, cap typical\) needs "
+                                         r".*res_high__cap_typical\.spice"):
+        runner.compose(Run("header", DIVIDER, corner))
+
+
+@pytest.mark.parametrize("case, message", [
+    ("res_unknown", "corner tt has res = 'hot'"),
+    ("cap_not_text", "corner tt has cap = 1"),
+])
+def test_bad_passive_sections_are_refused(case, message):
+    path = CASES / f"{case}.toml"
+    with pytest.raises(BenchError, match=rf"{re.escape(str(path))}.*{message}"):
+        runner.corners(path)
+
+
+# the section's own cards in place of ngspice's `.lib FILE SECTION`
+
+def test_section_simulates_as_the_library_card():
+    run = Run("runner-section", PAIR, runner.corner("ss"), netlist=None, sample=3,
+              expect=("difference_na",))
+    own = runner.simulate(run)
+    deck = runner.compose(run).splitlines()
+    cards = [line for line in deck if line.startswith((".include /", ".param MC_", ".param corner_",
+                                                       ".param process_", ".param mismatch_"))]
+    assert len(cards) == 18
+    first = deck.index(cards[0])
+    library = deck[:first] + [f".lib {runner.library()} ss_mm"] + deck[first + len(cards):]
+    # a corner at res and cap high is not the library's ss section, so this pair holds no
+    # resistor or capacitor
+    folder = runner.RUNS / "runner-section-library"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(runner.SPICEINIT)
+    (folder / "deck.sp").write_text("\n".join(library) + "\n")
+    printed = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                             text=True, check=True).stdout
+    assert runner.parse(printed, "runner-section-library")["difference_na"] == \
+        own["difference_na"] != 0
+
+
+def kit_copy(tmp_path: Path, text: str) -> Path:
+    folder = tmp_path / "sky130A" / runner.LIBRARY.parent
+    folder.mkdir(parents=True)
+    (folder / runner.LIBRARY.name).write_text(text)
+    (folder / "models.spice").write_text("* models\n")
+    return tmp_path
+
+
+@pytest.mark.parametrize("text, message", [
+    (".lib ff\n.include models.spice\n.endl ff\n", "has no single section tt"),
+    (".lib tt\n.include models.spice\n", "has no single section tt"),
+    (".lib tt\n.include models.spice\n.endl tt\n.lib tt\n.endl tt\n", "has no single section tt"),
+    (".lib tt\n.include absent.spice\n.endl tt\n", "includes .*absent.spice, which does not exist"),
+    (".lib tt\n.lib other.spice tt\n.endl tt\n", "holds a card the runner cannot resolve"),
+    (".lib tt\n.model n nmos\n.endl tt\n", "holds a card the runner cannot resolve"),
+])
+def test_garbled_library_sections_are_refused(tmp_path, monkeypatch, text, message):
+    monkeypatch.setenv("PDK_ROOT", str(kit_copy(tmp_path, text)))
+    with pytest.raises(BenchError, match=message):
+        runner.compose(Run("section", DIVIDER, tt()))
+
+
+def test_section_with_comments_and_params_passes(tmp_path, monkeypatch):
+    text = "* kit\n.lib tt\n* models\n\n.param a=1\n.include 'models.spice'\n.endl tt\n"
+    monkeypatch.setenv("PDK_ROOT", str(kit_copy(tmp_path, text)))
+    folder = tmp_path / "sky130A" / runner.LIBRARY.parent
+    assert runner.models(tt(), False) == [".param a=1", f".include {folder / 'models.spice'}"]
+
+
+def test_typical_corner_cannot_lack_its_section_files(tmp_path, monkeypatch):
+    text = ".lib ss\n.include models.spice\n.endl ss\n"
+    monkeypatch.setenv("PDK_ROOT", str(kit_copy(tmp_path, text)))
+    with pytest.raises(BenchError, match=r"section ss of .* lacks parameters_cap_nom\.spice"):
+        runner.models(runner.corner("ss"), False)
 
 
 def test_overrides_follow_the_deck_before_end():
@@ -490,7 +609,8 @@ def test_garbled_kit_name_is_refused(kit):
 
 def test_deck_without_netlist_includes_none():
     deck = runner.compose(Run("runner-own-devices", DIVIDER, tt(), netlist=None))
-    assert ".include" not in deck.lower()
+    assert [line for line in deck.lower().splitlines()
+            if line.startswith(".include") and not line.startswith(f".include {KIT}/".lower())] == []
     assert runner.simulate(Run("runner-own-devices", DIVIDER, tt(), netlist=None,
                                expect=("mid_v",)))["mid_v"] > 0
 

@@ -103,7 +103,8 @@ def corners(path: Path = LIMITS) -> dict[str, Corner]:
             raise BenchError(f"{path}: corner {name} has unknown process "
                              f"{process!r}; the kit has {', '.join(SECTIONS)}")
         try:
-            corner = Corner(name=name, process=process, vdd=row["vdd"], temp=row["temp"])
+            corner = Corner(name=name, process=process, vdd=row["vdd"], temp=row["temp"],
+                            res=row.get("res", "typical"), cap=row.get("cap", "typical"))
         except ParameterError as error:
             raise BenchError(f"{path}: {error}") from None
         if name in found:
@@ -149,6 +150,77 @@ def library(kit: str = KIT) -> Path:
         raise BenchError(f"the kit's model library {path} does not exist "
                          f"(PDK_ROOT={os.environ['PDK_ROOT']})")
     return path
+
+
+def _section(path: Path, section: str) -> list[str]:
+    """The cards of one section of the kit's library, with each .include made absolute.
+
+    ngspice reads every section of the library for a `.lib FILE SECTION` card, about 4 s a
+    run, so the runner gives it the section's own cards instead.
+    """
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"the kit's model library {path} cannot be read: {error}") from None
+    starts = [index for index, line in enumerate(lines)
+              if line.split()[:2] == [".lib", section]]
+    ends = [index for index, line in enumerate(lines)
+            if line.split()[:2] == [".endl", section]]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise BenchError(f"the kit's model library {path} has no single section {section} "
+                         f"(.lib {section} ... .endl {section})")
+    cards = []
+    for line in lines[starts[0] + 1:ends[0]]:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".param":
+            cards.append(line.strip())
+        elif keyword == ".include" and len(words) == 2:
+            included = path.parent / words[1].strip("'\"")
+            if not included.is_file():
+                raise BenchError(f"section {section} of {path} includes {included}, "
+                                 f"which does not exist")
+            cards.append(f".include {included}")
+        else:
+            raise BenchError(f"section {section} of {path} holds a card the runner cannot "
+                             f"resolve: {line.strip()}")
+    return cards
+
+
+# the kit's files for a corner's resistors and capacitors
+PARAMETER_FILE = {"typical": "nom", "high": "high", "low": "low"}
+
+
+def models(corner: Corner, mismatch: bool, kit: str = KIT) -> list[str]:
+    """The kit's cards for a corner: its process section, with the corner's resistor and
+    capacitor sections in place of the typical ones, as the limits file names them."""
+    path = library(kit)
+    section = corner.process + ("_mm" if mismatch else "")
+    cards = _section(path, section)
+    if (corner.res, corner.cap) == ("typical", "typical"):
+        return cards
+    swaps = {
+        "parameters_res_nom.spice": f"parameters_res_{PARAMETER_FILE[corner.res]}.spice",
+        "parameters_cap_nom.spice": f"parameters_cap_{PARAMETER_FILE[corner.cap]}.spice",
+        "res_typical__cap_typical.spice": f"res_{corner.res}__cap_{corner.cap}.spice",
+        "res_typical__cap_typical__lin.spice": f"res_{corner.res}__cap_{corner.cap}__lin.spice",
+    }
+    swapped = []
+    for card in cards:
+        name = Path(card.split()[-1]).name if card.startswith(".include") else None
+        if name in swaps:
+            replacement = Path(card.split()[-1]).with_name(swaps.pop(name))
+            if not replacement.is_file():
+                raise BenchError(f"corner {corner.name} (res {corner.res}, cap {corner.cap}) "
+                                 f"needs {replacement}, which the kit does not have")
+            card = f".include {replacement}"
+        swapped.append(card)
+    if swaps:
+        raise BenchError(f"section {section} of {path} lacks {', '.join(sorted(swaps))}, so "
+                         f"corner {corner.name} cannot take res {corner.res} and cap {corner.cap}")
+    return swapped
 
 
 @dataclass(frozen=True)
@@ -258,12 +330,11 @@ def compose(run: Run) -> str:
     _check_run(run)
     if run.netlist is not None and not Path(run.netlist).is_file():
         raise BenchError(f"run {run.name}: netlist {run.netlist} does not exist")
-    section = run.corner.process + ("_mm" if run.sample is not None else "")
     header = []
     if run.seed is not None:
         header.append(f".option seed={run.seed}")
+    header += models(run.corner, run.sample is not None, run.kit)
     header += [
-        f".lib {library(run.kit)} {section}",
         f".temp {run.corner.temp:g}",
         f".param vdd={run.corner.vdd:g}",
     ]

@@ -29,7 +29,7 @@ The project needs, on PATH:
 - ngspice 45, Magic, netgen and KLayout, which signoff calls.
 - Python 3.11 or newer. make installs numpy, scipy, sympy, jinja2, gdstk, klayout, matplotlib and pytest from PyPI into .venv. Every one of them is served there.
 
-The sky130A kit is read from $PDK_ROOT. Simulations use the kit's combined model library, libs.tech/combined/sky130.lib.spice.
+The sky130A kit is read from $PDK_ROOT. Simulations use the kit's combined model library, libs.tech/combined/sky130.lib.spice. Each run gets the cards of its corner's section of that library, with the corner's resistor and capacitor sections (res and cap in the limits file) in place of the typical ones, as signoff gives them.
 
 ## Layout of the repository
 
