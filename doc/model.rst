@@ -109,7 +109,114 @@ sf_cold  0.374 *  0.496   0.496   0.496   0.496
 ff       0.374 *  0.496   0.496   0.496   0.496
 =======  =======  ======  ======  ======  ======
 
-Both tables come from one run of ``python -m catpix model`` on the extracted netlist of params/frontend.toml. The photocurrent shot noise dominates everywhere but at ss, where the diode's 25 pA of dark current leads up to 100 pA. Equation (2) counts only I_ph as the current that discharges PD, so where the dark current is above 10 % of I_ph (ss up to 100 pA) the pixel fires sooner than the model says and v_dk is overstated, and the command names those entries. tests/test_budget.py holds every figure to a hand calculation from the bench's figures, and v_rst at tt to the ktc bench on the extracted netlist (0.143 mV against 0.145 mV, within 20 %).
+Both tables come from one run of ``python -m catpix model`` on the extracted netlist of params/frontend.toml. The photocurrent shot noise dominates everywhere but at ss, where the diode's 25 pA of dark current leads up to 100 pA. Equation (2) counts only I_ph as the current that discharges PD, so where the dark current is above 10 % of I_ph (ss up to 100 pA) the pixel fires sooner than the model says and v_dk is overstated, and the command names those entries. The figures of both tables are not read back by any test. What the tests compare is listed under Checks of the model below. In that run v_rst at tt is 0.143 mV, and the ktc bench on the same netlist gave 0.145 mV (test_extracted_reset_noise_against_ktc_bench).
+
+Checks of the model
+-------------------
+
+Each figure below is compared by a pytest case in tests/. Where the comparison is with a hand calculation, the test writes it out from the inputs without the model's own functions. Cases marked extracted need ``make extract`` and run in the second half of ``make pytest``. A figure that is not listed is not compared with anything, and the reference's Table 3 and Table 1 delays are printed beside the figures and not gated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Compared with
+     - Band
+     - Test
+   * - v_rst, v_ph and v_dk (at 8.94 nA and 89.4 fA) at the reference's point
+     - a hand calculation, and the plan's 0.3727 mV and 1.2691 mV for v_rst and v_ph
+     - 0.1 %
+     - test_noise.py, test_reset_noise_at_the_reference_point, test_photocurrent_noise_at_the_reference_point, test_dark_noise_at_the_reference_point
+   * - v_ph, v_dk, total shot noise and total noise past t_int,max (0.1 pA against 33 ms)
+     - a hand calculation of (11) and (12)
+     - 1e-9
+     - test_noise.py, test_past_the_cap
+   * - t_int, v_ph, v_dk, total shot noise, v_rst and total noise with FPN at a point of the project's own (80 fF, 0.5 V to 0.2 V, 0.3 nA, 20 pA, 358 K)
+     - a hand calculation
+     - 1e-9
+     - test_noise.py, test_own_point
+   * - equations (8) to (11) as derived at import
+     - the forms that the reference writes
+     - exact (sympy)
+     - test_noise.py, test_derived_forms_are_the_reference_forms, test_equation_11_in_the_reference_form
+   * - threshold sigma (18) of a 6 / 3 pfet pair
+     - 8.2816 mV um over the root of 18 um2
+     - 0.01 %
+     - test_offset.py, test_pfet_pair_of_the_first_sizes
+   * - offset (19) of one comparator, each term alone and all together
+     - a hand calculation
+     - 1e-9
+     - test_offset.py, test_offset_of_one_comparator
+   * - offset_sigma
+     - the root of the sum of squares by hand (1e-9), and the spread of 20000 seeded draws of (19) (2 %)
+     - 1e-9, 2 %
+     - test_offset.py, test_offset_sigma_of_the_first_schematic_run, test_offset_sigma_of_the_beta_terms, test_offset_sigma_is_the_spread_of_equation_19
+   * - time error (15)
+     - (14) less (2), in sympy and at 9.4 pA (1e-9), and 1 % of t_int at both rows of Table 1 (0.1 %)
+     - 1e-9, 0.1 %
+     - test_offset.py, test_time_error_is_equation_14_less_equation_2, test_table_1
+   * - the kit's A_VT constants and the nfet geometry factor
+     - the plan's 3.356 and 5.856 mV um, the pair's 4.746 and 8.282 mV um (0.1 %), and the plan's expression of g(W, L) at five sizes (1e-9)
+     - 1e-6, 0.1 %, 1e-9
+     - test_pelgrom.py, test_kit_constants_are_the_hand_figures, test_nfet_geometry_factor_is_the_hand_expression
+   * - a size's sigma, sample and kit A_VT, reach, fitted A_VT and current-factor sigmas
+     - a hand calculation from four made-up samples
+     - 1e-6
+     - test_pelgrom.py, test_summary_against_a_hand_calculation
+   * - the 99.9 % band of a sample sigma
+     - Wilson and Hilferty's form at 40 samples (1 %), and the closed forms of chi-square at 2 and 3 samples (1e-6, 1e-9)
+     - 1 %, 1e-6, 1e-9
+     - test_pelgrom.py, test_sample_band_against_wilson_hilferty, test_sample_band_of_two_samples_from_the_normal_quantile, test_sample_band_of_three_samples_in_closed_form
+   * - the law's reach
+     - the mean reach of the law's sizes by hand
+     - 1e-12
+     - test_pelgrom.py, test_law_is_the_mean_reach_of_the_laws_sizes
+   * - sigma, sample, kit and fitted A_VT and reach of the short fit
+     - the committed table, a second simulation with the same seeds
+     - 1e-5
+     - test_pelgrom.py, test_short_fit_reproduces_the_committed_table
+   * - sample A_VT of nfet 0.42 / 20 over 7 / 1, sigma of a 3 / 3 pfet over 6 / 3, fitted sigma of the split pair over the whole one (short fit)
+     - the ratio of the kit's geometry factors, the root of 2, and 1
+     - 3 %
+     - test_pelgrom.py, test_short_fit_holds_the_geometry_factor_and_the_areas
+   * - pelgrom.a_vt at the product's pair finger (pfet 1.75 / 3) and load (nfet 2 / 8)
+     - the law's hand form from the committed reach
+     - 1e-5
+     - test_pelgrom.py, test_committed_law_at_the_products_pair_and_load
+   * - the budget's window (effective reset level, C_reset, C_window, I_dk)
+     - a hand calculation from the pwm figures, made-up ones and those of the extracted netlist at every locked corner
+     - 1e-12
+     - test_budget.py, test_window_of_the_product, test_extracted_budget_against_hand_calculation (extracted)
+   * - t_int, v_rst, v_ph, v_dk, v_tot and the cap of each line of the budget
+     - a hand calculation of (2), (8), (9), (11), (12), (13) and (20), on a made-up window and on the extracted netlist's window at every locked corner
+     - 1e-9
+     - test_budget.py, test_lines_without_cap, test_lines_with_fixed_pattern_noise, test_cap_at_one_frame, test_capped_terms_by_hand, test_extracted_budget_against_hand_calculation (extracted)
+   * - the printed v_rst and v_ph columns and v_tot and v_dk rows, with C_reset and C_window 150 fF and 250 fF
+     - a hand calculation
+     - 0.06 uV
+     - test_budget.py, test_printed_noise_takes_each_capacitance_where_it_belongs
+   * - v_rst at tt on the extracted netlist
+     - the ktc bench's sampled noise
+     - 20 %
+     - test_budget.py, test_extracted_reset_noise_against_ktc_bench (extracted)
+   * - the pwm bench's C_PD near the reset level, window charge, dark current and pedestal at tt
+     - the ktc bench's kT/C (20 %), t_int times I_ph (20 %), the dark current of PD held 2 mV below its reset level (20 %), and a hand charge-injection estimate (30 %)
+     - 20 %, 30 %
+     - test_benches.py, test_ktc_against_reset_capacitance, test_tint_against_window_charge, test_dark_current_against_held_pd, test_pedestal_against_charge_injection
+   * - the decision loop's time and its two limits (catpix/model/loop.py)
+     - the coupling-free lag (1e-9) and the stall plus tau (0.1 %) in closed form
+     - 1e-9, 0.1 %
+     - test_loop.py, test_without_coupling_the_loop_is_the_slewing_lag, test_with_strong_coupling_the_loop_is_the_stall_plus_tau
+   * - PD's gain from VDD (loop.supply_gain)
+     - a hand calculation with unequal sides and body effect (1e-12), and the ramp bench's PD step for a 10 mV VDD step on the extracted netlist at tt, with the pair's operating point (30 %, and the shift to 30 % of PD's step over the slope)
+     - 1e-12, 30 %
+     - test_loop.py, test_supply_gain_of_unequal_sides_with_body_effect, test_benches.py, test_vdd_step_against_hand_calculation (extracted)
+   * - the coupling-free loop with PD held through the closed switch
+     - the delay of the ramp through the switch on the extracted netlist at tt
+     - 30 %
+     - test_benches.py, test_held_delay_against_coupling_free_loop (extracted)
+
+Two comparisons fail and are kept as strict expected failures. The decision loop with its coupling gives 1.11 us against the ramp bench's 0.68 us (extracted, tt), 64 % apart (catpix:miss:dr19_loop_against_ramp). The two-slope C_PD lies 8 % to 16 % from kT over the noise squared on the schematic at tt and ss and on the extracted netlist at ss, against 5 % (catpix:miss:dr4_cpd_against_noise).
 
 Commands
 --------

@@ -166,6 +166,35 @@ def test_stars_mark_exactly_the_capped_entries():
         line.capped for line in budget.lines(ITEM, currents)]
 
 
+def printed_row(text: str, name: str, after: str = "corner") -> list[float]:
+    """Numbers of the first row named `name` below the first row that starts with `after`."""
+    rows = text.splitlines()
+    start = next(index for index, row in enumerate(rows) if row.startswith(after))
+    row = next(row for row in rows[start:] if row.split()[:1] == [name])
+    return [float(entry.rstrip("*")) for entry in row.split()[1:]]
+
+
+# C_reset and C_window apart by a factor of 5/3, so a column that takes the other one is
+# off by 29 %; the table prints 0.1 uV, so each entry is held to 0.06 uV
+def test_printed_noise_takes_each_capacitance_where_it_belongs():
+    item = Window(TT, c_reset=150e-15, c_window=250e-15, vrst=0.498, vref=0.2, dark=2e-12)
+    currents = [100e-12, 1e-12]
+    text = budget.describe([item], currents)
+    hands = [hand_line(150e-15, 250e-15, SWING, 2e-12, 300.15, current, 1 / 30)
+             for current in currents]
+    assert [hand["capped"] for hand in hands] == [False, True]
+
+    corner = printed_row(text, "tt")
+    assert corner[:4] == [27, 150.0, 250.0, 298.0]
+    assert corner[5] == pytest.approx(math.sqrt(BOLTZMANN * 300.15 / 150e-15) * 1e3, abs=6e-5)
+    assert corner[6] == pytest.approx(math.sqrt(CHARGE * SWING / 250e-15) * 1e3, abs=6e-5)
+
+    totals_mv = printed_row(text, "tt", after="v_tot")
+    dark_mv = printed_row(text, "v_dk", after="v_tot")
+    assert totals_mv == pytest.approx([hand["total"] * 1e3 for hand in hands], abs=6e-5)
+    assert dark_mv == pytest.approx([hand["dark"] * 1e3 for hand in hands], abs=6e-5)
+
+
 def test_no_stars_without_cap():
     text = budget.describe([ITEM], [1e-15, 1e-12], t_int_max=None)
     assert "no cap" in text

@@ -2,6 +2,7 @@ import math
 import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import gdstk
 import pytest
@@ -35,6 +36,18 @@ def test_coupling_at_the_limit_passes():
 def test_coupling_just_past_the_limit_fails():
     values = coupling.pd_couplings(EXTRACTED / "past_limit.spice")
     assert coupling.over_limit(values) == ["stage1"]
+
+
+def test_out_at_the_limit_passes():
+    values = coupling.pd_couplings(EXTRACTED / "out_at_limit.spice")
+    assert values == {"stage1": 0.049, "stage2": 0.01, "OUT": 0.05}
+    assert coupling.over_limit(values) == []
+
+
+def test_out_just_past_the_limit_fails():
+    values = coupling.pd_couplings(EXTRACTED / "out_past_limit.spice")
+    assert values["OUT"] == pytest.approx(0.0501)
+    assert coupling.over_limit(values) == ["OUT"]
 
 
 @pytest.mark.parametrize("values, over", [
@@ -95,6 +108,95 @@ def test_li_off_the_contact_band_is_found(tmp_path):
     copy = tmp_path / "li.gds"
     library.write_gds(str(copy))
     assert [layer for layer, _ in photodiode.shading(copy)] == ["li1"]
+
+
+# damaged copies of the built layout, with shapes placed from the photodiode's corners
+
+LICON = (66, 44)
+LI1 = (67, 20)
+# the kit's layer numbers, not the check's own table
+SHADING = {"poly": (66, 20), "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+           "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+           "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "met5": (72, 20)}
+
+
+def built_photodiode():
+    """The built layout, its photodiode's box and the box of its column of contacts."""
+    if not BUILT_GDS.exists():
+        pytest.fail(f"{BUILT_GDS} is missing; run make first")
+    library = gdstk.read_gds(str(BUILT_GDS))
+    cell = library.top_level()[0]
+    (x0, y0), (x1, y1) = next(shape for shape in cell.polygons
+                              if (shape.layer, shape.datatype) == (81, 23)).bounding_box()
+    flat = cell.copy("flat").flatten()
+    cuts = [(a, b, c, d) for (a, b), (c, d) in (shape.bounding_box() for shape in flat.polygons
+                                                if (shape.layer, shape.datatype) == LICON)
+            if x0 <= a and c <= x1 and y0 <= b and d <= y1]
+    column = (min(cut[0] for cut in cuts), min(cut[1] for cut in cuts),
+              max(cut[2] for cut in cuts), max(cut[3] for cut in cuts))
+    return library, cell, (x0, y0, x1, y1), column
+
+
+def damaged(tmp_path, shapes) -> Path:
+    library, cell, _, _ = built_photodiode()
+    for layer, (x0, y0, x1, y1) in shapes:
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+    path = tmp_path / "damaged.gds"
+    library.write_gds(str(path))
+    return path
+
+
+def test_built_photodiode_has_one_column_of_contacts_on_its_right_edge():
+    _, _, (x0, _, x1, _), (cx0, _, cx1, _) = built_photodiode()
+    assert cx1 - cx0 == pytest.approx(0.17)
+    assert x1 - cx1 < cx0 - x0
+
+
+@pytest.mark.parametrize("name", SHADING)
+def test_each_shading_layer_over_the_photodiode_is_found(tmp_path, name):
+    _, _, (x0, y0, _, _), _ = built_photodiode()
+    path = damaged(tmp_path, [(SHADING[name], (x0 + 2.0, y0 + 2.0, x0 + 3.0, y0 + 3.0))])
+    found = photodiode.shading(path)
+    assert [layer for layer, _ in found] == [name], found
+    assert found[0][1] == pytest.approx((x0 + 2.0, y0 + 2.0, x0 + 3.0, y0 + 3.0))
+
+
+def test_second_column_of_contacts_is_refused(tmp_path):
+    _, _, (x0, y0, _, _), _ = built_photodiode()
+    cut = (x0 + 1.0, y0 + 1.0, x0 + 1.17, y0 + 1.17)
+    path = damaged(tmp_path, [(LICON, cut), (LI1, cut)])
+    with pytest.raises(PhotodiodeError, match="not one column"):
+        photodiode.shading(path)
+
+
+# a contact beside the column whose outer side is just past, or just inside, two contact
+# widths from the column's far side
+@pytest.mark.parametrize("span, one_column", [(0.345, False), (0.335, True)])
+def test_column_is_two_contact_widths_at_most(tmp_path, span, one_column):
+    _, _, _, (_, cy0, cx1, _) = built_photodiode()
+    cut = (cx1 - span, cy0, cx1 - span + 0.17, cy0 + 0.17)
+    path = damaged(tmp_path, [(LICON, cut), (LI1, cut)])
+    if one_column:
+        assert photodiode.shading(path) == []
+        return
+    with pytest.raises(PhotodiodeError, match="not one column"):
+        photodiode.shading(path)
+
+
+# a contact across the left, lower or upper edge, under its own li1, is not one of the
+# photodiode's contacts, so the li1 inside the edge is shading
+@pytest.mark.parametrize("edge", ["left", "lower", "upper"])
+def test_contact_across_the_photodiode_edge_is_not_its_own(tmp_path, edge):
+    _, _, (x0, y0, x1, y1), _ = built_photodiode()
+    middle = x0 + 3.0
+    cut = {"left": (x0 - 0.085, y0 + 3.0, x0 + 0.085, y0 + 3.17),
+           "lower": (middle, y0 - 0.085, middle + 0.17, y0 + 0.085),
+           "upper": (middle, y1 - 0.085, middle + 0.17, y1 + 0.085)}[edge]
+    li = (cut[0] - 0.08, cut[1] - 0.08, cut[2] + 0.08, cut[3] + 0.08)
+    found = photodiode.shading(damaged(tmp_path, [(LICON, cut), (LI1, li)]))
+    assert [layer for layer, _ in found] == ["li1"], found
+    inside = (max(li[0], x0), max(li[1], y0), min(li[2], x1), min(li[3], y1))
+    assert found[0][1] == pytest.approx(inside)
 
 
 def test_layout_without_a_photodiode_is_refused(tmp_path):

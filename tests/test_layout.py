@@ -72,6 +72,105 @@ def test_area_estimate_within_ten_percent_of_the_drawn_box(name):
     assert abs(estimate - drawn) <= 0.10 * drawn, (estimate, drawn)
 
 
+# the estimate's branches that the drawing refuses, summed by hand in nm from the rules: tap
+# strip 290 (170 contact and 60 each side), n ring 470 (180 of well past it), p ring 415 (125
+# of implant), end strip 285, inner strip 280, pdiff gate head 405, ndiff gate head 360, diff
+# space 270, and 130 - 125 = 5 from the p implant to the well
+STUDY = ROOT / "params" / "study"
+LANDED = params.load(STUDY / "landed.toml")
+PFET_3 = params.load(STUDY / "cascode_pfet_3.toml")
+
+# the reset switch with its gate contact, the 8 um load between end strips, and the n
+# region's well edge
+RESET_WIDTH = 420 + 190 + 170 + 190
+LOAD_LENGTH = 2 * 285 + 8000
+WELL_EDGE = 5 + 2 * 470
+# 15 tail and second-load units of 0.42 um with their head
+STACK_WIDTH = 15 * 420 + 14 * 270 + 405 + 80 + 170
+
+
+def test_area_estimate_without_cascodes_by_hand():
+    # the landed sizes with a 3 um photodiode and a quarter pair, so that the lower band sets
+    # the width and the nfet column the height
+    variant = dataclasses.replace(LANDED, photodiode_side=3.0, comparator=dataclasses.replace(
+        LANDED.comparator, input_pair=DeviceSize(w=1.5, l=1.5, units=2, fingers=2)))
+    assert variant.comparator.cascode is None and variant.capacitor is None
+
+    # upper band: 10 gates of 1.5 um between two end strips, in the n ring
+    upper_width = 2 * (470 + 270) + 2 * 285 + 10 * 1500 + 9 * 280
+    upper_height = 2 * (470 + 190 + 405) + 750
+
+    # lower band: the photodiode, the reset switch and the load, then the inverter pfet's
+    # row and the stack in the well
+    p_width = 2 * (415 + 270) + 3000 + 270 + RESET_WIDTH + LOAD_LENGTH
+    n_width = WELL_EDGE + 2 * 270 + (2 * 285 + 150) + 270 + STACK_WIDTH
+    assert (upper_width, p_width, n_width) == (19570, 14180, 13210)
+
+    # the loads, M6 and the inverter nfet with their heads, against the 3 um photodiode
+    nfets = (2 * 1000 + 2 * 190 + 170) + 420 + 420 + 2 * (130 + 210 + 50 + 360)
+    p_region = 2 * (415 + 270) + max(3000, nfets)
+    stack = 2 * (470 + 270) + 2 * 285 + 4000
+    assert rules.lower_band_heights(variant) == rules.LowerBand(3000, nfets, p_region, stack)
+    assert (nfets, p_region, stack) == (4890, 6260, 6050)
+
+    width = max(upper_width, p_width + n_width)
+    height = upper_height + 5 + max(p_region, stack)
+    assert (width, height) == (27390, 9145)
+    assert rules.estimate_area_um2(variant) == pytest.approx(width * height / 1e6, rel=1e-12)
+
+
+@pytest.mark.parametrize("l, p_region", [(3.0, 7370), (8.0, 9335)])
+def test_area_estimate_with_a_pfet_capacitor_by_hand(l, p_region):
+    # the study's cascode_pfet_3 and a longer pfet; its own VSS well, 1.27 um from the VDD
+    # well, widens the lower band past the upper one's 34570 nm
+    variant = dataclasses.replace(PFET_3, capacitor=dataclasses.replace(PFET_3.capacitor, l=l))
+    p_width = 2 * (415 + 270) + 6000 + 270 + RESET_WIDTH + LOAD_LENGTH
+    cascodes = 190 + 405 + 1500
+    wires = 270 + 4 * (75 + 85) + 140 + 85 + 80
+    n_width = WELL_EDGE + cascodes + wires + 270 + STACK_WIDTH
+    well = 1270 + 3000 + 2 * 180 + 270 + 290
+    assert (p_width, n_width, well) == (17180, 15260, 5190)
+
+    # the p region is the 6 um photodiode in its ring, unless the pfet with its end strips
+    # and gate head in its well is taller
+    assert p_region == max(2 * (415 + 270) + 6000, 2 * (180 + 285) + round(l * 1000) + 405)
+    assert rules.lower_band_heights(variant).p_region == p_region
+
+    width = max(34570, p_width + n_width + well)
+    height = (2 * (470 + 190 + 405) + 1500) + 5 + p_region
+    assert rules.estimate_area_um2(variant) == pytest.approx(width * height / 1e6, rel=1e-12)
+
+
+def test_pfet_well_is_33_7_um2_of_the_study_row():
+    # the well widens the block from the upper band's 34570 nm to 37630 nm over 11005 nm
+    without = dataclasses.replace(PFET_3, capacitor=None)
+    assert rules.estimate_area_um2(PFET_3) == pytest.approx(37630 * 11005 / 1e6, rel=1e-12)
+    share = rules.estimate_area_um2(PFET_3) - rules.estimate_area_um2(without)
+    assert share == pytest.approx((37630 - 34570) * 11005 / 1e6, rel=1e-9)
+    assert f"{share:.1f} of {rules.estimate_area_um2(PFET_3):.1f}" == "33.7 of 414.1"
+
+
+# listed as catpix:miss rows in signoff/pending
+UNDRAWN = [
+    pytest.param(LANDED, marks=pytest.mark.xfail(
+        strict=True, raises=LayoutError, reason="the layout draws the cascoded pair only, so the "
+        "landed row's 380.4 um2 and the estimate's branch without cascodes have no drawing; "
+        "catpix:miss:area_without_cascodes"), id="landed"),
+    pytest.param(PFET_3, marks=pytest.mark.xfail(
+        strict=True, raises=LayoutError, reason="the layout draws MiM capacitors only, so the "
+        "cascode_pfet_3 row's 414.1 um2, 33.7 um2 of it the pfet's own well, has no drawing; "
+        "catpix:miss:area_pfet_capacitor"), id="cascode_pfet_3"),
+]
+
+
+@pytest.mark.parametrize("design", UNDRAWN)
+def test_area_estimate_of_the_undrawn_branches_within_ten_percent(design):
+    x0, y0, x1, y1 = frontend.draw(design).bounds()
+    drawn = (x1 - x0) * (y1 - y0) / 1e6
+    estimate = rules.estimate_area_um2(design)
+    assert abs(estimate - drawn) <= 0.10 * drawn, (estimate, drawn)
+
+
 def test_lower_band_follows_the_taller_side_in_either_order():
     column = rules.lower_band_heights(FrontEndParams()).nfets
 

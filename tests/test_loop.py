@@ -67,6 +67,20 @@ def test_supply_gain_through_the_common_source():
     assert gain == pytest.approx(60 * 0.05 / 200)
 
 
+# unequal sides with body effect: VREF's side carries gm1 times VREF's gain of 0.25 and both
+# sides' gmb of 1 uS into a common source loaded by gm1 + gm2 + gmb
+@pytest.mark.parametrize("gm1, gm2, source", [(4e-6, 2e-6, (1 + 1) / 7), (2e-6, 4e-6, (0.5 + 1) / 7)])
+def test_supply_gain_of_unequal_sides_with_body_effect(gm1, gm2, source):
+    gain = loop.supply_gain(0.0, 0.0, 70e-15, gm1, gm2, 1e-6, 0.25, 200e-15)
+    assert gain == pytest.approx(70 * source / 200, rel=1e-12)
+
+
+def test_supply_gain_of_body_effect_alone():
+    # VREF held, so the common source rises by gmb / (gm1 + gm2 + gmb) = 1/8
+    gain = loop.supply_gain(0.0, 0.0, 80e-15, 3e-6, 4e-6, 1e-6, 0.0, 200e-15)
+    assert gain == pytest.approx(80 / 8 / 200, rel=1e-12)
+
+
 @pytest.mark.parametrize("gain, sign", [(0.15, 1), (0.08, -1)])
 def test_supply_shift_takes_the_sign_of_pd_against_vref(gain, sign):
     shift = loop.supply_shift(gain, 0.111, 0.01, SLOPE)

@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import statistics
 import tomllib
 
 import pytest
@@ -281,6 +282,22 @@ def test_sample_band_against_wilson_hilferty():
     assert band[1] == pytest.approx(high, rel=0.01)
 
 
+def test_sample_band_of_three_samples_in_closed_form():
+    # chi-square with 2 degrees of freedom is exponential with mean 2, so the quantile of
+    # p is -2 ln(1 - p), and each bound is the root of that over 2
+    low, high = pelgrom.sample_band(3)
+    assert low == pytest.approx(math.sqrt(-math.log(1 - 0.0005)), rel=1e-9)
+    assert high == pytest.approx(math.sqrt(-math.log(0.0005)), rel=1e-9)
+
+
+def test_sample_band_of_two_samples_from_the_normal_quantile():
+    # chi-square with 1 degree of freedom is a squared normal draw
+    low, high = pelgrom.sample_band(2)
+    normal = statistics.NormalDist()
+    assert low == pytest.approx(normal.inv_cdf(0.5 + 0.0005 / 2), rel=1e-6)
+    assert high == pytest.approx(normal.inv_cdf(1 - 0.0005 / 2), rel=1e-6)
+
+
 @pytest.mark.parametrize("samples", [1, 0, 2.5, True, "40"])
 def test_sample_band_needs_two_samples(samples):
     with pytest.raises(FitError, match="samples must be a whole number from 2"):
@@ -384,6 +401,15 @@ def test_table_round_trip_and_law(tmp_path):
         0.985 * math.sqrt(2) * NFET_MV_UM * nfet_factor(2.0, 4.0), rel=1e-5)
     assert pelgrom.a_vt("pfet", 4.0, 3.0, table) == pytest.approx(0.98 * math.sqrt(2) * PFET_MV_UM,
                                                                   rel=1e-5)
+
+
+@pytest.mark.parametrize("reaches", [(0.97, 0.98, 1.02), (1.02, 0.97, 0.98)])
+def test_law_is_the_mean_reach_of_the_laws_sizes(reaches):
+    # the mean of 0.97, 0.98 and 1.02 is 0.99, their median 0.98
+    sizes = ((1.0, 8.0), (7.0, 1.0), (2.0, 8.0))
+    fits = [size_fit(device="pfet", w=w, l=l, reach=reach) for (w, l), reach in zip(sizes, reaches)]
+    fits.append(size_fit(device="pfet", w=10.0, l=0.15, reach=0.5))
+    assert pelgrom.law(fits) == {"pfet": pytest.approx(0.99, rel=1e-12)}
 
 
 @pytest.mark.parametrize("device, w, l", [("nfet", 7.01, 2.0), ("nfet", 1.0, 0.99),

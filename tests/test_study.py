@@ -171,23 +171,93 @@ def test_missing_figure_fails_and_keeps_the_earlier_result(tmp_path, monkeypatch
     assert not list(out.glob("*.partial"))
 
 
-def test_slope_off_its_target_fails(tmp_path, monkeypatch, capsys):
-    params = copy(tmp_path, "pytest_slope")
+def changed(**figures_at):
+    """simulate_all with the synthetic figures, some of them changed at one corner.
 
+    Each keyword names a figure and gives its corner and a function of the synthetic figures.
+    """
     def simulate_all(runs, workers=None):
         results = []
         for run in runs:
             figures = synthetic(run)
-            if "slope_mv_us" in figures and run.corner.name == "ss":
-                figures["slope_mv_us"] *= 1.05
+            for name, (corner, change) in figures_at.items():
+                if name in figures and run.corner.name == corner:
+                    figures[name] = change(figures)
             results.append(Result(run, figures, Path("."), ""))
         return results
 
-    monkeypatch.setattr(runner, "simulate_all", simulate_all)
+    return simulate_all
+
+
+def test_slope_off_its_target_fails(tmp_path, monkeypatch, capsys):
+    params = copy(tmp_path, "pytest_slope")
+    monkeypatch.setattr(runner, "simulate_all", changed(
+        slope_mv_us=("ss", lambda figures: figures["slope_mv_us"] * 1.05)))
     out = tmp_path / "study"
     assert main(["study", str(params), "--samples", "2", "--out", str(out)]) == 1
     assert "ramp at ss" in capsys.readouterr().err
     assert not (out / "pytest_slope.json").exists()
+
+
+# the guard's band is 1 % of the bench's slope on either side
+@pytest.mark.parametrize("factor, holds", [(1.011, False), (0.989, False), (1.009, True),
+                                           (0.991, True)])
+def test_slope_at_each_edge_of_its_band(tmp_path, monkeypatch, capsys, factor, holds):
+    params = copy(tmp_path, "pytest_slope_edge")
+    monkeypatch.setattr(runner, "simulate_all", changed(
+        slope_mv_us=("ss_cold", lambda figures: figures["slope_mv_us"] * factor)))
+    out = tmp_path / "study"
+    code = main(["study", str(params), "--samples", "2", "--out", str(out)])
+    if not holds:
+        assert code == 1
+        assert "ramp at ss_cold" in capsys.readouterr().err
+        assert not (out / "pytest_slope_edge.json").exists()
+        return
+    assert code == 0
+    result = json.loads((out / "pytest_slope_edge.json").read_text())
+    assert result["slope_mv_us"]["ss_cold"] == pytest.approx(study.SLOPE_MV_US * factor)
+
+
+def test_delay_is_the_benchs_larger_reading_not_the_crossing(tmp_path, monkeypatch):
+    # at ss the extrapolated reading, 0.75 us, is the larger, and the bench's delay_us is it
+    params = copy(tmp_path, "pytest_readings")
+    monkeypatch.setattr(runner, "simulate_all", changed(
+        delay_extrapolated_us=("ss", lambda figures: 0.75),
+        delay_us=("ss", lambda figures: 0.75)))
+    out = tmp_path / "study"
+    assert main(["study", str(params), "--samples", "2", "--out", str(out)]) == 0
+
+    result = json.loads((out / "pytest_readings.json").read_text())
+    assert result["delay_cross_us"]["ss"] == pytest.approx(0.6)
+    assert result["delay_us"] == pytest.approx(dict(zip(CORNERS, [0.5, 0.75, 0.7, 0.8, 0.9])))
+    assert "ss 0.750" in study.describe(result)
+    assert study.cells(result)[1:6] == ["0.500", "0.750", "0.700", "0.800", "0.900"]
+
+
+def test_tt_column_is_tt_wherever_it_stands(tmp_path, fake_runs, monkeypatch):
+    # tt third of five, so neither the first, the last nor the worst corner; the synthetic
+    # samples at tt are -1, 1, -1, 1 mV
+    locked = runner.corners()
+    order = ["ss", "ss_cold", "tt", "sf_cold", "ff"]
+    assert sorted(order) == sorted(locked)
+    monkeypatch.setattr(runner, "corners", lambda: {name: locked[name] for name in order})
+    params = copy(tmp_path, "pytest_tt")
+    out = tmp_path / "study"
+    assert main(["study", str(params), "--samples", "4", "--out", str(out)]) == 0
+
+    result = json.loads((out / "pytest_tt.json").read_text())
+    tt = math.sqrt(4 / 3)
+    assert list(result["delay_us"]) == order
+    assert result["offset_sigma_tt_mv"] == pytest.approx(tt)
+    assert result["offset_sigma_worst"] == {"corner": "ff", "mv": pytest.approx(5 * tt)}
+    assert f"offset sigma (mV)    tt {tt:.2f}, worst {5 * tt:.2f} at ff" in study.describe(result)
+    column = study.header(order).index("Offset sigma tt (mV)")
+    assert study.cells(result)[column] == f"{tt:.2f}"
+
+
+def test_summary_without_tt_is_refused():
+    with pytest.raises(study.StudyError, match="needs corner tt, got ss, ff"):
+        study.summarise({}, ["ss", "ff"], 2)
 
 
 def test_table_has_a_row_per_result(tmp_path, fake_runs, capsys):
