@@ -5,7 +5,7 @@ PARAMS := params/frontend.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(shell find catpix -name '*.py' -o -name '*.j2') $(PARAMS)
 
-.PHONY: all views netlist extract test pytest signoff clean
+.PHONY: all views netlist extract test pytest pytest-extracted signoff clean
 
 all: views
 
@@ -34,15 +34,18 @@ test: views
 	@status=0; \
 	$(MAKE) pytest || status=1; \
 	$(MAKE) signoff || status=1; \
+	$(MAKE) pytest-extracted || status=1; \
 	exit $$status
 
 extract: views
 	signoff extract signoff/frontend.toml
 
-# the schematic tests first, then those that simulate the extracted netlist
+# the schematic tests; those on the extracted netlist read the runs that signoff made of
+# the benches, so they follow `make signoff`
 pytest: views
 	$(PY) -m pytest -q -m "not extracted"
-	$(MAKE) extract
+
+pytest-extracted: extract
 	$(PY) -m pytest -q -m extracted
 
 signoff: views

@@ -114,7 +114,7 @@ Both tables come from one run of ``python -m catpix model`` on the extracted net
 Checks of the model
 -------------------
 
-Each figure below is compared by a pytest case in tests/. Where the comparison is with a hand calculation, the test writes it out from the inputs without the model's own functions. Cases marked extracted need ``make extract`` and run in the second half of ``make pytest``. A figure that is not listed is not compared with anything, and the reference's Table 3 and Table 1 delays are printed beside the figures and not gated.
+Each figure below is compared by a pytest case in tests/. Where the comparison is with a hand calculation, the test writes it out from the inputs without the model's own functions. Cases marked extracted run in ``make pytest-extracted``, after ``make signoff``, and read the extracted netlist and the bench runs that signoff made. A figure that is not listed is not compared with anything, and the reference's Table 3 and Table 1 delays are printed beside the figures and not gated.
 
 .. list-table::
    :header-rows: 1
@@ -216,7 +216,7 @@ Each figure below is compared by a pytest case in tests/. Where the comparison i
      - 30 %
      - test_benches.py, test_held_delay_against_coupling_free_loop (extracted)
 
-Two comparisons fail and are kept as strict expected failures. The decision loop with its coupling gives 1.11 us against the ramp bench's 0.68 us (extracted, tt), 64 % apart (catpix:miss:dr19_loop_against_ramp). The two-slope C_PD lies 8 % to 16 % from kT over the noise squared on the schematic at tt and ss and on the extracted netlist at ss, against 5 % (catpix:miss:dr4_cpd_against_noise).
+Two comparisons fail and are kept as strict expected failures. The decision loop with its coupling gives 1.11 us against the ramp bench's 0.68 us (extracted, tt), 64 % apart (catpix:miss:dr19_loop_against_ramp). The two-slope C_PD lies 6 % to 16 % from kT over the noise squared on the schematic at tt and ss and on the extracted netlist at ss, against 5 % (catpix:miss:dr4_cpd_against_noise).
 
 Commands
 --------

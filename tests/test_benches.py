@@ -8,9 +8,10 @@ from catpix.model import loop
 from catpix.spice import benches, extracted, netlist, runner
 from catpix.spice.runner import Run
 
+from conftest import signed_off
+
 CASES = runner.ROOT / "tests" / "cases" / "benches"
 PRODUCT = params.load(runner.ROOT / "params" / "frontend.toml")
-WORKERS = 3
 BOLTZMANN = 1.380649e-23
 SLOPE_MV_US = benches.RAMP_SLOPE_MV_US
 
@@ -176,26 +177,67 @@ class TestChecks:
 NETLIST_PARAMS = ["schematic", pytest.param("extracted", marks=pytest.mark.extracted)]
 
 
-@pytest.fixture(scope="module", params=NETLIST_PARAMS)
-def nominal(request):
-    netlist = request.param
-    runs = []
+@pytest.fixture(scope="module")
+def schematic_runs():
+    """Every run of this module on the schematic that needs no other run's figure, each deck
+    once at each corner, in one pool."""
+    runs: dict[tuple[str, str], Run] = {}
     for corner in CORNERS:
-        runs.append(run(f"test-offset-{corner}-{netlist}", "offset", corner, netlist,
-                        expect=("vos_mv",)))
-        runs.append(run(f"test-ramp-{corner}-{netlist}", "ramp", corner, netlist,
-                        expect=("delay_us", "slope_mv_us")))
-    results = runner.simulate_all(runs, workers=WORKERS)
-    return {result.run.name.rsplit("-", 1)[0]: result for result in results}
+        runs["offset", corner] = run(f"test-offset-{corner}-schematic", "offset", corner,
+                                     expect=("vos_mv",))
+        runs["ramp", corner] = run(f"test-ramp-{corner}-schematic", "ramp", corner,
+                                   expect=RAMP_FIGURES)
+        runs["mirror", corner] = Run(f"test-mirror-{corner}", mirror_deck(PRODUCT),
+                                     runner.corner(corner), expect=MIRROR_FIGURES)
+    for corner in ("tt", "ss"):
+        runs["pwm", corner] = run(f"test-pwm-{corner}-schematic", "pwm", corner,
+                                  expect=PWM_FIGURES + ("pd_dark",))
+        runs["ktc", corner] = run(f"test-ktc-{corner}-schematic", "ktc", corner,
+                                  expect=("noise_mv",))
+    runs["supply", "tt"] = run("test-supply-tt-schematic", "supply", "tt",
+                               expect=SUPPLY_FIGURES + ("tail_above_v",))
+    for variant in RESET_VARIANTS:
+        runs["reset", variant] = run(f"test-pwm_reset_{variant}", "pwm", "tt",
+                                     extra=case(f"pwm_reset_{variant}.sp"), expect=PWM_FIGURES)
+    for state, lines in LOADS.items():
+        runs["load", state] = run(f"test-supply-{state}", "supply", "tt", extra=lines,
+                                  expect=SUPPLY_FIGURES)
+    runs["op", "tt"] = run("test-second-op-tt", "reset_and_tail_op.sp.j2", "tt",
+                           expect=("reset_vth", "reset_cgso", "reset_pd", "tail_vds", "supply_v"))
+
+    other = runner.RUNS.parent / "test_benches" / "other_window.spice"
+    netlist.write(OTHER_WINDOW, other, "a test's parameters")
+    runs["other mirror", "tt"] = Run("test-other-mirror-tt", mirror_deck(OTHER_WINDOW),
+                                     runner.corner("tt"), netlist=other, expect=MIRROR_FIGURES)
+    runs["other offset", "tt"] = Run("test-other-offset-tt", benches.render(OTHER_WINDOW)["offset"],
+                                     runner.corner("tt"), netlist=other, expect=("vos_mv",))
+    return dict(zip(runs, runner.simulate_all(list(runs.values()))))
 
 
 @pytest.fixture(scope="module")
-def mirrors():
-    runs = [Run(f"test-mirror-{corner}", mirror_deck(PRODUCT), runner.corner(corner),
-                expect=MIRROR_FIGURES) for corner in CORNERS]
-    return {result.run.corner.name: result for result in runner.simulate_all(runs, WORKERS)}
+def extracted_runs():
+    """The product's benches on the extracted netlist: the runs that signoff made for its
+    rows, and the offset without mismatch, which signoff does not simulate."""
+    runs = [run(f"test-offset-{corner}-extracted", "offset", corner, "extracted",
+                expect=("vos_mv",)) for corner in CORNERS]
+    found = {("offset", result.run.corner.name): result
+             for result in runner.simulate_all(runs)}
+    for corner in CORNERS:
+        found["ramp", corner] = signed_off("ramp", corner)
+    for corner in ("tt", "ss"):
+        found["pwm", corner] = signed_off("pwm", corner)
+        found["ktc", corner] = signed_off("ktc", corner)
+    return found
 
 
+@pytest.fixture(scope="module", params=NETLIST_PARAMS)
+def product(request):
+    """The netlist's name and its runs by bench and corner."""
+    return request.param, request.getfixturevalue(f"{request.param}_runs")
+
+
+RAMP_FIGURES = ("delay_us", "delay_cross_us", "delay_extrapolated_us", "slope_mv_us",
+                "approach_mv_us", "out_after_v")
 MIRROR_FIGURES = ("tail_ratio", "second_ratio", "stage2_v", "bias_na")
 
 
@@ -211,19 +253,19 @@ def check_mirrors(result, design) -> None:
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_mirrors_count_units(mirrors, corner):
-    check_mirrors(mirrors[corner], PRODUCT)
+def test_mirrors_count_units(schematic_runs, corner):
+    check_mirrors(schematic_runs["mirror", corner], PRODUCT)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_offset_without_mismatch_trips_at_vref(nominal, corner):
-    result = nominal[f"test-offset-{corner}"]
+def test_offset_without_mismatch_trips_at_vref(product, corner):
+    result = product[1]["offset", corner]
     assert trips_at_vref(result["vos_mv"]), result["vos_mv"]
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_ramp_delay_is_positive_at_the_wanted_slope(nominal, corner):
-    result = nominal[f"test-ramp-{corner}"]
+def test_ramp_delay_is_positive_at_the_wanted_slope(product, corner):
+    result = product[1]["ramp", corner]
     assert result["slope_mv_us"] == pytest.approx(SLOPE_MV_US, rel=0.01)
     assert delay_positive(result["delay_us"]), result["delay_us"]
 
@@ -231,17 +273,13 @@ def test_ramp_delay_is_positive_at_the_wanted_slope(nominal, corner):
 # the ramp's two readings of the delay: the cascoded block speeds PD up before the
 # crossing, the landed one stalled it, so each reading is the larger in one of them
 
-LANDED = runner.ROOT / "params" / "study" / "landed.toml"
-
-
 @pytest.fixture(scope="module")
-def readings():
-    landed = runner.RUNS.parent / "test_benches" / "landed.spice"
-    netlist.write(params.load(LANDED), landed, str(LANDED))
-    runs = [Run("test-readings-product", runner.bench("ramp"), runner.corner("tt")),
-            Run("test-readings-landed", runner.bench("ramp"), runner.corner("tt"), netlist=landed)]
-    return {result.run.name.removeprefix("test-readings-"): result
-            for result in runner.simulate_all(runs, WORKERS)}
+def readings(schematic_runs, landed_study):
+    # the study renders the landed design's own benches, whose window and bias are the
+    # product's, so its ramp at tt is this deck on the landed netlist
+    landed = landed_study["results"]["study-pytest_landed-ramp-tt"]
+    assert landed.run.deck.splitlines()[2:] == runner.bench("ramp").splitlines()[2:]
+    return {"product": schematic_runs["ramp", "tt"], "landed": landed}
 
 
 @pytest.mark.parametrize("design, larger", [("product", "delay_cross_us"),
@@ -271,9 +309,10 @@ SECOND_EDGES = {("schematic", "ff")}
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_out_stays_high_after_its_edge(nominal, corner, request):
-    result = nominal[f"test-ramp-{corner}"]
-    if (result.run.name.rsplit("-", 1)[1], corner) in SECOND_EDGES:
+def test_out_stays_high_after_its_edge(product, corner, request):
+    netlist_name, results = product
+    result = results["ramp", corner]
+    if (netlist_name, corner) in SECOND_EDGES:
         request.applymarker(pytest.mark.xfail(strict=True, reason=(
             "OUT falls for 0.1 us after its edge on the schematic at ff with low capacitors; "
             "catpix:miss:out_second_edge_schematic_ff")))
@@ -298,8 +337,7 @@ def device_probes(devices) -> str:
 
 @pytest.fixture(scope="module")
 def extracted_ramp():
-    return runner.simulate(run("test-hand-ramp-tt", "ramp", "tt", "extracted",
-                               expect=("delay_us", "vdd_step_pd_mv", "stage1_rise_v")))
+    return signed_off("ramp", "tt")
 
 
 @pytest.fixture(scope="module")
@@ -422,36 +460,17 @@ PWM_FIGURES = ("reset_error_mv", "pd_end", "tint_us", "iph_pa", "cpd_reset_ff",
                "window_charge_fc", "dark_pa", "pedestal_mv")
 
 
-@pytest.fixture(scope="module", params=NETLIST_PARAMS)
-def levels(request):
-    netlist = request.param
-    runs = []
-    for corner in ("tt", "ss"):
-        runs.append(run(f"test-pwm-{corner}-{netlist}", "pwm", corner, netlist,
-                        expect=PWM_FIGURES))
-        runs.append(run(f"test-ktc-{corner}-{netlist}", "ktc", corner, netlist,
-                        expect=("noise_mv",)))
-    return {result.run.name.removeprefix("test-").rsplit("-", 1)[0]: result
-            for result in runner.simulate_all(runs, workers=WORKERS)}
-
-
-@pytest.fixture(scope="module")
-def resets():
-    variants = ("pwm_reset_short_low", "pwm_reset_short_high", "pwm_reset_from_vdd")
-    runs = [run(f"test-{name}", "pwm", "tt", extra=case(f"{name}.sp"), expect=PWM_FIGURES)
-            for name in variants]
-    return {result.run.name.removeprefix("test-pwm_reset_"): result
-            for result in runner.simulate_all(runs, workers=WORKERS)}
+RESET_VARIANTS = ("short_low", "short_high", "from_vdd")
 
 
 @pytest.mark.parametrize("variant, side", [
     ("from_vdd", None), ("short_low", -1), ("short_high", 1)])
-def test_reset_error_is_a_magnitude(resets, variant, side):
-    check_reset(resets[variant], side)
+def test_reset_error_is_a_magnitude(schematic_runs, variant, side):
+    check_reset(schematic_runs["reset", variant], side)
 
 
-def test_reset_error_of_the_bench(levels):
-    check_reset(levels["pwm-tt"], None)
+def test_reset_error_of_the_bench(product):
+    check_reset(product[1]["pwm", "tt"], None)
 
 
 def check_reset(result, side):
@@ -466,8 +485,8 @@ def check_reset(result, side):
         assert result["reset_error_mv"] > CUT_RESET_MV
 
 
-def test_ktc_against_reset_capacitance(levels):
-    pwm, ktc = levels["pwm-tt"], levels["ktc-tt"]
+def test_ktc_against_reset_capacitance(product):
+    pwm, ktc = product[1]["pwm", "tt"], product[1]["ktc", "tt"]
     temperature = ktc.run.corner.temp
     assert ktc_agrees(ktc["noise_mv"], pwm["cpd_reset_ff"], temperature), (
         ktc["noise_mv"], ktc_mv(pwm["cpd_reset_ff"], temperature))
@@ -478,18 +497,19 @@ DR4_MISSES = {("schematic", "tt"), ("schematic", "ss"), ("extracted", "ss")}
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_two_slope_cpd_against_noise_capacitance(levels, corner, request):
-    pwm, ktc = levels[f"pwm-{corner}"], levels[f"ktc-{corner}"]
-    if (pwm.run.name.rsplit("-", 1)[1], corner) in DR4_MISSES:
+def test_two_slope_cpd_against_noise_capacitance(product, corner, request):
+    netlist_name, results = product
+    pwm, ktc = results["pwm", corner], results["ktc", corner]
+    if (netlist_name, corner) in DR4_MISSES:
         request.applymarker(pytest.mark.xfail(strict=True, reason=(
-            "two-slope C_PD sits 8 % to 16 % from kT/noise^2; catpix:miss:dr4_cpd_against_noise")))
+            "two-slope C_PD sits 6 % to 16 % from kT/noise^2; catpix:miss:dr4_cpd_against_noise")))
     temperature = ktc.run.corner.temp
     assert cpd_agrees(pwm["cpd_reset_ff"], ktc["noise_mv"], temperature), (
         pwm["cpd_reset_ff"], noise_capacitance_ff(ktc["noise_mv"], temperature))
 
 
-def test_tint_against_window_charge(levels):
-    pwm = levels["pwm-tt"]
+def test_tint_against_window_charge(product):
+    pwm = product[1]["pwm", "tt"]
     assert tint_agrees(pwm["tint_us"], pwm["window_charge_fc"], pwm["iph_pa"]), (
         pwm["tint_us"], pwm["window_charge_fc"] / pwm["iph_pa"] * 1e3)
 
@@ -503,27 +523,20 @@ LOADS = {
 }
 
 
-@pytest.fixture(scope="module")
-def supplies():
-    runs = [run(f"test-supply-{state}", "supply", "tt", extra=lines,
-                expect=("idd_ua", "idd_above_ua", "idd_below_ua", "idd_crossing_ua"))
-            for state, lines in LOADS.items()]
-    runs.append(run("test-supply-plain", "supply", "tt", expect=("idd_ua",)))
-    return {result.run.name.removeprefix("test-supply-"): result
-            for result in runner.simulate_all(runs, workers=WORKERS)}
+SUPPLY_FIGURES = ("idd_ua", "idd_above_ua", "idd_below_ua", "idd_crossing_ua")
 
 
 @pytest.mark.parametrize("state", list(LOADS))
-def test_supply_takes_the_largest(supplies, state):
-    result = supplies[state]
+def test_supply_takes_the_largest(schematic_runs, state):
+    result = schematic_runs["load", state]
     currents = {name: result[f"idd_{name}_ua"] for name in LOADS}
     assert len(set(currents.values())) == 3
     assert max(currents, key=currents.get) == state
     assert result["idd_ua"] == currents[state]
 
 
-def test_supply_excludes_the_bias_branch(supplies):
-    result = supplies["plain"]
+def test_supply_excludes_the_bias_branch(schematic_runs):
+    result = schematic_runs["supply", "tt"]
     comparator = PRODUCT.comparator
     tail_ua = comparator.tail_current_na * 1e-3
     assert result["idd_above_ua"] == pytest.approx(tail_ua, rel=0.1)
@@ -579,16 +592,13 @@ class TestPedestal:
 
 
 @pytest.fixture(scope="module")
-def second_sources():
-    runs = [run("test-second-pwm-tt", "pwm", "tt", expect=PWM_FIGURES + ("pd_dark",)),
-            run("test-second-supply-tt", "supply", "tt", expect=("tail_above_v",)),
-            run("test-second-op-tt", "reset_and_tail_op.sp.j2", "tt",
-                expect=("reset_vth", "reset_cgso", "reset_pd", "tail_vds", "supply_v"))]
-    pwm, supply, operating = runner.simulate_all(runs, workers=WORKERS)
+def second_sources(schematic_runs):
+    pwm = schematic_runs["pwm", "tt"]
     hold = pwm["pd_dark"] - DARK_HOLD_MV * 1e-3
     dark = runner.simulate(run("test-second-dark-tt", "dark_op.sp.j2", "tt",
                                params={"hold": f"{hold:.7g}"}, expect=("dark_pa",)))
-    return {"pwm": pwm, "supply": supply, "op": operating, "dark": dark}
+    return {"pwm": pwm, "supply": schematic_runs["supply", "tt"], "op": schematic_runs["op", "tt"],
+            "dark": dark}
 
 
 def test_dark_current_against_held_pd(second_sources):
@@ -639,14 +649,7 @@ def test_bench_takes_window_and_bias_from_the_parameters(name):
     assert "a test's parameters" in lines[1]
 
 
-def test_mirrors_and_window_of_other_parameters():
-    folder = runner.RUNS.parent / "test_benches"
-    path = folder / "other_window.spice"
-    netlist.write(OTHER_WINDOW, path, "a test's parameters")
-    mirror = Run("test-other-mirror-tt", mirror_deck(OTHER_WINDOW), runner.corner("tt"),
-                 netlist=path, expect=MIRROR_FIGURES)
-    offset = Run("test-other-offset-tt", benches.render(OTHER_WINDOW)["offset"],
-                 runner.corner("tt"), netlist=path, expect=("vos_mv",))
-    mirror, offset = runner.simulate_all([mirror, offset], workers=WORKERS)
+def test_mirrors_and_window_of_other_parameters(schematic_runs):
+    mirror, offset = schematic_runs["other mirror", "tt"], schematic_runs["other offset", "tt"]
     check_mirrors(mirror, OTHER_WINDOW)
     assert trips_at_vref(offset["vos_mv"]), offset["vos_mv"]

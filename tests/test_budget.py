@@ -6,14 +6,15 @@ import pytest
 from catpix import params
 from catpix.model import budget
 from catpix.model.budget import BudgetError, Window
-from catpix.spice import benches, runner
-from catpix.spice.runner import BenchError, Run
+from catpix.spice import runner
+from catpix.spice.runner import BenchError
+
+from conftest import signed_off
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN = 273.15
 KTC_TOLERANCE = 0.20
-WORKERS = 5
 
 PRODUCT = params.load(runner.ROOT / "params" / "frontend.toml")
 TT = runner.corner("tt")
@@ -237,26 +238,31 @@ def test_unknown_kit_is_named():
 
 @pytest.fixture(scope="module")
 def measured():
-    """Windows of the extracted block at every locked corner, with the results behind them."""
-    results = []
-    simulate_all = runner.simulate_all
+    """Windows of the extracted block at every locked corner, with the results behind them.
 
-    def recording(runs, workers=None):
-        found = simulate_all(runs, workers=workers)
+    measure() is given signoff's own pwm runs in place of simulating the same deck again, so
+    each asked run is checked to be the deck and corner that signoff ran."""
+    results = []
+
+    def from_signoff(runs, workers=None):
+        found = []
+        for run in runs:
+            result = signed_off("pwm", run.corner.name)
+            assert run.deck == result.run.deck and run.corner == result.run.corner
+            assert run.netlist == runner.EXTRACTED
+            found.append(result)
         results.extend(found)
         return found
 
     with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(runner, "simulate_all", recording)
-        windows = budget.measure("extracted", workers=WORKERS)
+        patch.setattr(runner, "simulate_all", from_signoff)
+        windows = budget.measure("extracted")
     return {window.corner.name: (window, result) for window, result in zip(windows, results)}
 
 
 @pytest.fixture(scope="module")
 def ktc():
-    return runner.simulate(Run("budget-ktc-tt", runner.bench("ktc"), runner.corner("tt"),
-                               netlist=runner.EXTRACTED, expect=("noise_mv",),
-                               normal_s=benches.NORMAL_S["ktc"]["extracted"]))
+    return signed_off("ktc", "tt")
 
 
 @pytest.mark.extracted

@@ -307,15 +307,12 @@ def test_one_sample_is_refused(tmp_path):
     assert stop.value.code == 2
 
 
-# one short run with ngspice; the parameter file is copied under its own name, so that its
-# run folders never meet those of the real study
+# one short run with ngspice, shared with the ramp's readings; the parameter file is copied
+# under its own name, so that its run folders never meet those of the real study
 
-def test_short_study_of_the_landed_design(tmp_path, capsys):
-    params = copy(tmp_path, "pytest_landed")
-    out = tmp_path / "study"
-    assert main(["study", str(params), "--samples", "2", "--out", str(out),
-                 "--workers", "3"]) == 0
-
+def test_short_study_of_the_landed_design(landed_study):
+    assert landed_study["status"] == 0
+    out = landed_study["out"]
     result = json.loads((out / "pytest_landed.json").read_text())
     assert set(FIELDS) <= set(result)
     assert (out / "pytest_landed" / "pixel_frontend.spice").is_file()
@@ -328,5 +325,5 @@ def test_short_study_of_the_landed_design(tmp_path, capsys):
     assert result["supply_ua"] > 0
     assert result["area_um2"] is not None or result["area_error"]
     assert result["command"].startswith("python -m catpix study ")
-    assert result["command"] in capsys.readouterr().out
+    assert result["command"] in landed_study["printed"]
     assert not list(out.glob("*.partial"))
