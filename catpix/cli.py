@@ -1,4 +1,4 @@
-"""Command line: python -m catpix build, study, model, fit and plot."""
+"""Command line: python -m catpix build, study, model, fit, plot and offset."""
 
 from __future__ import annotations
 
@@ -7,6 +7,7 @@ import shlex
 import sys
 from pathlib import Path
 
+from catpix import offset_estimate
 from catpix import params as parameters
 from catpix import study as studies
 from catpix.layout import frontend
@@ -16,8 +17,9 @@ from catpix.model.budget import BudgetError
 from catpix.model.figures import FigureError
 from catpix.model.noise import ModelError
 from catpix.model.pelgrom import FitError
+from catpix.offset_estimate import EstimateError
 from catpix.params import ParameterError
-from catpix.spice import benches, netlist
+from catpix.spice import benches, netlist, runner
 from catpix.spice.runner import BenchError, SimulationError
 from catpix.study import StudyError
 
@@ -101,6 +103,21 @@ def plot(arguments: argparse.Namespace) -> None:
     print(f"written {table}")
 
 
+def offset(arguments: argparse.Namespace) -> None:
+    gate = offset_estimate.gate_samples()
+    table = Path(arguments.table) if arguments.table else (
+        offset_estimate.SCHEMATIC_TABLE if arguments.schematic else offset_estimate.TABLE)
+    words = offset_estimate.command(arguments.samples, arguments.seed, arguments.schematic)
+    estimates = offset_estimate.run(arguments.samples, arguments.seed, arguments.schematic,
+                                    arguments.out, arguments.workers)
+    print(offset_estimate.describe(estimates, gate))
+    samples = Path(arguments.out) / "vos_mv.csv"
+    offset_estimate.write_samples(estimates, samples)
+    print(f"written {samples}")
+    netlist.save(offset_estimate.table_text(estimates, words, gate), table)
+    print(f"written {table}")
+
+
 def positive(text: str) -> float:
     try:
         value = float(text)
@@ -176,13 +193,33 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--table", default="doc/avt_fit.rst",
                          help="the A_VT table of the fit, as reStructuredText")
     command.set_defaults(run=plot)
+    command = commands.add_parser(
+        "offset", help="the offset's sigma over many mismatch samples at each locked corner, "
+                       "with its 95 % interval, from signoff sim")
+    command.add_argument("--samples", type=lambda text: count(text, 2),
+                         default=offset_estimate.SAMPLES, help="mismatch samples per corner")
+    command.add_argument("--seed", type=lambda text: count(text, 0), default=0,
+                         help="signoff's draw; 0, the default, is the draw of signoff run")
+    command.add_argument("--schematic", action="store_true",
+                         help="simulate the schematic in place of the extracted netlist")
+    command.add_argument("--out", default=offset_estimate.OUT,
+                         help=f"folder for signoff's runs, one folder a corner "
+                              f"(default {offset_estimate.OUT.relative_to(runner.ROOT)})")
+    command.add_argument("--table", default=None,
+                         help=f"the table to write; "
+                              f"{offset_estimate.TABLE.relative_to(runner.ROOT)} for the "
+                              f"extracted netlist")
+    command.add_argument("--workers", type=lambda text: count(text, 1), default=None,
+                         help="cores for signoff sim; all usable CPUs when left out")
+    command.set_defaults(run=offset)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
     except (ParameterError, LayoutError, ModelError, FigureError) as error:
         print(f"catpix: {error}", file=sys.stderr)
         return 2
-    except (SimulationError, BenchError, StudyError, FitError, BudgetError) as error:
+    except (SimulationError, BenchError, StudyError, FitError, BudgetError,
+            EstimateError) as error:
         print(f"catpix: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,4 @@
+kind = "analog"
+
+[[spec]
+name = "offset_sigma"

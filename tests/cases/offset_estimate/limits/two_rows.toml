@@ -1,0 +1,17 @@
+kind = "analog"
+
+[[spec]]
+name = "offset_sigma"
+figure = "offset.vos_mv"
+max = 3
+unit = "mV"
+samples = 40
+statistic = "sigma"
+
+[[spec]]
+name = "offset_sigma"
+figure = "offset.vos_mv"
+max = 3
+unit = "mV"
+samples = 40
+statistic = "sigma"

@@ -1,0 +1,5 @@
+* run at tt, 1.8 V, 27 C
+.temp 27
+.param vdd=1.8
+.include cells.spice
+.end

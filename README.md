@@ -21,6 +21,10 @@ The noise and offset model of doc/model.rst has three commands. `model` prints t
     .venv/bin/python -m catpix fit
     .venv/bin/python -m catpix plot
 
+The best estimate of the comparator's offset is the sigma of 200 mismatch samples of the extracted netlist at every locked corner, with its 95 % confidence interval. `offset` runs `signoff sim` of the offset bench on the layout that `make` built, which signoff extracts itself, and writes the table doc/offset_estimate.rst for doc/frontend.rst. It takes 1000 ngspice runs and is not run in CI.
+
+    .venv/bin/python -m catpix offset
+
 ## Tools
 
 The project needs, on PATH:
@@ -41,6 +45,7 @@ The sky130A kit is read from $PDK_ROOT. Simulations use the kit's combined model
 | catpix/checks/ | the project's own checks: PD's coupling after extraction, metal over the photodiode |
 | catpix/model/ | the reference's noise and offset equations, the A_VT fit and its table, the front end's noise budget, the comparator's decision loop and PD's share of a supply step |
 | catpix/study.py | the study of the candidates at every locked corner |
+| catpix/offset_estimate.py | the offset's sigma over many mismatch samples at every locked corner, from signoff sim |
 | params/frontend.toml | the sizes that `make` builds |
 | params/study/ | the study's candidates, written by make_variants.py |
 | netlist/pixel_frontend.spice | the generated schematic, committed; `make netlist` refreshes it and the benches |
