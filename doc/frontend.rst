@@ -65,6 +65,12 @@ At 1.8 V the front end draws 0.39 uA to 0.40 uA with PD above VREF and 0.60 uA w
 Specification
 -------------
 
+The comparator's input offset is best estimated from 200 mismatch samples of the extracted netlist at each locked corner. The table below gives the sigma of those samples with its 95 % confidence interval, taken from the chi-squared distribution with 199 degrees of freedom, so it assumes that the offset is normally distributed. It was made outside CI by ``python -m catpix offset``, which runs ``signoff sim`` of the offset bench on the extracted netlist at each corner. The 1000 runs took 11 min 45 s on three cores, on the layout of this revision.
+
+.. include:: offset_estimate.rst
+
+The gate is the row offset_sigma in the table that follows, the sigma of 40 samples at each corner, which ``signoff run`` judges against 3 mV on every commit. Sign-off draws its samples with seeds 1 to 40, which are the first 40 of the 200 above, so the last column is the gate's reading (1.793 mV to 1.858 mV in both). A sigma from 40 samples scatters by about 11 %, and its 95 % interval runs from 0.82 to 1.28 times the sigma, and these 40 read 15 % to 16 % below the estimate from 200. The upper end of the interval is 2.44 mV at most, under the limit of 3 mV.
+
 Every row is judged on the extracted netlist, with resistance and capacitance, at tt (1.8 V, 27 C), ss (1.62 V, 85 C), ss_cold (1.62 V, -40 C), sf_cold (sf, 1.62 V, -40 C) and ff (1.98 V, -40 C), the offset over 40 mismatch samples at each. The figures are from ``signoff run signoff/frontend.toml`` (signoff 1.6c) on 2026-12-23, whose verdict was SIGNOFF PASS, the run that CI repeats on every commit.
 
 ==============  ==================  ==================  ================  ======
@@ -78,7 +84,7 @@ area            at most 400 um2     392.52 um2          one value         met
 reset_settling  at most 1 mV        0.130 mV, ss_cold   0.005 to 0.130    met
 ==============  ==================  ==================  ================  ======
 
-A sigma from 40 samples scatters by about 11 %, and each change of the layout renumbers the extracted devices, so that each device draws other numbers under the same seeds. The layouts on the way to this one read 1.95 mV to 2.70 mV with the same design of the comparator. 200 samples of the extracted netlist at tt give 2.24 mV, and the schematic's device weights 2.24 mV, which is the figure to plan with.
+Each change of the layout renumbers the extracted devices, so that each device draws other numbers under the same seeds, and the gate's reading moves with the layout even where the design does not. The layouts on the way to this one read 1.95 mV to 2.70 mV with the same design of the comparator. The schematic's device weights give 2.24 mV, inside the interval of every corner.
 
 Both planted comparator faults are caught: one tail unit left gives 2.76 us to 3.44 us, and a quarter-area input pair 4.00 mV to 4.03 mV. The quarter pair's own sigma is about 3.5 mV (200 samples of its extracted netlist at tt), so its 40-sample reading depends on the draws. In two earlier layouts of the same design it read 2.71 mV to 2.73 mV and was not caught.
 
