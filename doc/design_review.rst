@@ -172,8 +172,9 @@ The block follows the plan's revision with these changes, each measured on the b
 - The cascodes are 1 / 0.5 um, not 1.5 / 0.5 um, which lowered the delay at ss after extraction from 0.839 us to 0.819 us on an earlier layout.
 - The loads are 2 / 8 and M6 0.42 / 1.68, and the pair's fingers 1.75 um, for offset and delay together (study rows loads_2x8 and pair_wide).
 - A pfet of 2 / 4 um under the bias gate holds VBP to VDD. Without it, the second stage's fall pulled VBP down through M7's gate-drain capacitance, and OUT fell again 0.14 us to 0.16 us after its edge on the schematic at sf_cold and ff, and after extraction at ff in one sign-off run. tests/test_benches.py now holds OUT high after its edge at every corner.
-- The offset bench finds the trip point by bisection in place of a 600-point DC sweep, which with the cascodes started a gmin stepping at every point. One run on the extracted netlist took 40 s and now takes 6 s, and the resolution is 4 nV in place of 0.1 mV.
+- The offset bench finds the trip point by bisection in place of a 600-point DC sweep, which with the cascodes started a gmin stepping at every point. One run on the extracted netlist took 40 s, and now takes about 1.5 s with 16 halvings of the 60 mV window, which leave the trip point known to 0.9 uV in place of 0.1 mV. The six samples compared at ss on the extracted netlist printed the same offsets with 16 halvings as with 24.
 - The ktc bench integrates up to ten times the reset switch's bandwidth in place of 100 GHz. With resistance extracted, the photodiode's diffusion and the wiring add the thermal noise of their own pieces at the PD port, which read 0.47 mV to 0.58 mV up to 100 GHz, while the charge that the switch leaves is still kT over the total capacitance (0.15 mV).
+- The runner gives each run the cards of its corner's section of the kit's combined library, with the resistors and capacitors of the corner as the limits file names them (high at ss, ss_cold and sf_cold, low at ff), as signoff does. It used to take ngspice's ``.lib`` card of the process section alone, so the project's own runs at those corners had typical resistors and capacitors, and every run spent about 4 s reading every section of the library. At ss on the schematic the MiM capacitors' high section raises the ramp's photocurrent from 650 pA to 702 pA for the same slope, and the delay moves from 0.628 us to 0.617 us. The tests on the schematic took 13 min 6 s on two cores before and 1 min 38 s after.
 - The pwm bench uses 700 pA and 1.4 nA, so that t_int stays near 90 us with C_PD near 200 fF.
 - The ramp bench's VREF is a fixed fraction of VDD, as the trim DAC's tap will be, so that the VDD-step case sees VREF's own sensitivity.
 - The model's regression is gated on the recomputation with the CODATA constants. The plan's 0.3727 mV and 1.2691 mV follow from k = 1.38e-23 J/K and q = 1.6e-19 C. The CODATA values give 0.37282 mV and 1.27001 mV, within 0.1 % of the plan's and gated against both. The plan's dark-current figures (0.2546 uV and 80.50 uV) are the reference's own Table 3, 0.10 % and 0.12 % from the recomputation (0.25485 uV and 80.592 uV), so they are printed beside it and not gated.
@@ -182,8 +183,12 @@ The block follows the plan's revision with these changes, each measured on the b
 Open misses
 -----------
 
-The two-slope C_PD lies 15 % to 16 % below the C_PD that the kT/C noise implies on the schematic at tt and ss, and 7.7 % below it at ss on the extracted netlist, against DR4's 5 %. The extracted netlist at tt agrees within 2.6 %. The ktc bench's band holds 97 % of the sampled noise, and after extraction the resistance of the photodiode's diffusion adds noise of its own pieces, so the two checks do not see one C_PD. The case stays in tests/test_benches.py as an expected failure and on the open-item list as catpix:miss:dr4_cpd_against_noise.
+The two-slope C_PD lies 15 % to 16 % below the C_PD that the kT/C noise implies on the schematic at tt and ss, and 6.2 % below it at ss on the extracted netlist with the corner's high capacitors (7.7 % when the runner still took them typical), against DR4's 5 %. The extracted netlist at tt agrees within 2.6 %. The ktc bench's band holds 97 % of the sampled noise, and after extraction the resistance of the photodiode's diffusion adds noise of its own pieces, so the two checks do not see one C_PD. The case stays in tests/test_benches.py as an expected failure and on the open-item list as catpix:miss:dr4_cpd_against_noise.
 
 The decision loop of DR19 gives 1.11 us at tt on the extracted netlist against the ramp bench's 0.68 us. Its coupling-free lag alone is 0.82 us, because stage1 already rises when PD passes VREF, and the tail's 7 mV rise up to the OUT edge comes mostly near the trip, so that Cc taken there overstates the feedback over the rise. The case stays as an expected failure and on the open-item list as catpix:miss:dr19_loop_against_ramp. The sizer's delay budget must be fitted on the ramp bench, which that row's reason says.
 
 The quarter-area input pair is caught in the sign-off run named in the datasheet, at 4.00 mV to 4.03 mV, but its sigma from 200 samples of its extracted netlist is about 3.5 mV, so a 40-sample reading can fall under 3 mV with other draws. It read 2.71 mV to 2.73 mV in two earlier layouts of this design. The better loads lower every offset, the fault's too.
+
+On the schematic at ff, with the corner's low capacitors, OUT rises at 92.31 us, falls back at 92.47 us and rises again at 92.57 us, while PD is pushed up by 1.9 mV and VBP dips by 9 mV as the comparator decides. The extracted netlist at ff holds OUT at 1.977 V after its edge, and every other corner holds on both netlists. The case was hidden while the runner took typical capacitors at ff. It stays in tests/test_benches.py as an expected failure and on the open-item list as catpix:miss:out_second_edge_schematic_ff.
+
+The area estimate of catpix/layout/rules.py has two branches that no drawing can check, because the layout draws only the cascoded pair and a MiM capacitor: the block without cascodes (380.4 um2 for the landed sizes) and the pfet gate capacitor with its own well (414.1 um2 for cascode_pfet_3, of which the well adds 33.7 um2). tests/test_layout.py holds each branch to a sum by hand and keeps the comparison with a drawing as an expected failure (catpix:miss:area_without_cascodes and catpix:miss:area_pfet_capacitor). The study's statement that a pfet capacitor takes the block past 400 um2 rests on that undrawn term.
