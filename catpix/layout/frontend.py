@@ -76,23 +76,29 @@ def draw(params: FrontEndParams) -> Canvas:
     reset_l = nm(reset.l)
     if reset.instances != 1:
         raise LayoutError("the reset switch is drawn as one device")
+    # the diffusion is too narrow for two contacts across it, so each side takes its
+    # second contact behind the first and the diffusion reaches that much farther
     mr_x0 = diode_x1 + space
     mr_x1 = mr_x0 + reset_w
     mr_y1 = diode_y1
-    mr_y0 = mr_y1 - (end + reset_l + end)
+    pitch = r.CONTACT + r.CONTACT_SPACE
+    reset_end = r.snap(max(end, r.GATE_TO_CONTACT + pitch + r.CONTACT
+                           + r.DIFF_ENCLOSE_CONTACT_END))
+    mr_y0 = mr_y1 - (reset_end + reset_l + reset_end)
     canvas.box("diff", mr_x0, mr_y0, mr_x1, mr_y1)
     canvas.box("nsdm", mr_x0 - e, mr_y0 - e, mr_x1 + e, mr_y1 + e)
-    gate_y0 = mr_y0 + end
+    gate_y0 = mr_y0 + reset_end
     gate_y1 = gate_y0 + reset_l
     cut_x = mr_x0 + (reset_w - r.CONTACT) // 2
     cut_x -= cut_x % r.GRID
-    vrst_cut = canvas.box("licon", cut_x, gate_y0 - r.GATE_TO_CONTACT - r.CONTACT,
-                          cut_x + r.CONTACT, gate_y0 - r.GATE_TO_CONTACT)
-    pd_cut = canvas.box("licon", cut_x, gate_y1 + r.GATE_TO_CONTACT,
-                        cut_x + r.CONTACT, gate_y1 + r.GATE_TO_CONTACT + r.CONTACT)
+    vrst_cuts = [canvas.box("licon", cut_x, y - r.CONTACT, cut_x + r.CONTACT, y)
+                 for y in (gate_y0 - r.GATE_TO_CONTACT, gate_y0 - r.GATE_TO_CONTACT - pitch)]
+    pd_cuts = [canvas.box("licon", cut_x, y, cut_x + r.CONTACT, y + r.CONTACT)
+               for y in (gate_y1 + r.GATE_TO_CONTACT, gate_y1 + r.GATE_TO_CONTACT + pitch)]
+    vrst_cut, pd_cut = vrst_cuts[0], pd_cuts[0]
     li_end = r.LI_ENCLOSE_CONTACT_END
-    canvas.box("li1", cut_x - li_end, vrst_cut[1], cut_x + r.CONTACT + li_end, vrst_cut[3])
-    canvas.box("li1", diode_cuts[0][0], pd_cut[1], cut_x + r.CONTACT + li_end, pd_cut[3])
+    canvas.box("li1", cut_x - li_end, vrst_cuts[1][1], cut_x + r.CONTACT + li_end, vrst_cut[3])
+    canvas.box("li1", diode_cuts[0][0], pd_cut[1], cut_x + r.CONTACT + li_end, pd_cuts[1][3])
     # reset gate: horizontal poly with its head to the right
     rst_cx0 = mr_x1 + r.POLY_CONTACT_TO_DIFF
     rst_cy0 = (gate_y0 + gate_y1) // 2 - r.CONTACT // 2
@@ -331,9 +337,9 @@ def draw(params: FrontEndParams) -> Canvas:
     a_heads, b_heads = [], []
     for gate, device in zip(row.gates, devices):
         if device.gate == "PD":
-            b_heads.append(poly_contact(canvas, gate, row.y0, False, "p"))
+            b_heads.append(poly_contact(canvas, gate, row.y0, False, "p", cuts=2))
         else:
-            head = poly_contact(canvas, gate, row_y1, True, "p")
+            head = poly_contact(canvas, gate, row_y1, True, "p", cuts=2)
             if device.gate == "VDD":
                 canvas.box("li1", head[0] + li_end, head[1], head[2] - li_end, top_tap_y0 + r.GRID)
             else:
@@ -480,11 +486,12 @@ def draw(params: FrontEndParams) -> Canvas:
     shield_x0 = max(min(pd_bar[0] - SHIELD_OVERHANG, ring_x - r.MCON),
                     pd_drop_x + 2 * half + r.MET1_SPACE)
     shield_x1 = r.snap(max(pd_bar[2] + SHIELD_OVERHANG, ring_x + r.MCON))
-    mcon(canvas, ring_x, shield_y)
+    # each tie of the shield takes two cuts, the contacts left of the ring's corner
+    mcon(canvas, ring_x - (r.MCON + r.MCON_SPACE) // 2, shield_y, count=2)
     canvas.box("met1", shield_x0, shield_y - half, shield_x1, shield_y + half)
     met2_x1 = casc2_x - met2_half - r.MET2_SPACE
-    # the via that ties the met2 shield down is kept off the OUT line below
-    via_reach = r.VIA // 2 + r.MET1_ENCLOSE_VIA_END
+    # the vias that tie the met2 shield down are kept off the OUT line below
+    via_reach = r.VIA // 2 + r.MET1_ENCLOSE_VIA_END + (r.VIA + r.VIA_SPACE) // 2
     out_left = out_x0 - half - r.MET1_SPACE - via_reach
     out_right = r.snap(out_x1 + half + r.MET1_SPACE + via_reach)
     shield_via_x = r.snap(shield_x0 + via_reach)
@@ -492,7 +499,7 @@ def draw(params: FrontEndParams) -> Canvas:
         shield_via_x = out_right
     if shield_via_x + via_reach > met2_x1:
         raise LayoutError("no room to tie the met2 shield to VSS beside the OUT line")
-    via(canvas, shield_via_x, shield_y)
+    via(canvas, shield_via_x, shield_y, count=2)
     canvas.box("met2", shield_x0, shield_y - r.VIA // 2 - r.MET2_ENCLOSE_VIA_END, met2_x1,
                shield_y + r.VIA // 2 + r.MET2_ENCLOSE_VIA_END)
 
@@ -501,7 +508,9 @@ def draw(params: FrontEndParams) -> Canvas:
     drops = [x_casc[CASC1], x_casc[CASC2], tail_x, last_b]
     heads_x = [r.centre(head[0], head[2]) for head in b_heads]
     stack_x = max(heads_x, key=lambda x: min(abs(x - drop) for drop in drops))
-    if min(abs(stack_x - drop) for drop in drops) < ISLAND + r.MET2_SPACE:
+    # the stack is two cuts wide, one cut pitch of via2 wider than a single island
+    if min(abs(stack_x - drop) for drop in drops) < \
+            ISLAND + (r.VIA2 + r.VIA2_SPACE) // 2 + r.MET2_SPACE:
         raise LayoutError("PD's stack to the MiM capacitor has no room beside the wires that "
                           "drop past PD's bar")
 
@@ -514,16 +523,20 @@ def draw(params: FrontEndParams) -> Canvas:
     canvas.pin("met1", "VREF", vref_x - pin_half, vref_y - 115, vref_x + pin_half, vref_y + 115)
 
     # PD: from the B bar along met1 to the reset switch
-    mcon(canvas, pd_x, pd_y)
+    if capacitor is None or stack_x != pd_x:
+        mcon(canvas, pd_x, pd_y, count=2)
+    # two contacts at each side of the reset switch, the inner one over the inner cut
+    # and the outer one a contact pitch beyond it
+    mcon_pitch = r.MCON + r.MCON_SPACE
     pd_drop_y = r.centre(pd_cut[1], pd_cut[3])
-    mcon(canvas, pd_drop_x, pd_drop_y, horizontal=False)
+    mcon(canvas, pd_drop_x, pd_drop_y + mcon_pitch // 2, horizontal=False, count=2)
     canvas.box("met1", pd_drop_x - half, pd_y - half, pd_x + half, pd_y + half)
     canvas.box("met1", pd_drop_x - half, pd_drop_y - half, pd_drop_x + half, pd_y + half)
     canvas.pin("met1", "PD", pd_drop_x - half, pd_y - half, pd_drop_x + half + 400, pd_y + half)
 
     # VRST and RST pins at the reset switch
     vrst_y = r.centre(vrst_cut[1], vrst_cut[3])
-    mcon(canvas, pd_drop_x, vrst_y, horizontal=False)
+    mcon(canvas, pd_drop_x, vrst_y - mcon_pitch // 2, horizontal=False, count=2)
     canvas.pin("met1", "VRST", pd_drop_x - half, vrst_y - 600, pd_drop_x + half, vrst_y + half)
     rst_x = rst_cx0 + r.CONTACT // 2 - (r.CONTACT // 2) % r.GRID
     rst_y = rst_cy0 + r.CONTACT // 2 - (r.CONTACT // 2) % r.GRID
@@ -537,11 +550,11 @@ def draw(params: FrontEndParams) -> Canvas:
     canvas.pin("met1", "VBP", vbp_x - half, vbp_y - 400, vbp_x + half, vbp_y + 400)
     vdd_x = r.centre(right_x0, width - ntap_in)
     vdd_y = vbp_y
-    mcon(canvas, vdd_x, vdd_y, horizontal=False)
+    mcon(canvas, vdd_x, vdd_y, horizontal=False, count=2)
     canvas.pin("met1", "VDD", vdd_x - half, vdd_y - 400, vdd_x + half, vdd_y + 400)
     vss_pin_x = r.centre(ring_p0, ring_p0 + tap)
     vss_pin_y = r.centre(diode_y0, diode_y1)
-    mcon(canvas, vss_pin_x, vss_pin_y, horizontal=False)
+    mcon(canvas, vss_pin_x, vss_pin_y, horizontal=False, count=2)
     canvas.pin("met1", "VSS", vss_pin_x - half, vss_pin_y - 400, vss_pin_x + half, vss_pin_y + 400)
 
     # MiM capacitor over the lower right of the well: met3 bottom plate on VSS, the top
@@ -581,27 +594,29 @@ def _capacitor(canvas: Canvas, capacitor, stack: tuple[int, int], region: Box,
     # the plate reaches down to its via stack on the VSS line
     vss_x, vss_y = vss[0] + 2 * r.MCON + ISLAND, vss[1]
     vss_x = r.snap(max(vss_x, plate_x0 + ISLAND // 2))
-    mcon(canvas, vss[0], vss_y)
-    via(canvas, vss_x, vss_y)
-    via2(canvas, vss_x, vss_y)
-    canvas.box("met3", plate_x0, vss_y - ISLAND // 2, vss_x + ISLAND // 2,
+    # two cuts at every level, the contacts left of the ring's corner so as to stay on it
+    mcon(canvas, vss[0] - (r.MCON + r.MCON_SPACE) // 2, vss_y, count=2)
+    via(canvas, vss_x, vss_y, count=2)
+    cuts = via2(canvas, vss_x, vss_y, count=2)
+    reach = (ISLAND - (cuts[3] - cuts[1])) // 2
+    canvas.box("met3", plate_x0, vss_y - ISLAND // 2, cuts[2] + reach,
                capm_y0 - r.MET3_ENCLOSE_CAPM)
     canvas.box("met1", vss[0] - r.MCON, vss_y - r.MCON // 2 - r.MET1_ENCLOSE_MCON,
                vss_x + r.MCON, vss_y + r.MCON // 2 + r.MET1_ENCLOSE_MCON)
     canvas.box("met3", plate_left, capm_y0 - r.MET3_ENCLOSE_CAPM, x1,
                stack_y - ISLAND // 2 - r.MET3_SPACE_WIDE)
     # PD's stack up to met4 and across to every strap
-    mcon(canvas, stack_x, stack_y)
-    via(canvas, stack_x, stack_y)
-    via2(canvas, stack_x, stack_y)
-    via3(canvas, stack_x, stack_y)
+    mcon(canvas, stack_x, stack_y, count=2)
+    via(canvas, stack_x, stack_y, count=2)
+    via2(canvas, stack_x, stack_y, count=2)
+    top = via3(canvas, stack_x, stack_y, count=2)
     strap_y0 = min(strap[1] for strap in straps)
     strap_y1 = max(strap[3] for strap in straps)
-    enclose = r.MET4_ENCLOSE_VIA3 + r.VIA3 // 2
-    canvas.box("met4", min(min(strap[0] for strap in straps), stack_x - enclose), strap_y0,
-               max(max(strap[2] for strap in straps), stack_x + enclose), strap_y1)
-    canvas.box("met4", stack_x - ISLAND // 2, strap_y0, stack_x + ISLAND // 2,
-               stack_y + ISLAND // 2)
+    reach = (ISLAND - (top[3] - top[1])) // 2
+    canvas.box("met4", min(min(strap[0] for strap in straps), top[0] - r.MET4_ENCLOSE_VIA3),
+               strap_y0, max(max(strap[2] for strap in straps), top[2] + r.MET4_ENCLOSE_VIA3),
+               strap_y1)
+    canvas.box("met4", top[0] - reach, strap_y0, top[2] + reach, stack_y + ISLAND // 2)
 
 
 def _drop(canvas: Canvas, x: int, y_top: int, y_bottom: int, start: bool = True,

@@ -106,69 +106,96 @@ def cut_row(canvas: Canvas, layer: str, x0: int, x1: int, y0: int, size: int,
             for x in _starts(layer, x0, x1, size, space)]
 
 
-def mcon(canvas: Canvas, x: int, y: int, horizontal: bool = True) -> Box:
-    """li1 to met1 contact centred at (x, y) on existing li1, with its met1 pad."""
-    half = r.MCON // 2
-    half = half - half % r.GRID
-    x0, y0 = x - half, y - half
-    cut = canvas.box("mcon", x0, y0, x0 + r.MCON, y0 + r.MCON)
-    end, side = r.MET1_ENCLOSE_MCON_END, r.MET1_ENCLOSE_MCON
-    if horizontal:
-        canvas.box("met1", x0 - end, y0 - side, x0 + r.MCON + end, y0 + r.MCON + side)
-    else:
-        canvas.box("met1", x0 - side, y0 - end, x0 + r.MCON + side, y0 + r.MCON + end)
-    canvas.box("li1", x0, y0, x0 + r.MCON, y0 + r.MCON)
-    return cut
+def _row(x: int, y: int, size: int, space: int, count: int, along_x: bool) -> list[tuple[int, int]]:
+    """Lower left corners of `count` square cuts in a row centred at (x, y)."""
+    if count < 1:
+        raise LayoutError(f"a row of cuts needs at least one cut, got {count}")
+    half = (size + (count - 1) * (size + space)) // 2
+    half -= half % r.GRID
+    low = (x if along_x else y) - half
+    across = (y if along_x else x) - size // 2 + (size // 2) % r.GRID
+    corners = [low + index * (size + space) for index in range(count)]
+    return [(corner, across) if along_x else (across, corner) for corner in corners]
+
+
+def _span(corners: list[tuple[int, int]], size: int) -> Box:
+    return (min(x for x, _ in corners), min(y for _, y in corners),
+            max(x for x, _ in corners) + size, max(y for _, y in corners) + size)
+
+
+def _pad(canvas: Canvas, layer: str, span: Box, along_x: bool, end: int, side: int) -> Box:
+    x0, y0, x1, y1 = span
+    if along_x:
+        return canvas.box(layer, x0 - end, y0 - side, x1 + end, y1 + side)
+    return canvas.box(layer, x0 - side, y0 - end, x1 + side, y1 + end)
+
+
+def mcon(canvas: Canvas, x: int, y: int, horizontal: bool = True, count: int = 1) -> Box:
+    """li1 to met1 contacts centred at (x, y) on existing li1, with their met1 pad.
+
+    `count` cuts stand in a row along the pad, which is long in x when `horizontal`.
+    Returns the box around the cuts.
+    """
+    corners = _row(x, y, r.MCON, r.MCON_SPACE, count, horizontal)
+    for x0, y0 in corners:
+        canvas.box("mcon", x0, y0, x0 + r.MCON, y0 + r.MCON)
+        canvas.box("li1", x0, y0, x0 + r.MCON, y0 + r.MCON)
+    span = _span(corners, r.MCON)
+    _pad(canvas, "met1", span, horizontal, r.MET1_ENCLOSE_MCON_END, r.MET1_ENCLOSE_MCON)
+    return span
 
 
 def via(canvas: Canvas, x: int, y: int, horizontal: bool = True,
-        met2_horizontal: bool | None = None) -> Box:
-    """met1 to met2 via centred at (x, y), with its met1 and met2 pads.
+        met2_horizontal: bool | None = None, count: int = 1) -> Box:
+    """met1 to met2 vias centred at (x, y), with their met1 and met2 pads.
 
     Each pad is long in the direction of its wire: `horizontal` for met1 and
-    `met2_horizontal` (the same unless given) for met2.
+    `met2_horizontal` (the same unless given) for met2.  `count` cuts stand in a
+    row along the met1 pad.  Returns the box around the cuts.
     """
     if met2_horizontal is None:
         met2_horizontal = horizontal
-    half = r.VIA // 2
-    half = half - half % r.GRID
-    x0, y0 = x - half, y - half
-    cut = canvas.box("via", x0, y0, x0 + r.VIA, y0 + r.VIA)
-    for layer, along_x, end, side in (
-            ("met1", horizontal, r.MET1_ENCLOSE_VIA_END, r.MET1_ENCLOSE_VIA),
-            ("met2", met2_horizontal, r.MET2_ENCLOSE_VIA_END, r.MET2_ENCLOSE_VIA)):
-        if along_x:
-            canvas.box(layer, x0 - end, y0 - side, x0 + r.VIA + end, y0 + r.VIA + side)
-        else:
-            canvas.box(layer, x0 - side, y0 - end, x0 + r.VIA + side, y0 + r.VIA + end)
-    return cut
+    corners = _row(x, y, r.VIA, r.VIA_SPACE, count, horizontal)
+    for x0, y0 in corners:
+        canvas.box("via", x0, y0, x0 + r.VIA, y0 + r.VIA)
+    span = _span(corners, r.VIA)
+    _pad(canvas, "met1", span, horizontal, r.MET1_ENCLOSE_VIA_END, r.MET1_ENCLOSE_VIA)
+    _pad(canvas, "met2", span, met2_horizontal, r.MET2_ENCLOSE_VIA_END, r.MET2_ENCLOSE_VIA)
+    return span
 
 
-def via2(canvas: Canvas, x: int, y: int, met2_horizontal: bool = True) -> Box:
-    """met2 to met3 via centred at (x, y), with a met2 pad and a met3 pad of the
-    least area that met3 allows."""
-    half = r.VIA2 // 2
-    x0, y0 = x - half, y - half
-    cut = canvas.box("via2", x0, y0, x0 + r.VIA2, y0 + r.VIA2)
-    end, side = r.MET2_ENCLOSE_VIA2_END, r.MET2_ENCLOSE_VIA2
-    if met2_horizontal:
-        canvas.box("met2", x0 - end, y0 - side, x0 + r.VIA2 + end, y0 + r.VIA2 + side)
-    else:
-        canvas.box("met2", x0 - side, y0 - end, x0 + r.VIA2 + side, y0 + r.VIA2 + end)
+def via2(canvas: Canvas, x: int, y: int, met2_horizontal: bool = True, count: int = 1) -> Box:
+    """met2 to met3 vias centred at (x, y) in a row along x, with a met2 pad and a met3
+    pad of at least the least area that met3 allows.  Returns the box around the cuts."""
+    corners = _row(x, y, r.VIA2, r.VIA2_SPACE, count, True)
+    for x0, y0 in corners:
+        canvas.box("via2", x0, y0, x0 + r.VIA2, y0 + r.VIA2)
+    span = _span(corners, r.VIA2)
+    _pad(canvas, "met2", span, met2_horizontal, r.MET2_ENCLOSE_VIA2_END, r.MET2_ENCLOSE_VIA2)
+    _island(canvas, "met3", span)
+    return span
+
+
+def via3(canvas: Canvas, x: int, y: int, count: int = 1) -> Box:
+    """met3 to met4 vias centred at (x, y) in a row along x, with met3 and met4 pads of
+    at least the least area.  Returns the box around the cuts."""
+    corners = _row(x, y, r.VIA3, r.VIA3_SPACE, count, True)
+    for x0, y0 in corners:
+        canvas.box("via3", x0, y0, x0 + r.VIA3, y0 + r.VIA3)
+    span = _span(corners, r.VIA3)
+    _island(canvas, "met3", span)
+    _island(canvas, "met4", span)
+    return span
+
+
+def _island(canvas: Canvas, layer: str, span: Box) -> Box:
+    """A pad around a row of cuts, ISLAND wide across it and reaching as far past its
+    ends as a single cut's square island does."""
+    x0, y0, x1, y1 = span
+    cx, cy = (x0 + x1) // 2, (y0 + y1) // 2
+    reach = (ISLAND - (y1 - y0)) // 2
     pad = ISLAND // 2
-    canvas.box("met3", x - pad, y - pad, x + pad, y + pad)
-    return cut
-
-
-def via3(canvas: Canvas, x: int, y: int) -> Box:
-    """met3 to met4 via centred at (x, y), with met3 and met4 pads of the least area."""
-    half = r.VIA3 // 2
-    x0, y0 = x - half, y - half
-    cut = canvas.box("via3", x0, y0, x0 + r.VIA3, y0 + r.VIA3)
-    pad = ISLAND // 2
-    canvas.box("met3", x - pad, y - pad, x + pad, y + pad)
-    canvas.box("met4", x - pad, y - pad, x + pad, y + pad)
-    return cut
+    return canvas.box(layer, x0 - reach, cy - pad, x1 + reach, cy + pad)
 
 
 # square met3 or met4 pad of at least the least area of either layer
@@ -258,33 +285,33 @@ def mos_row(canvas: Canvas, polarity: str, x0: int, y0: int, width: int,
 
 
 def poly_contact(canvas: Canvas, gate: Box, diff_edge: int, up: bool, polarity: str,
-                 x_centre: int | None = None) -> Box:
+                 x_centre: int | None = None, cuts: int = 1) -> Box:
     """Extend a vertical gate past its diffusion edge to a contacted head.
 
-    Returns the li1 pad over the head's contact.  The head is widened where the
-    gate is narrower than the contact and its enclosure.
+    Returns the li1 pad over the head's contacts, `cuts` of them side by side.  The
+    head is widened where the gate is narrower than the contacts and their enclosure.
     """
     gx0, _, gx1, _ = gate
     away = r.POLY_CONTACT_TO_PDIFF if polarity == "p" else r.POLY_CONTACT_TO_DIFF
     if x_centre is None:
         x_centre = (gx0 + gx1) // 2
-    cx0 = x_centre - r.CONTACT // 2
+    pitch = r.CONTACT + r.CONTACT_SPACE
+    cx0 = x_centre - (r.CONTACT + (cuts - 1) * pitch) // 2
     cx0 -= cx0 % r.GRID
-    cx1 = cx0 + r.CONTACT
+    cx1 = cx0 + (cuts - 1) * pitch + r.CONTACT
     if up:
         cy0 = diff_edge + away
         cy1 = cy0 + r.CONTACT
-        head = (min(gx0, cx0 - r.POLY_ENCLOSE_CONTACT_END), cy0 - r.POLY_ENCLOSE_CONTACT,
-                max(gx1, cx1 + r.POLY_ENCLOSE_CONTACT_END), cy1 + r.POLY_ENCLOSE_CONTACT)
         canvas.box("poly", gx0, diff_edge, gx1, cy1 + r.POLY_ENCLOSE_CONTACT)
     else:
         cy1 = diff_edge - away
         cy0 = cy1 - r.CONTACT
-        head = (min(gx0, cx0 - r.POLY_ENCLOSE_CONTACT_END), cy0 - r.POLY_ENCLOSE_CONTACT,
-                max(gx1, cx1 + r.POLY_ENCLOSE_CONTACT_END), cy1 + r.POLY_ENCLOSE_CONTACT)
         canvas.box("poly", gx0, cy0 - r.POLY_ENCLOSE_CONTACT, gx1, diff_edge)
+    head = (min(gx0, cx0 - r.POLY_ENCLOSE_CONTACT_END), cy0 - r.POLY_ENCLOSE_CONTACT,
+            max(gx1, cx1 + r.POLY_ENCLOSE_CONTACT_END), cy1 + r.POLY_ENCLOSE_CONTACT)
     canvas.box("poly", *head)
-    canvas.box("licon", cx0, cy0, cx1, cy1)
+    for index in range(cuts):
+        canvas.box("licon", cx0 + index * pitch, cy0, cx0 + index * pitch + r.CONTACT, cy1)
     npc = r.NPC_ENCLOSE_CONTACT
     canvas.box("npc", cx0 - npc, cy0 - npc, cx1 + npc, cy1 + npc)
     end = r.LI_ENCLOSE_CONTACT_END
