@@ -81,8 +81,8 @@ def draw(params: FrontEndParams) -> Canvas:
     mr_x0 = diode_x1 + space
     mr_x1 = mr_x0 + reset_w
     mr_y1 = diode_y1
-    pitch = r.CONTACT + r.CONTACT_SPACE
-    reset_end = r.snap(max(end, r.GATE_TO_CONTACT + pitch + r.CONTACT
+    licon_pitch = r.CONTACT + r.CONTACT_SPACE
+    reset_end = r.snap(max(end, r.GATE_TO_CONTACT + licon_pitch + r.CONTACT
                            + r.DIFF_ENCLOSE_CONTACT_END))
     mr_y0 = mr_y1 - (reset_end + reset_l + reset_end)
     canvas.box("diff", mr_x0, mr_y0, mr_x1, mr_y1)
@@ -92,9 +92,9 @@ def draw(params: FrontEndParams) -> Canvas:
     cut_x = mr_x0 + (reset_w - r.CONTACT) // 2
     cut_x -= cut_x % r.GRID
     vrst_cuts = [canvas.box("licon", cut_x, y - r.CONTACT, cut_x + r.CONTACT, y)
-                 for y in (gate_y0 - r.GATE_TO_CONTACT, gate_y0 - r.GATE_TO_CONTACT - pitch)]
+                 for y in (gate_y0 - r.GATE_TO_CONTACT, gate_y0 - r.GATE_TO_CONTACT - licon_pitch)]
     pd_cuts = [canvas.box("licon", cut_x, y, cut_x + r.CONTACT, y + r.CONTACT)
-               for y in (gate_y1 + r.GATE_TO_CONTACT, gate_y1 + r.GATE_TO_CONTACT + pitch)]
+               for y in (gate_y1 + r.GATE_TO_CONTACT, gate_y1 + r.GATE_TO_CONTACT + licon_pitch)]
     vrst_cut, pd_cut = vrst_cuts[0], pd_cuts[0]
     li_end = r.LI_ENCLOSE_CONTACT_END
     canvas.box("li1", cut_x - li_end, vrst_cuts[1][1], cut_x + r.CONTACT + li_end, vrst_cut[3])
@@ -278,7 +278,11 @@ def draw(params: FrontEndParams) -> Canvas:
                  if net == CASC2)
     last_b -= last_b % r.GRID
     x_casc = {CASC2: r.snap(casc_x1 + space + via_pad), CASC1: 0}
+    # casc2's second contact on each of its strips reaches toward casc1's line
+    mcon_pitch = r.MCON + r.MCON_SPACE
+    casc2_reach = mcon_pitch + r.MCON // 2 + r.MET1_ENCLOSE_MCON_END
     x_casc[CASC1] = r.snap(max(x_casc[CASC2] + 2 * via_pad + r.MET1_SPACE,
+                               x_casc[CASC2] + casc2_reach + r.MET1_SPACE + half,
                                max(last_b, x_casc[CASC2]) + 2 * met2_half + r.MET2_SPACE))
     tail = comparator.tail
     second_load = comparator.second_load
@@ -356,6 +360,11 @@ def draw(params: FrontEndParams) -> Canvas:
     step = r.snap((half + via_half + r.MET1_SPACE) / 2)
     bus_y = {TAIL: centre - step, CASC2: centre + step, CASC1: centre + step}
     spans: dict[str, list[int]] = {}
+    second_y = {TAIL: bus_y[TAIL] - mcon_pitch, CASC2: bus_y[CASC2] + mcon_pitch,
+                CASC1: bus_y[CASC1] + mcon_pitch}
+    seconds: dict[int, int] = {}
+    pad_x = r.MCON // 2 + r.MET1_ENCLOSE_MCON_END
+    via_x = r.VIA // 2 + r.MET1_ENCLOSE_VIA_END
     for strip, net in zip(row.strips, nets, strict=True):
         x = (strip[0] + strip[2]) // 2
         x -= x % r.GRID
@@ -365,9 +374,20 @@ def draw(params: FrontEndParams) -> Canvas:
                 f"input-pair fingers of {pair.finger_w:g} um leave no room for the row's two buses")
         mcon(canvas, x, bus_y[net])
         spans.setdefault(net, []).append(x)
+        # a second contact on the strip, on the side away from the other bus
+        y = second_y[net]
+        if strip[1] <= y - r.MCON // 2 - r.GRID and y + r.MCON // 2 + r.GRID <= strip[3]:
+            mcon(canvas, x, y)
+            seconds[x] = y
+            if net == TAIL:
+                canvas.box("met1", x - pad_x, y, x + pad_x, bus_y[net])
+            else:
+                canvas.box("met1", x - via_x, bus_y[net], x + via_x, y + via_half)
     casc1_bus_y = r.centre(vref_bar[1], vref_bar[3])
     for x in spans[CASC1]:
         via(canvas, x, bus_y[CASC1], horizontal=True, met2_horizontal=False)
+        if x in seconds:
+            via(canvas, x, seconds[x], horizontal=True, met2_horizontal=False)
         canvas.box("met2", x - met2_half, bus_y[CASC1], x + met2_half, casc1_bus_y + met2_half)
 
     # cascode strips: stage1 leaves on the row's left part and load is joined on its
@@ -381,16 +401,19 @@ def draw(params: FrontEndParams) -> Canvas:
     def centre_y(box: Box) -> int:
         return r.centre(box[1], box[3])
 
+    # two contacts on each strip, casc2's second one out along its stub to the right,
+    # because the load line stands to its left
     load_ys = [centre_y(box) for box in strips[LOAD]]
     for y in load_ys:
-        mcon(canvas, x_load, y, horizontal=False)
+        mcon(canvas, x_load - mcon_pitch // 2, y, count=2)
     canvas.box("met1", x_load - half, min(load_ys) - half, x_load + half, max(load_ys) + half)
-    for net in (CASC1, CASC2):
+    for net, side in ((CASC1, -1), (CASC2, 1)):
         ys = []
         for box in strips[net]:
             y = centre_y(box)
-            canvas.box("li1", box[0], box[1], x_casc[net] + r.MCON // 2 + li_end, box[3])
-            mcon(canvas, x_casc[net], y)
+            reach = x_casc[net] + max(side, 0) * mcon_pitch + r.MCON // 2 + li_end
+            canvas.box("li1", box[0], box[1], reach, box[3])
+            mcon(canvas, x_casc[net] + side * mcon_pitch // 2, y, count=2)
             ys.append(y)
         canvas.box("met1", x_casc[net] - half, min(ys) - half, x_casc[net] + half, max(ys) + half)
         via(canvas, x_casc[net], max(ys), horizontal=True, met2_horizontal=False)
@@ -405,8 +428,12 @@ def draw(params: FrontEndParams) -> Canvas:
     # down from the bus at the last B strip to the tail's level, along it over the tail
     # bus, which casc1's risers above never reach, and down to the cascodes
     via(canvas, last_b, bus_y[CASC2], horizontal=True, met2_horizontal=False)
+    drop_top = bus_y[CASC2]
+    if last_b in seconds:
+        drop_top = seconds[last_b]
+        via(canvas, last_b, drop_top, horizontal=True, met2_horizontal=False)
     thin = r.MET2_WIDTH // 2
-    canvas.box("met2", last_b - met2_half, bus_y[TAIL] - thin, last_b + met2_half, bus_y[CASC2])
+    canvas.box("met2", last_b - met2_half, bus_y[TAIL] - thin, last_b + met2_half, drop_top)
     canvas.box("met2", min(last_b, x_casc[CASC2]) - met2_half, bus_y[TAIL] - thin,
                max(last_b, x_casc[CASC2]) + met2_half, bus_y[TAIL] + thin)
     canvas.box("met2", x_casc[CASC2] - met2_half, top, x_casc[CASC2] + met2_half,
@@ -527,7 +554,6 @@ def draw(params: FrontEndParams) -> Canvas:
         mcon(canvas, pd_x, pd_y, count=2)
     # two contacts at each side of the reset switch, the inner one over the inner cut
     # and the outer one a contact pitch beyond it
-    mcon_pitch = r.MCON + r.MCON_SPACE
     pd_drop_y = r.centre(pd_cut[1], pd_cut[3])
     mcon(canvas, pd_drop_x, pd_drop_y + mcon_pitch // 2, horizontal=False, count=2)
     canvas.box("met1", pd_drop_x - half, pd_y - half, pd_x + half, pd_y + half)
