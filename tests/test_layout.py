@@ -1,11 +1,14 @@
+import collections
 import dataclasses
 import itertools
 import math
+import re
 
 import gdstk
 import pytest
 
 from catpix import params
+from catpix.checks import cuts
 from catpix.layout import frontend, rules
 from catpix.layout.primitives import Canvas, LayoutError
 from catpix.params import ComparatorParams, DeviceSize, FrontEndParams
@@ -216,3 +219,163 @@ def test_built_view_is_the_one_make_wrote(tmp_path):
     frontend.write(params.load(ROOT / "params" / "frontend.toml"), fresh)
     assert _shapes(gdstk.read_gds(str(built)).top_level()[0]) == \
         _shapes(gdstk.read_gds(str(fresh)).top_level()[0])
+
+
+# cuts of the connections on PD, the reset switch's VRST side and the MiM bottom plate
+
+BUILT_GDS = ROOT / "build" / "gds" / "pixel_frontend.gds"
+
+# each kind of connection that the rule must find: net, cut layer and the layer below
+GUARDED_KINDS = {
+    ("PD", "licon", "diff"), ("PD", "licon", "poly"), ("PD", "mcon", "li1"),
+    ("PD", "via", "met1"), ("PD", "via2", "met2"), ("PD", "via3", "met3"),
+    ("PD", "via3", "capm"), ("VRST", "licon", "diff"), ("VRST", "mcon", "li1"),
+    ("VSS", "via2", "met2"), ("VSS", "via", "met1"), ("VSS", "mcon", "li1"),
+}
+
+
+def _built_connections() -> cuts.Layout:
+    if not BUILT_GDS.exists():
+        pytest.fail(f"{BUILT_GDS} is missing; run make first")
+    return cuts.read(BUILT_GDS)
+
+
+def _kinds(connections: list[cuts.Connection]) -> set[tuple[str | None, str, str]]:
+    return {(connection.net, connection.cut, connection.lower) for connection in connections}
+
+
+def test_every_guarded_connection_of_the_built_layout_has_two_cuts():
+    layout = _built_connections()
+    chosen = cuts.guarded(layout)
+    assert _kinds(chosen) == GUARDED_KINDS
+    # the photodiode's column and the switch's PD side, and one head on each gate of M2
+    assert len([c for c in chosen if (c.net, c.cut, c.lower) == ("PD", "licon", "diff")]) == 2
+    gates = params.load(ROOT / "params" / "frontend.toml").comparator.input_pair.instances
+    assert len([c for c in chosen if (c.net, c.cut, c.lower) == ("PD", "licon", "poly")]) == gates
+    assert len([c for c in chosen if c.cut == "via3" and c.lower == "capm"]) == 2
+    assert cuts.too_few(chosen) == [], [c.describe() for c in cuts.too_few(chosen)]
+    assert min(connection.count for connection in chosen) == 2
+
+
+def _without(tmp_path, layer: str, boxes: tuple, extra: list | None = None):
+    """A copy of the built GDS without the cuts of `layer` at `boxes`, and with `extra`."""
+    library = gdstk.read_gds(str(BUILT_GDS))
+    cell = library.top_level()[0]
+    number, datatype = rules.LAYERS[layer]
+    gone = []
+    for shape in cell.polygons:
+        if (shape.layer, shape.datatype) != (number, datatype):
+            continue
+        (x0, y0), (x1, y1) = shape.bounding_box()
+        if any(all(abs(a - b) < 1e-6 for a, b in zip((x0, y0, x1, y1), box)) for box in boxes):
+            gone.append(shape)
+    assert len(gone) == len(boxes), boxes
+    cell.remove(*gone)
+    for shape in extra or []:
+        cell.add(shape)
+    path = tmp_path / "pixel_frontend.gds"
+    library.write_gds(str(path))
+    return path
+
+
+@pytest.mark.parametrize("kind", sorted(GUARDED_KINDS))
+def test_a_guarded_connection_left_with_one_cut_fails(kind, tmp_path):
+    # the connection of the kind with the fewest cuts keeps only its last one
+    chosen = [c for c in cuts.guarded(_built_connections()) if (c.net, c.cut, c.lower) == kind]
+    connection = min(chosen, key=lambda c: c.count)
+    path = _without(tmp_path, connection.cut, connection.cuts[:-1])
+    short = cuts.too_few(cuts.guarded(cuts.read(path)))
+    assert [(c.net, c.cut, c.lower, c.cuts) for c in short] == \
+        [(*kind, connection.cuts[-1:])]
+
+
+def test_a_connection_with_both_cuts_taken_is_missed_and_named(tmp_path):
+    # with both cuts gone the plate is no longer on VSS, so the kinds are what finds it
+    plate = next(c for c in cuts.plate_tie(_built_connections()) if c.cut == "via2")
+    path = _without(tmp_path, "via2", plate.cuts)
+    found = cuts.guarded(cuts.read(path))
+    assert cuts.too_few(found) == []
+    assert GUARDED_KINDS - _kinds(found) == {("VSS", "via2", "met2"), ("VSS", "via", "met1"),
+                                             ("VSS", "mcon", "li1")}
+
+
+def test_a_cut_drawn_twice_counts_once(tmp_path):
+    connection = next(c for c in cuts.guarded(_built_connections())
+                      if c.cut == "via2" and c.net == "PD")
+    (x0, y0, x1, y1) = connection.cuts[1]
+    number, datatype = rules.LAYERS["via2"]
+    double = gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype)
+    path = _without(tmp_path, "via2", connection.cuts[:1], extra=[double])
+    assert [c.cuts for c in cuts.too_few(cuts.guarded(cuts.read(path)))] == \
+        [connection.cuts[1:]]
+
+
+def test_a_cut_on_nothing_below_is_refused(tmp_path):
+    number, datatype = rules.LAYERS["via2"]
+    stray = gdstk.rectangle((-5, -5), (-4.8, -4.8), layer=number, datatype=datatype)
+    path = _without(tmp_path, "via2", (), extra=[stray])
+    with pytest.raises(cuts.CutError, match=r"via2 cut at \(-5, -5\) um .* lies on 0 met3"):
+        cuts.read(path)
+
+
+@pytest.mark.parametrize("content, message", [
+    (None, "does not exist"),
+    (b"", "cannot be read"),
+    (b"\x00\x06\x00\x02\x00\x03garbled", "cannot be read"),
+])
+def test_missing_or_garbled_gds_is_refused(content, message, tmp_path):
+    path = tmp_path / "pixel_frontend.gds"
+    if content is not None:
+        path.write_bytes(content)
+    with pytest.raises(cuts.CutError, match=message):
+        cuts.read(path)
+
+
+def test_gds_without_the_cell_is_refused(tmp_path):
+    library = gdstk.Library()
+    library.new_cell("other").add(gdstk.rectangle((0, 0), (1, 1), layer=68, datatype=20))
+    path = tmp_path / "other.gds"
+    library.write_gds(str(path))
+    with pytest.raises(cuts.CutError, match="has no cell pixel_frontend"):
+        cuts.read(path)
+
+
+def _datasheet_single_cuts() -> collections.Counter:
+    """The counts of the datasheet's table of connections of one cut, by kind."""
+    text = (ROOT / "doc" / "frontend.rst").read_text()
+    title = ".. list-table:: Connections of one cut"
+    if title not in text:
+        pytest.fail(f"doc/frontend.rst has no table '{title}'")
+    rows: list[list[str]] = []
+    for line in text.split(title, 1)[1].splitlines()[1:]:
+        if line and not line.startswith(" "):
+            break
+        cell = re.match(r"\s+(\* )?- (.*)$", line)
+        if cell is None:
+            continue
+        if cell.group(1):
+            rows.append([])
+        rows[-1].append(cell.group(2))
+    counts: collections.Counter = collections.Counter()
+    for row in rows[1:]:
+        kind = re.fullmatch(r"(\w+) from (\w+) to (\w+)", row[0])
+        assert kind is not None and row[1].isdigit(), row
+        counts[kind.groups()] += int(row[1])
+    return counts
+
+
+def test_datasheet_lists_every_other_connection_of_one_cut():
+    layout = _built_connections()
+    chosen = cuts.guarded(layout)
+    found = collections.Counter((c.cut, c.lower, c.upper) for c in cuts.too_few(layout.connections)
+                                if c not in chosen)
+    assert _datasheet_single_cuts() == found
+
+
+def test_count_command_fails_on_a_guarded_connection_of_one_cut(tmp_path, capsys):
+    assert cuts.main([str(BUILT_GDS)]) == 0
+    plate = next(c for c in cuts.plate_tie(_built_connections()) if c.cut == "via")
+    assert cuts.main([str(_without(tmp_path, "via", plate.cuts[:1]))]) == 1
+    assert "too few" in capsys.readouterr().out
+    assert cuts.main([str(tmp_path / "absent.gds")]) == 2
+    assert "absent.gds does not exist" in capsys.readouterr().err

@@ -234,6 +234,7 @@ def draw(params: FrontEndParams) -> Canvas:
     islands: list[tuple[list[str], list[Box]]] = []
     heads: list[Box] = []
     x = 0
+    two_heads = 2 * r.CONTACT + r.CONTACT_SPACE + 2 * r.POLY_ENCLOSE_CONTACT_END + r.POLY_SPACE
     for letter, group in itertools.groupby(unit_order(params)):
         count = len(list(group))
         drain = LOAD if letter == "A" else STAGE1
@@ -241,7 +242,9 @@ def draw(params: FrontEndParams) -> Canvas:
         nets = [source, drain, source] if count == 2 else (
             [drain, source] if not islands else [source, drain])
         island = mos_row(turned, "p", x, 0, casc_w, [casc_l] * count)
-        heads += [poly_contact(turned, gate, 0, False, "p") for gate in island.gates]
+        # two contacts on a head where the gates beside it leave room for them
+        cuts = 2 if count == 1 or casc_l + r.INNER_STRIP >= two_heads else 1
+        heads += [poly_contact(turned, gate, 0, False, "p", cuts=cuts) for gate in island.gates]
         islands.append((nets, island.strips))
         x = island.x1 + space
     if [len(nets) for nets, _ in islands] != [2, 3, 2]:
