@@ -55,12 +55,65 @@ The lower band holds the photodiode in the bottom left corner with the reset swi
 
 A met3 plate tied to VSS covers the comparator from the loads to the right ring. The two MiM top plates sit on it over the well, and reach PD through met4 and a via stack at the first of M2's gate contacts. The plate shields every wire below it from PD's met4. Between PD's li bar and the stage2 and OUT lines, a met1 and a met2 line tied to VSS run along the gap between the two rings. Routing otherwise uses li1, met1 and met2. Nothing but the photodiode's own contact column and the li that joins it to the reset switch lies over the photodiode.
 
-The extracted coupling from PD is 0.020 fF to stage1, 0.022 fF to stage2 and 0.011 fF to OUT, against a bound of 0.05 fF that tests/test_checks.py holds. Its coupling to VDD is 2.98 fF and to VSS 6.37 fF. These are from ``signoff extract signoff/frontend.toml`` on the layout that the sign-off run below checked.
+Every contact and via on PD, on the VRST side of the reset switch and on the bottom plate's tie down to the p ring has at least two cuts, so that one open cut cannot leave PD with part of its capacitance. The reset switch keeps its 0.42 um width and takes the second contact of each side behind the first, in a diffusion 1.4 um long. Each of M2's gate heads has two contacts, and the stack from PD's li bar to the top plates is two cuts wide at every level. The VSS shield's ties, the VDD and VSS pins, the input-pair row's strips and gate heads, the M1C units' gate heads and the cascodes' load, casc1 and casc2 strips have two cuts as well. tests/test_layout.py finds these connections in the GDS, traces their nets from the pin labels and holds each at two cuts or more.
+
+The connections that keep one cut are listed below as ``python -m catpix.checks.cuts build/gds/pixel_frontend.gds`` counts them, and tests/test_layout.py holds the counts of the table to the GDS. A connection is every cut of one layer that joins one shape of the layer below to one shape of the layer above.
+
+.. list-table:: Connections of one cut
+   :header-rows: 1
+
+   * - Cut
+     - Count
+     - Nets
+     - Place
+     - Reason
+   * - licon from diff to li1
+     - 30
+     - VDD, tail, stage2
+     - both ends of the ten tail and five second-load units
+     - The 0.42 um unit takes one licon across its width, and a second behind it would make every unit 0.68 um longer. An open cut takes one unit out of its group.
+   * - licon from diff to li1
+     - 6
+     - stage2, OUT, VSS, VDD
+     - both sides of M6, M8 and M9
+     - The 0.42 um diffusion takes one licon across its width. An open cut stops the second stage or the inverter.
+   * - licon from poly to li1
+     - 2
+     - VSS
+     - the gate heads of the two M2C units
+     - The two 0.5 um gates stand 0.78 um apart on one diffusion, too close for heads two licons wide, and heads two licons long would move the cascodes and everything to their right by 0.34 um. An open cut leaves one cascode's gate floating.
+   * - licon from poly to li1
+     - 6
+     - load, stage1, stage2, VBP, RST
+     - the gate heads of M3 and M4, M6, M8, M9, the tail and second-load units, and MR
+     - The head is the gate's only contact, so an open cut leaves the gate floating and stops the comparator or the reset rather than moving a figure.
+   * - mcon from li1 to met1
+     - 11
+     - load, stage1, stage2, tail, OUT
+     - the drains of M3, M4, M6, M8 and M9, the gates of M3 and M4, M6 and M9, the cascodes' stage1 strip, and the bars of the tail and second-load units
+     - The net has no other path there, so an open cut stops the comparator.
+   * - mcon from li1 to met1
+     - 2
+     - VSS
+     - both ends of the tie of the cascodes' gates
+     - The tie is the cascodes' only path to VSS. An open cut leaves their gates floating.
+   * - mcon from li1 to met1
+     - 3
+     - VBP, RST, VREF
+     - the pins
+     - The pin's only contact. An open cut disconnects the port.
+   * - via from met1 to met2
+     - 4
+     - casc1, casc2, tail
+     - the drops of casc1 and casc2 at the cascodes, and both ends of the tail's drop
+     - The net has no other path there, so an open cut stops the comparator.
+
+The extracted coupling from PD is 0.020 fF to stage1, 0.019 fF to stage2 and 0.015 fF to OUT, against a bound of 0.05 fF that tests/test_checks.py holds. Its coupling to VDD is 3.03 fF and to VSS 6.61 fF. These are from ``signoff extract signoff/frontend.toml`` on the layout that the sign-off run below checked. The layout before the second cuts gave 0.020 fF, 0.022 fF, 0.011 fF, 2.98 fF and 6.37 fF by the same command.
 
 Operating point
 ---------------
 
-At 1.8 V the front end draws 0.39 uA to 0.40 uA with PD above VREF and 0.60 uA with PD below it, where the second stage conducts. The tail node sits at 1.22 V to 1.44 V over the five corners at 1.8 V. At sf_cold and 1.62 V, with PD at VREF, the tail device keeps 0.228 V across it and the input pair 0.232 V, against saturation voltages of about 0.1 V (runner, schematic and extracted netlist alike). The falling edge of RST leaves a pedestal of 1.2 mV to 2.2 mV, and C_PD near the reset level is 175 fF to 229 fF. The reset switch's bandwidth on C_PD is 65 MHz to 333 MHz. The other figures are from the supply, pwm and ktc benches in the sign-off run named below.
+At 1.8 V the front end draws 0.39 uA to 0.40 uA with PD above VREF and 0.60 uA with PD below it, where the second stage conducts. The tail node sits at 1.22 V to 1.44 V over the five corners at 1.8 V. At sf_cold and 1.62 V, with PD at VREF, the tail device keeps 0.228 V across it and the input pair 0.232 V, against saturation voltages of about 0.1 V (runner, schematic and extracted netlist alike). The falling edge of RST leaves a pedestal of 1.4 mV to 2.1 mV, and C_PD near the reset level is 176 fF to 229 fF. The reset switch's bandwidth on C_PD is 66 MHz to 353 MHz. The other figures are from the supply, pwm and ktc benches in the sign-off run named below.
 
 Specification
 -------------
@@ -70,33 +123,33 @@ Every row is judged on the extracted netlist, with resistance and capacitance, a
 ==============  ==================  ==================  ================  ======
 Row             Limit               Worst               Range             Status
 ==============  ==================  ==================  ================  ======
-offset_sigma    at most 3 mV        1.858 mV, ss        1.793 to 1.858    met
+offset_sigma    at most 3 mV        1.897 mV, ss        1.830 to 1.897    met
 supply_current  at most 2 uA        0.599 uA, ss        0.595 to 0.599    met
-crossing_delay  at most 0.95 us     0.834 us, ss        0.641 to 0.834    met
-ktc_noise       at most 0.5 mV rms  0.145 mV, tt        0.114 to 0.145    met
+crossing_delay  at most 0.95 us     0.838 us, ss        0.636 to 0.838    met
+ktc_noise       at most 0.5 mV rms  0.146 mV, tt        0.115 to 0.146    met
 area            at most 400 um2     392.52 um2          one value         met
-reset_settling  at most 1 mV        0.130 mV, ss_cold   0.005 to 0.130    met
+reset_settling  at most 1 mV        0.115 mV, ss_cold   0.004 to 0.115    met
 ==============  ==================  ==================  ================  ======
 
 A sigma from 40 samples scatters by about 11 %, and each change of the layout renumbers the extracted devices, so that each device draws other numbers under the same seeds. The layouts on the way to this one read 1.95 mV to 2.70 mV with the same design of the comparator. 200 samples of the extracted netlist at tt give 2.24 mV, and the schematic's device weights 2.24 mV, which is the figure to plan with.
 
-Both planted comparator faults are caught: one tail unit left gives 2.76 us to 3.44 us, and a quarter-area input pair 4.00 mV to 4.03 mV. The quarter pair's own sigma is about 3.5 mV (200 samples of its extracted netlist at tt), so its 40-sample reading depends on the draws. In two earlier layouts of the same design it read 2.71 mV to 2.73 mV and was not caught.
+Both planted comparator faults are caught: one tail unit left gives 2.76 us to 3.44 us, and a quarter-area input pair 3.80 mV to 3.89 mV. The quarter pair's own sigma is about 3.5 mV (200 samples of its extracted netlist at tt), so its 40-sample reading depends on the draws. In two earlier layouts of the same design it read 2.71 mV to 2.73 mV and was not caught.
 
-The crossing delay misses the 0.7 us that the sizer of Release 0.1 aims for at tt (0.751 us) and ss (0.834 us). The comparator is now limited by its own lag rather than by the kick: a larger capacitor (three units of 4.8 x 5.5 um) left the delay at ss unchanged on an earlier layout, and twelve tail units with six in M7 gave 0.745 us at ss and 0.678 us at tt after extraction of an earlier layout of this design, at 0.72 uA. The tail stays at ten units here, because the tail_tenth fault is defined on ten.
+The crossing delay misses the 0.7 us that the sizer of Release 0.1 aims for at tt (0.752 us) and ss (0.838 us). The comparator is now limited by its own lag rather than by the kick: a larger capacitor (three units of 4.8 x 5.5 um) left the delay at ss unchanged on an earlier layout, and twelve tail units with six in M7 gave 0.745 us at ss and 0.678 us at tt after extraction of an earlier layout of this design, at 0.72 uA. The tail stays at ten units here, because the tail_tenth fault is defined on ten.
 
 The crossing
 ------------
 
 The ramp bench lets PD float and discharges it with a photocurrent scaled to 0.3 V in 95 us between 40 mV and 20 mV above VREF. It prints the delay from PD's crossing of VREF and from the extrapolated crossing, where the line through those two points reaches VREF, and delay_us is the larger. The cascodes leave a small kick of the other sense: PD speeds up to about 3.2 mV/us over its last 20 mV, so the delay from the crossing is the larger, by 0.05 us to 0.13 us. On the landed design, which PD's stall delayed, the extrapolated reading was the larger by 0.32 us to 0.44 us.
 
-A second case steps VDD up by 10 mV 20 us after reset, with VREF a fixed fraction of VDD as a tap of the trim DAC gives it. PD then moves up by 1.39 mV to 1.63 mV and VREF by 1.01 mV to 1.23 mV, and the crossing moves later by 0.024 us to 0.161 us (0.19 % of t_int at ff). PD follows VDD through its wiring (2.98 fF), through M2's gate-to-well capacitance and through the pair's common source, which the body effect lifts with VDD and which couples to PD through M2's gate-to-source capacitance. The wiring alone predicts a shift of the other sense. The hand calculation in tests/test_benches.py with all three terms gives 1.35 mV for PD's step at tt against the bench's 1.49 mV, and a shift of 0.074 us against 0.094 us.
+A second case steps VDD up by 10 mV 20 us after reset, with VREF a fixed fraction of VDD as a tap of the trim DAC gives it. PD then moves up by 1.39 mV to 1.63 mV and VREF by 1.01 mV to 1.23 mV, and the crossing moves later by 0.024 us to 0.161 us (0.19 % of t_int at ff). PD follows VDD through its wiring (3.03 fF), through M2's gate-to-well capacitance and through the pair's common source, which the body effect lifts with VDD and which couples to PD through M2's gate-to-source capacitance. The wiring alone predicts a shift of the other sense. The hand calculation in tests/test_benches.py with all three terms gives 1.35 mV for PD's step at tt against the bench's 1.49 mV, and a shift of 0.074 us against 0.094 us.
 
 OUT rises once. The ramp bench prints OUT's lowest level in the 20 us after its edge, and tests/test_benches.py holds it above VDD/2 at every corner on the schematic and the extracted netlist. Before the decoupling pfet was added, the second stage's fall pulled VBP down through M7's gate-drain capacitance, the tail current jumped, and the tail node pushed PD back above VREF. OUT then fell again 0.14 us to 0.16 us after its edge on the schematic at sf_cold and ff, and after extraction at ff in one sign-off run.
 
 Study of the kick
 -----------------
 
-Each row below is the schematic netlist of one parameter file in params/study/, run at the five locked corners by the command in its last column. The delay and the VDD-step shift come from the ramp bench, the sigma from 40 fixed-seed mismatch samples of the offset bench at every corner, and the systematic offset from the same bench without mismatch. The area is the estimate of catpix/layout/rules.py; only the chosen design is drawn. The schematic has no junction areas and no wiring, so its delays lie 0.18 us to 0.22 us under the extracted ones (the last row against the sign-off run). The study ran on 2026-12-23 on the commit that the sign-off run checked.
+Each row below is the schematic netlist of one parameter file in params/study/, run at the five locked corners by the command in its last column. The delay and the VDD-step shift come from the ramp bench, the sigma from 40 fixed-seed mismatch samples of the offset bench at every corner, and the systematic offset from the same bench without mismatch. The area is the estimate of catpix/layout/rules.py; only the chosen design is drawn. The schematic has no junction areas and no wiring, so its delays lie 0.18 us to 0.22 us under the extracted ones (the last row against the sign-off run). The study ran on 2026-12-23 on the same schematic as the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -307,11 +360,11 @@ Extraction with resistance
 
 The sign-off configuration extracts resistance and capacitance. Against capacitance alone on the same layout (``signoff run signoff/frontend.toml --only spec`` on a copy of the same commit with parasitics = "c"), offset_sigma, supply_current and area moved by less than 0.2 % and crossing_delay by up to 1.9 %. reset_settling rose from 0.003 mV to 0.008 mV to 0.005 mV to 0.130 mV, because the resistance of the photodiode's diffusion slows the reset of its far side, and ktc_noise rose by 5 % to 18 %. Every row still holds.
 
-ktc_noise needed a change of its bench. Integrated from 1 Hz to 100 GHz on the PD port, the resistance of the photodiode's diffusion and of the wiring adds the thermal noise of its own pieces, and the figure rose from 0.15 mV to 0.47 mV to 0.58 mV, although the charge that the reset switch leaves on PD is still kT over the total capacitance. The ktc bench therefore integrates up to ten times the reset switch's bandwidth, which it finds from an AC run first. That band holds 97 % of the sampled noise, and gives 0.114 mV to 0.145 mV after extraction.
+ktc_noise needed a change of its bench. Integrated from 1 Hz to 100 GHz on the PD port, the resistance of the photodiode's diffusion and of the wiring adds the thermal noise of its own pieces, and the figure rose from 0.15 mV to 0.47 mV to 0.58 mV, although the charge that the reset switch leaves on PD is still kT over the total capacitance. The ktc bench therefore integrates up to ten times the reset switch's bandwidth, which it finds from an AC run first. That band holds 97 % of the sampled noise, and gives 0.115 mV to 0.146 mV after extraction.
 
 Two more benches changed with the design. The offset bench finds the trip point by bisection between VREF - 30 mV and VREF + 30 mV, to 4 nV. The cascoded first stage made every point of the old 600-point DC sweep start a gmin stepping in ngspice's compatibility mode, so that one run took 40 s on the extracted netlist where the bisection takes 6 s. The pwm bench uses 700 pA and 1.4 nA, so that t_int stays near 90 us with the larger C_PD.
 
-The pwm bench prints t_int (83.0 us to 103.3 us at 700 pA), the charge between the effective reset level and VREF (57.7 fC to 71.8 fC) and the dark current (0.08 pA at tt, 25.2 pA at ss, about 1 fA in the cold corners).
+The pwm bench prints t_int (83.3 us to 103.6 us at 700 pA), the charge between the effective reset level and VREF (57.9 fC to 72.0 fC) and the dark current (0.08 pA at tt, 25.4 pA at ss, about 1 fA in the cold corners).
 
 The benches are generated with the netlist. ``python -m catpix build`` writes them into build/benches/ from the templates in catpix/spice/templates/benches/, with VRST, VREF, the bias current and the bias diode's units taken from the parameter file, and signoff runs those copies. The copies in benches/ are committed, and signoff's rebuilt check holds them equal to the built ones, so the window in params/frontend.toml is the one that is signed off. The study renders the benches from each of its own parameter files.
 
