@@ -118,11 +118,11 @@ At 1.8 V the front end draws 0.39 uA to 0.40 uA with PD above VREF and 0.60 uA w
 Specification
 -------------
 
-The comparator's input offset is best estimated from 200 mismatch samples of the extracted netlist at each locked corner. The table below gives the sigma of those samples with its 95 % confidence interval, taken from the chi-squared distribution with 199 degrees of freedom, so it assumes that the offset is normally distributed. It was made outside CI by ``python -m catpix offset``, which runs ``signoff sim`` of the offset bench on the extracted netlist at each corner. The 1000 runs took 11 min 45 s on three cores, on the layout of this revision.
+The comparator's input offset is best estimated from 200 mismatch samples of the extracted netlist at each locked corner. The table below gives the sigma of those samples with its 95 % confidence interval, taken from the chi-squared distribution with 199 degrees of freedom, so it assumes that the offset is normally distributed. It was made outside CI by ``python -m catpix offset``, which runs ``signoff sim`` of the offset bench on the extracted netlist at each corner. The 1000 runs took 5 min 57 s on five cores, on the layout of this revision.
 
 .. include:: offset_estimate.rst
 
-The gate is the row offset_sigma in the table that follows, the sigma of 40 samples at each corner, which ``signoff run`` judges against 3 mV on every commit. Sign-off draws its samples with seeds 1 to 40, which are the first 40 of the 200 above, so the last column is the gate's reading (1.793 mV to 1.858 mV in both). A sigma from 40 samples scatters by about 11 %, and its 95 % interval runs from 0.82 to 1.28 times the sigma, and these 40 read 15 % to 16 % below the estimate from 200. The upper end of the interval is 2.44 mV at most, under the limit of 3 mV.
+The gate is the row offset_sigma in the table that follows, the sigma of 40 samples at each corner, which ``signoff run`` judges against 3 mV on every commit. Sign-off draws its samples with seeds 1 to 40, which are the first 40 of the 200 above, so the last column is the gate's reading (1.830 mV to 1.897 mV in both). A sigma from 40 samples scatters by about 11 %, and its 95 % interval runs from 0.82 to 1.28 times the sigma, and these 40 read 12 % to 13 % below the estimate from 200. The upper end of the interval is 2.41 mV at most, under the limit of 3 mV.
 
 Every row is judged on the extracted netlist, with resistance and capacitance, at tt (1.8 V, 27 C), ss (1.62 V, 85 C), ss_cold (1.62 V, -40 C), sf_cold (sf, 1.62 V, -40 C) and ff (1.98 V, -40 C), the offset over 40 mismatch samples at each. The figures are from ``signoff run signoff/frontend.toml`` (signoff 1.6c) on 2026-12-23, whose verdict was SIGNOFF PASS, the run that CI repeats on every commit.
 
