@@ -90,11 +90,11 @@ Noise budget of the front end
 =======  ======  ==========  ===========  =========  =========  ========  ========
 Corner   T (C)   C_reset     C_window     Swing      I_dk       v_rst     v_ph
 =======  ======  ==========  ===========  =========  =========  ========  ========
-tt       27      202.07 fF   215.53 fF    297.92 mV  0.083 pA   0.143 mV  0.471 mV
-ss       85      212.03 fF   222.43 fF    298.43 mV  25.2 pA    0.153 mV  0.464 mV
-ss_cold  -40     205.75 fF   223.75 fF    298.67 mV  0.0010 pA  0.125 mV  0.463 mV
-sf_cold  -40     191.40 fF   208.57 fF    298.16 mV  0.0010 pA  0.130 mV  0.479 mV
-ff       -40     190.41 fF   208.72 fF    298.02 mV  0.0009 pA  0.130 mV  0.478 mV
+tt       27      202.78 fF   216.22 fF    297.95 mV  0.083 pA   0.143 mV  0.470 mV
+ss       85      229.26 fF   239.74 fF    298.56 mV  25.5 pA    0.147 mV  0.447 mV
+ss_cold  -40     223.12 fF   241.07 fF    298.62 mV  0.0010 pA  0.120 mV  0.446 mV
+sf_cold  -40     208.66 fF   225.81 fF    298.32 mV  0.0010 pA  0.124 mV  0.460 mV
+ff       -40     175.97 fF   194.27 fF    297.87 mV  0.0011 pA  0.135 mV  0.496 mV
 =======  ======  ==========  ===========  =========  =========  ========  ========
 
 The total noise of (20), without FPN, with t_int,max = 33 ms (one frame at 30 frames/s, an example), is below in mV. An asterisk marks a photocurrent whose integration passes t_int,max.
@@ -102,14 +102,14 @@ The total noise of (20), without FPN, with t_int,max = 33 ms (one frame at 30 fr
 =======  =======  ======  ======  ======  ======
 Corner   1 pA     10 pA   100 pA  1 nA    10 nA
 =======  =======  ======  ======  ======  ======
-tt       0.381 *  0.494   0.492   0.492   0.492
-ss       1.690 *  0.884   0.541   0.494   0.489
-ss_cold  0.350 *  0.479   0.479   0.479   0.479
-sf_cold  0.374 *  0.496   0.496   0.496   0.496
-ff       0.374 *  0.496   0.496   0.496   0.496
+tt       0.380 *  0.493   0.491   0.491   0.491
+ss       1.575 *  0.854   0.521   0.476   0.471
+ss_cold  0.326 *  0.461   0.461   0.461   0.461
+sf_cold  0.347 *  0.477   0.477   0.477   0.477
+ff       0.400 *  0.514   0.514   0.514   0.514
 =======  =======  ======  ======  ======  ======
 
-Both tables come from one run of ``python -m catpix model`` on the extracted netlist of params/frontend.toml. The photocurrent shot noise dominates everywhere but at ss, where the diode's 25 pA of dark current leads up to 100 pA. Equation (2) counts only I_ph as the current that discharges PD, so where the dark current is above 10 % of I_ph (ss up to 100 pA) the pixel fires sooner than the model says and v_dk is overstated, and the command names those entries. The figures of both tables are not read back by any test. What the tests compare is listed under Checks of the model below. In that run v_rst at tt is 0.143 mV, and the ktc bench on the same netlist gave 0.145 mV (test_extracted_reset_noise_against_ktc_bench).
+Both tables come from one run of ``python -m catpix model`` on the extracted netlist of params/frontend.toml, on the layout with two cuts on every connection of PD, with each corner's resistors and capacitors as the limits file names them (high at ss, ss_cold and sf_cold, low at ff). The photocurrent shot noise dominates everywhere but at ss, where the diode's 25 pA of dark current leads up to 100 pA. Equation (2) counts only I_ph as the current that discharges PD, so where the dark current is above 10 % of I_ph (ss up to 100 pA) the pixel fires sooner than the model says and v_dk is overstated, and the command names those entries. The figures of both tables are not read back by any test. What the tests compare is listed under Checks of the model below. In that run v_rst at tt is 0.143 mV, and the ktc bench on the same netlist gave 0.145 mV (test_extracted_reset_noise_against_ktc_bench).
 
 Checks of the model
 -------------------
