@@ -16,7 +16,7 @@ The plan of the front end was reviewed before any design work, and each finding 
      - A tail fault that divided one 2 um device by ten asked for a 0.2 um pfet, which has no model bin, so the run crashed and counted as no catch.
      - high
      - M5 is ten 0.42 / 4 units, one line each, and the fault keeps one. The generator refuses any W below 0.42 um or L outside 0.15 um to 20 um, in the product and in every patched copy.
-     - tests/test_params.py refuses 0.41 um and 0.2 um and accepts 0.42 um, refuses L of 20.01 um and 0.149 um and accepts 20 um. Sign-off catches tail_tenth: one unit left gives 2.76 us to 3.44 us against 0.95 us.
+     - tests/test_params.py refuses 0.41 um and 0.2 um and accepts 0.42 um, refuses L of 20.01 um and 0.149 um and accepts 20 um. Sign-off catches tail_tenth: one unit left gives 2.75 us to 3.43 us against 0.95 us.
    * - DR2
      - The offset budget used one nfet mismatch constant, while the kit scales nfet mismatch by a geometry factor and the loads run near weak inversion.
      - high
@@ -51,7 +51,7 @@ The plan of the front end was reviewed before any design work, and each finding 
      - The delay budget used the small-signal lag where the first stage slews.
      - medium
      - The sizer uses the slewing lag with junction and wire capacitance.
-     - The sizer is not built, so its estimate is not covered. Sign-off crossing_delay is 0.641 us to 0.834 us, met. The decision loop that replaces the slewing lag (DR19) is a listed miss.
+     - The sizer is not built, so its estimate is not covered. Sign-off crossing_delay is 0.634 us to 0.824 us, met. The decision loop that replaces the slewing lag (DR19) is a listed miss.
    * - DR9
      - The rings alone take about 85 um2, so the first area plan did not fit 400 um2.
      - medium
@@ -121,7 +121,7 @@ The first layout's crossing delay (case R2-1) led to a revision of the plan, whi
      - The stall and the slewing lag were added, which overstated the kick's delay 2.3 to 2.8 times.
      - high
      - The decision is one loop, C1 dVo/dt = Gm (s t - Vo Cc / C_PD), in catpix/model/loop.py, whose two limits tests/test_loop.py holds.
-     - tests/test_benches.py computes the loop at tt from the extracted netlist and its operating point at balance: 1.11 us against the ramp bench's 0.68 us, outside 30 %. Listed as catpix:miss:dr19_loop_against_ramp, see below.
+     - tests/test_benches.py computes the loop at tt from the extracted netlist and its operating point at balance: 1.11 us against the ramp bench's 0.67 us, outside 30 %. Listed as catpix:miss:dr19_loop_against_ramp, see below.
    * - DR20
      - A gate capacitor with its plate on VDD makes PD follow VDD six times as much as VREF does, so 1 mV of supply drift moves the crossing by 0.155 us. No bench moved VDD.
      - medium
@@ -149,7 +149,7 @@ A second reading of the plan raised four cases. Each was run on the shortest ben
    * - R2-1
      - The plan measured the crossing delay with PD held through the closed reset switch, which absorbs the charge that M2's gate-drain overlap pushes onto PD when the first stage switches. In the pixel PD floats, and the kick delays the crossing instead of speeding it.
      - benches/ramp.sp lets PD float and sets the photocurrent to 0.3 V per 95 us near VREF. It prints the delay from PD's crossing and from the extrapolated crossing and takes the larger. tests/cases/benches/ramp_through_switch.sp.j2 keeps the old stimulus, and tests/test_benches.py holds its delay to the decision loop without coupling.
-     - Held on the landed design: 1.05 us to 1.22 us floating against 0.48 us to 0.60 us held on the schematic, 1.48 us to 1.74 us extracted. Fixed: with the cascodes, the MiM capacitor and the shielded PD, sign-off gives 0.641 us to 0.834 us, and the tail_tenth fault is caught. tests/test_benches.py shows each of the two readings as the larger, on the revised and on the landed design.
+     - Held on the landed design: 1.05 us to 1.22 us floating against 0.48 us to 0.60 us held on the schematic, 1.48 us to 1.74 us extracted. Fixed: with the cascodes, the MiM capacitor and the shielded PD, sign-off gives 0.634 us to 0.824 us, and the tail_tenth fault is caught. tests/test_benches.py shows each of the two readings as the larger, on the revised and on the landed design.
    * - R2-2
      - reset_error_mv read as PD minus VRST is negative after an incomplete reset from a discharged PD, so the max-only row would pass a reset that failed by 100 mV.
      - The pwm bench now prints the magnitude. tests/test_benches.py cuts the reset short from 0 V and from 0.8 V.
@@ -184,6 +184,6 @@ Open misses
 
 The two-slope C_PD lies 15 % to 16 % below the C_PD that the kT/C noise implies on the schematic at tt and ss, and 7.7 % below it at ss on the extracted netlist, against DR4's 5 %. The extracted netlist at tt agrees within 2.6 %. The ktc bench's band holds 97 % of the sampled noise, and after extraction the resistance of the photodiode's diffusion adds noise of its own pieces, so the two checks do not see one C_PD. The case stays in tests/test_benches.py as an expected failure and on the open-item list as catpix:miss:dr4_cpd_against_noise.
 
-The decision loop of DR19 gives 1.11 us at tt on the extracted netlist against the ramp bench's 0.68 us. Its coupling-free lag alone is 0.82 us, because stage1 already rises when PD passes VREF, and the tail's 7 mV rise up to the OUT edge comes mostly near the trip, so that Cc taken there overstates the feedback over the rise. The case stays as an expected failure and on the open-item list as catpix:miss:dr19_loop_against_ramp. The sizer's delay budget must be fitted on the ramp bench, which that row's reason says.
+The decision loop of DR19 gives 1.11 us at tt on the extracted netlist against the ramp bench's 0.67 us. Its coupling-free lag alone is 0.82 us, because stage1 already rises when PD passes VREF, and the tail's 7 mV rise up to the OUT edge comes mostly near the trip, so that Cc taken there overstates the feedback over the rise. The case stays as an expected failure and on the open-item list as catpix:miss:dr19_loop_against_ramp. The sizer's delay budget must be fitted on the ramp bench, which that row's reason says.
 
 The quarter-area input pair is caught in the sign-off run named in the datasheet, at 4.00 mV to 4.03 mV, but its sigma from 200 samples of its extracted netlist is about 3.5 mV, so a 40-sample reading can fall under 3 mV with other draws. It read 2.71 mV to 2.73 mV in two earlier layouts of this design. The better loads lower every offset, the fault's too.

@@ -72,7 +72,7 @@ Row             Limit               Worst               Range             Status
 ==============  ==================  ==================  ================  ======
 offset_sigma    at most 3 mV        1.858 mV, ss        1.793 to 1.858    met
 supply_current  at most 2 uA        0.599 uA, ss        0.595 to 0.599    met
-crossing_delay  at most 0.95 us     0.834 us, ss        0.641 to 0.834    met
+crossing_delay  at most 0.95 us     0.824 us, ss        0.634 to 0.824    met
 ktc_noise       at most 0.5 mV rms  0.145 mV, tt        0.114 to 0.145    met
 area            at most 400 um2     392.52 um2          one value         met
 reset_settling  at most 1 mV        0.130 mV, ss_cold   0.005 to 0.130    met
@@ -80,23 +80,40 @@ reset_settling  at most 1 mV        0.130 mV, ss_cold   0.005 to 0.130    met
 
 A sigma from 40 samples scatters by about 11 %, and each change of the layout renumbers the extracted devices, so that each device draws other numbers under the same seeds. The layouts on the way to this one read 1.95 mV to 2.70 mV with the same design of the comparator. 200 samples of the extracted netlist at tt give 2.24 mV, and the schematic's device weights 2.24 mV, which is the figure to plan with.
 
-Both planted comparator faults are caught: one tail unit left gives 2.76 us to 3.44 us, and a quarter-area input pair 4.00 mV to 4.03 mV. The quarter pair's own sigma is about 3.5 mV (200 samples of its extracted netlist at tt), so its 40-sample reading depends on the draws. In two earlier layouts of the same design it read 2.71 mV to 2.73 mV and was not caught.
+Both planted comparator faults are caught: one tail unit left gives 2.75 us to 3.43 us, and a quarter-area input pair 4.00 mV to 4.03 mV. The quarter pair's own sigma is about 3.5 mV (200 samples of its extracted netlist at tt), so its 40-sample reading depends on the draws. In two earlier layouts of the same design it read 2.71 mV to 2.73 mV and was not caught.
 
-The crossing delay misses the 0.7 us that the sizer of Release 0.1 aims for at tt (0.751 us) and ss (0.834 us). The comparator is now limited by its own lag rather than by the kick: a larger capacitor (three units of 4.8 x 5.5 um) left the delay at ss unchanged on an earlier layout, and twelve tail units with six in M7 gave 0.745 us at ss and 0.678 us at tt after extraction of an earlier layout of this design, at 0.72 uA. The tail stays at ten units here, because the tail_tenth fault is defined on ten.
+The crossing delay misses the 0.7 us that the sizer of Release 0.1 aims for at tt (0.739 us) and ss (0.824 us). The comparator is now limited by its own lag rather than by the kick: a larger capacitor (three units of 4.8 x 5.5 um) left the delay at ss unchanged on an earlier layout, and twelve tail units with six in M7 gave 0.745 us at ss and 0.678 us at tt after extraction of an earlier layout of this design, at 0.72 uA. The tail stays at ten units here, because the tail_tenth fault is defined on ten.
 
 The crossing
 ------------
 
-The ramp bench lets PD float and discharges it with a photocurrent scaled to 0.3 V in 95 us between 40 mV and 20 mV above VREF. It prints the delay from PD's crossing of VREF and from the extrapolated crossing, where the line through those two points reaches VREF, and delay_us is the larger. The cascodes leave a small kick of the other sense: PD speeds up to about 3.2 mV/us over its last 20 mV, so the delay from the crossing is the larger, by 0.05 us to 0.13 us. On the landed design, which PD's stall delayed, the extrapolated reading was the larger by 0.32 us to 0.44 us.
+The ramp bench lets PD float and discharges it with a photocurrent scaled to 0.3 V in 95 us between 40 mV and 20 mV above VREF. Two runs that stop 10 mV above VREF set the photocurrent. The third runs on until OUT has been high for 20 us, and the run with the VDD step stops 10 mV below VREF, so PD never falls far below VSS. It prints the delay from PD's crossing of VREF and from the extrapolated crossing, where the line through those two points reaches VREF, and delay_us is the larger. The cascodes leave a small kick of the other sense: PD speeds up to about 3.2 mV/us over its last 20 mV, so the delay from the crossing is the larger, by 0.04 us to 0.13 us. On the landed design, which PD's stall delayed, the extrapolated reading was the larger by 0.32 us to 0.44 us.
 
-A second case steps VDD up by 10 mV 20 us after reset, with VREF a fixed fraction of VDD as a tap of the trim DAC gives it. PD then moves up by 1.39 mV to 1.63 mV and VREF by 1.01 mV to 1.23 mV, and the crossing moves later by 0.024 us to 0.161 us (0.19 % of t_int at ff). PD follows VDD through its wiring (2.98 fF), through M2's gate-to-well capacitance and through the pair's common source, which the body effect lifts with VDD and which couples to PD through M2's gate-to-source capacitance. The wiring alone predicts a shift of the other sense. The hand calculation in tests/test_benches.py with all three terms gives 1.35 mV for PD's step at tt against the bench's 1.49 mV, and a shift of 0.074 us against 0.094 us.
+A second case steps VDD up by 10 mV 20 us after reset, with VREF a fixed fraction of VDD as a tap of the trim DAC gives it. PD then moves up by 1.39 mV to 1.63 mV and VREF by 1.01 mV to 1.23 mV, and the crossing moves later by 0.024 us to 0.162 us (0.19 % of t_int at ff). PD follows VDD through its wiring (2.98 fF), through M2's gate-to-well capacitance and through the pair's common source, which the body effect lifts with VDD and which couples to PD through M2's gate-to-source capacitance. The wiring alone predicts a shift of the other sense. The hand calculation in tests/test_benches.py with all three terms gives 1.35 mV for PD's step at tt against the bench's 1.49 mV, and a shift of 0.074 us against 0.095 us.
 
 OUT rises once. The ramp bench prints OUT's lowest level in the 20 us after its edge, and tests/test_benches.py holds it above VDD/2 at every corner on the schematic and the extracted netlist. Before the decoupling pfet was added, the second stage's fall pulled VBP down through M7's gate-drain capacitance, the tail current jumped, and the tail node pushed PD back above VREF. OUT then fell again 0.14 us to 0.16 us after its edge on the schematic at sf_cold and ff, and after extraction at ff in one sign-off run.
+
+The bench's parameter slope sets PD's fall in V/s, and its default is {0.3/95u}. The first photocurrent guess scales with it, and each transient ends a fixed simulated time after its last event, so the bench runs at any slope. The longest time step lets PD fall by step_fall (0.6 mV, 190 ns at the specified slope). The charges that move while the comparator decides are femtocoulombs, so the deck sets chgtol to 1e-18 C, reltol to 1e-4 and trtol to 1, which let the step control shorten the steps there. At the five corners the delay then lies within 0.7 ns of a run with a 2 ns step (``signoff sim signoff/frontend.toml ramp --at step_fall=6.3u``), and a run takes 4.3 s to 5.1 s in ``signoff sim``. A fixed step of 20 ns, which the study below still used, read the delay 7 ns to 13 ns long and took 18.2 s to 19.5 s.
+
+The delay at a third of the specified slope and at three times it comes from ``signoff sim signoff/frontend.toml ramp --corner tt,ss --at 'slope={0.1/95u},{0.3/95u},{0.9/95u}'`` on the extracted netlist. No run was voided, and PD ends at 56 mV or more above VSS. Against runs with a 2 ns step (``signoff sim signoff/frontend.toml ramp --corner tt,ss --at 'slope={0.9/95u}' --at step_fall=19u``, and the same with {0.1/95u} and 2.1u), delay_us lies 1.5 ns to 1.6 ns short at three times the slope and within 2.0 ns at a third, where the extrapolated reading lies 4 ns to 5 ns long.
+
+======  ================  ===================  ==========  ===================  ========================
+Corner  Slope (mV/us)     Photocurrent (pA)    delay_us    delay_cross_us       delay_extrapolated_us
+======  ================  ===================  ==========  ===================  ========================
+tt      1.053             232.2                1.351       1.351                1.156
+tt      3.158             696.9                0.739       0.739                0.667
+tt      9.474             2090.8               0.553       0.553                0.529
+ss      1.053             230.6                1.565       1.565                1.456
+ss      3.158             741.5                0.824       0.824                0.780
+ss      9.474             2274.4               0.610       0.610                0.595
+======  ================  ===================  ==========  ===================  ========================
+
+From three times the slope to the specified one the delay grows by a factor of 1.34 at tt and 1.35 at ss, and from there to a third of it by 1.83 and 1.90. The slewing lag of the decision loop goes as one over the square root of the slope, which gives 1.73 for each step. The delay therefore follows the slope less steeply than the slewing lag on the steep side and more steeply on the shallow side, and a fit of the sizer needs more than that one term.
 
 Study of the kick
 -----------------
 
-Each row below is the schematic netlist of one parameter file in params/study/, run at the five locked corners by the command in its last column. The delay and the VDD-step shift come from the ramp bench, the sigma from 40 fixed-seed mismatch samples of the offset bench at every corner, and the systematic offset from the same bench without mismatch. The area is the estimate of catpix/layout/rules.py; only the chosen design is drawn. The schematic has no junction areas and no wiring, so its delays lie 0.18 us to 0.22 us under the extracted ones (the last row against the sign-off run). The study ran on 2026-12-23 on the commit that the sign-off run checked.
+Each row below is the schematic netlist of one parameter file in params/study/, run at the five locked corners by the command in its last column. The delay and the VDD-step shift come from the ramp bench, the sigma from 40 fixed-seed mismatch samples of the offset bench at every corner, and the systematic offset from the same bench without mismatch. The area is the estimate of catpix/layout/rules.py; only the chosen design is drawn. The schematic has no junction areas and no wiring, so its delays lie 0.17 us to 0.21 us under the extracted ones (the last row against the sign-off run). The study ran on 2026-12-23 on the design that the sign-off run checks, but with the ramp bench's former fixed step of 20 ns (see The crossing), and the sign-off run uses the present bench.
 
 .. list-table::
    :header-rows: 1
@@ -328,4 +345,4 @@ pedestal          1.62 mV      (Cgso VDD + W L Cox (VDD - VRST - Vth) / 2) / C_P
 tail node         1.3103 V     VDD less M5's source-to-drain voltage at the same point       1.3104 V
 ================  ===========  ===========================================================  ===========
 
-The pedestal is positive, with PD below VRST, because the falling gate pulls PD down through the overlap and half of the channel's charge goes to PD. The approach slope of the ramp bench is held to the two readings of its delay, since the difference of the two readings is 20 mV over the approach slope less 20 mV over the ramp's slope. With PD held through the closed reset switch (tests/cases/benches/ramp_through_switch.sp.j2) nothing couples back onto PD, and the delay after extraction at tt, 0.719 us, lies 13 % under the decision loop's coupling-free lag of 0.831 us, with Gm and C1 from the extracted netlist at balance.
+The pedestal is positive, with PD below VRST, because the falling gate pulls PD down through the overlap and half of the channel's charge goes to PD. The approach slope of the ramp bench is held to the two readings of its delay, since the difference of the two readings is 20 mV over the approach slope less 20 mV over the ramp's slope. With PD held through the closed reset switch (tests/cases/benches/ramp_through_switch.sp.j2) nothing couples back onto PD, and the delay after extraction at tt, 0.715 us, lies 14 % under the decision loop's coupling-free lag of 0.834 us, with Gm and C1 from the extracted netlist at balance.

@@ -20,7 +20,7 @@ NORMAL_S = {
     "ktc": {"schematic": 4.0, "extracted": 6.0},
     "offset": {"schematic": 6.0, "extracted": 7.0},
     "pwm": {"schematic": 8.0, "extracted": 30.0},
-    "ramp": {"schematic": 9.0, "extracted": 27.0},
+    "ramp": {"schematic": 6.0, "extracted": 8.0},
     "supply": {"schematic": 5.0, "extracted": 10.0},
 }
 

@@ -56,7 +56,8 @@ EXPRESSION = re.compile(r"\{[^{}]*\}|'[^']*'|\"[^\"]*\"")
 ERRORS = re.compile(
     r"^\s*error|^\s*fatal|failed!|could not find|unknown subckt|unknown model|no such vector"
     r"|not available or has zero length|aborted|timestep too small|there aren't any circuits"
-    r"|cannot recover|singular matrix.*failed|unable to find definition|no such command",
+    r"|cannot recover|singular matrix.*failed|unable to find definition|no such command"
+    r"|undefined parameter",
     re.IGNORECASE)
 
 

@@ -1,16 +1,18 @@
 crossing delay with PD held through the closed reset switch while VRST falls
-.param vrst={{ vrst }} vref={{ vref }}
-.param tstop={5u+95u*(vrst-vref)/0.3+4u}
+.param vrst={{ vrst }} vref={{ vref }} slope={0.3/95u} step_fall=0.6m
+.param tfall={1.2*(vrst-vref)/slope} tstop={5u+(vrst-vref)/slope+4u} tmax={step_fall/slope}
 VDD vdd 0 {vdd}
 VBIAS vbias 0 {vdd}
 VSS vss 0 0
 Ibias vbp vss {{ bias_current }}
 {{ bias_diode("vbias") }}
 VREF vref vss {vref}
-VRST vrst vss pwl(0 {vrst} 5u {vrst} 115u {vrst-0.3*110/95})
+VRST vrst vss pwl(0 {vrst} 5u {vrst} {5u+tfall} {vrst-slope*tfall})
 VRSTG rst vss {vdd}
 Xdut vdd vss vrst rst vref vbp pd out pixel_frontend
-.tran 20n {tstop}
+* the ramp bench's step control
+.option reltol=1e-4 chgtol=1e-18 trtol=1
+.tran 20n {tstop} 0 {tmax}
 .control
 run
 let half = v(vdd)[0]/2
