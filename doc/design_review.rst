@@ -183,9 +183,9 @@ The block follows the plan's revision with these changes, each measured on the b
 Open misses
 -----------
 
-The two-slope C_PD lies 15 % to 16 % below the C_PD that the kT/C noise implies on the schematic at tt and ss, and 6.2 % below it at ss on the extracted netlist with the corner's high capacitors (7.7 % when the runner still took them typical), against DR4's 5 %. The extracted netlist at tt agrees within 2.6 %. The ktc bench's band holds 97 % of the sampled noise, and after extraction the resistance of the photodiode's diffusion adds noise of its own pieces, so the two checks do not see one C_PD. The case stays in tests/test_benches.py as an expected failure and on the open-item list as catpix:miss:dr4_cpd_against_noise.
+The two-slope C_PD lies 15 % to 16 % below the C_PD that the kT/C noise implies on the schematic at tt and ss, and 7.1 % below it at ss on the extracted netlist with the corner's high capacitors, on the layout with two cuts (7.7 % on the former layout, with typical capacitors), against DR4's 5 %. The extracted netlist at tt agrees within 2.6 %. The ktc bench's band holds 97 % of the sampled noise, and after extraction the resistance of the photodiode's diffusion adds noise of its own pieces, so the two checks do not see one C_PD. The case stays in tests/test_benches.py as an expected failure and on the open-item list as catpix:miss:dr4_cpd_against_noise.
 
-The decision loop of DR19 gives 1.11 us at tt on the extracted netlist against the ramp bench's 0.67 us. Its coupling-free lag alone is 0.82 us, because stage1 already rises when PD passes VREF, and the tail's 7 mV rise up to the OUT edge comes mostly near the trip, so that Cc taken there overstates the feedback over the rise. The case stays as an expected failure and on the open-item list as catpix:miss:dr19_loop_against_ramp. The sizer's delay budget must be fitted on the ramp bench, which that row's reason says.
+The decision loop of DR19 gives 1.11 us at tt on the extracted netlist against the ramp bench's 0.67 us. Its coupling-free lag alone, at the ramp's swing of stage1, is 0.81 us, because stage1 already rises when PD passes VREF, and the tail's 7 mV rise up to the OUT edge comes mostly near the trip, so that Cc taken there overstates the feedback over the rise. The case stays as an expected failure and on the open-item list as catpix:miss:dr19_loop_against_ramp. The sizer's delay budget must be fitted on the ramp bench, which that row's reason says.
 
 The quarter-area input pair is caught in the sign-off run named in the datasheet, at 4.00 mV to 4.03 mV, but its sigma from 200 samples of its extracted netlist is about 3.5 mV, so a 40-sample reading can fall under 3 mV with other draws. It read 2.71 mV to 2.73 mV in two earlier layouts of this design. The better loads lower every offset, the fault's too.
 

@@ -141,30 +141,30 @@ Each change of the layout renumbers the extracted devices, so that each device d
 
 Both planted comparator faults are caught: one tail unit left gives 2.75 us to 3.43 us, and a quarter-area input pair 3.80 mV to 3.89 mV. The quarter pair's own sigma is about 3.5 mV (200 samples of its extracted netlist at tt), so its 40-sample reading depends on the draws. In two earlier layouts of the same design it read 2.71 mV to 2.73 mV and was not caught.
 
-The crossing delay misses the 0.7 us that the sizer of Release 0.1 aims for at tt (0.739 us) and ss (0.824 us). The comparator is now limited by its own lag rather than by the kick: a larger capacitor (three units of 4.8 x 5.5 um) left the delay at ss unchanged on an earlier layout, and twelve tail units with six in M7 gave 0.745 us at ss and 0.678 us at tt after extraction of an earlier layout of this design, at 0.72 uA. The tail stays at ten units here, because the tail_tenth fault is defined on ten.
+The crossing delay misses the 0.7 us that the sizer of Release 0.1 aims for at tt (0.740 us) and ss (0.824 us). The comparator is now limited by its own lag rather than by the kick: a larger capacitor (three units of 4.8 x 5.5 um) left the delay at ss unchanged on an earlier layout, and twelve tail units with six in M7 gave 0.745 us at ss and 0.678 us at tt after extraction of an earlier layout of this design, at 0.72 uA. The tail stays at ten units here, because the tail_tenth fault is defined on ten.
 
 The crossing
 ------------
 
 The ramp bench lets PD float and discharges it with a photocurrent scaled to 0.3 V in 95 us between 40 mV and 20 mV above VREF. Two runs that stop 10 mV above VREF set the photocurrent. The third runs on until OUT has been high for 20 us, and the run with the VDD step stops 10 mV below VREF, so PD never falls far below VSS. It prints the delay from PD's crossing of VREF and from the extrapolated crossing, where the line through those two points reaches VREF, and delay_us is the larger. The cascodes leave a small kick of the other sense: PD speeds up to about 3.2 mV/us over its last 20 mV, so the delay from the crossing is the larger, by 0.04 us to 0.13 us. On the landed design, which PD's stall delayed, the extrapolated reading was the larger by 0.32 us to 0.44 us.
 
-A second case steps VDD up by 10 mV 20 us after reset, with VREF a fixed fraction of VDD as a tap of the trim DAC gives it. PD then moves up by 1.39 mV to 1.63 mV and VREF by 1.01 mV to 1.23 mV, and the crossing moves later by 0.024 us to 0.162 us (0.19 % of t_int at ff). PD follows VDD through its wiring (3.03 fF), through M2's gate-to-well capacitance and through the pair's common source, which the body effect lifts with VDD and which couples to PD through M2's gate-to-source capacitance. The wiring alone predicts a shift of the other sense. The hand calculation in tests/test_benches.py with all three terms gives 1.35 mV for PD's step at tt against the bench's 1.49 mV, and a shift of 0.074 us against 0.095 us.
+A second case steps VDD up by 10 mV 20 us after reset, with VREF a fixed fraction of VDD as a tap of the trim DAC gives it. PD then moves up by 1.39 mV to 1.63 mV and VREF by 1.01 mV to 1.23 mV, and the crossing moves later by 0.024 us to 0.161 us (0.19 % of t_int at ff). PD follows VDD through its wiring (3.03 fF), through M2's gate-to-well capacitance and through the pair's common source, which the body effect lifts with VDD and which couples to PD through M2's gate-to-source capacitance. The wiring alone predicts a shift of the other sense. The hand calculation in tests/test_benches.py with all three terms gives 1.35 mV for PD's step at tt against the bench's 1.49 mV, and a shift of 0.074 us against 0.095 us.
 
 OUT rises once. The ramp bench prints OUT's lowest level in the 20 us after its edge, and tests/test_benches.py holds it above VDD/2 at every corner on the schematic and the extracted netlist. Before the decoupling pfet was added, the second stage's fall pulled VBP down through M7's gate-drain capacitance, the tail current jumped, and the tail node pushed PD back above VREF. OUT then fell again 0.14 us to 0.16 us after its edge on the schematic at sf_cold and ff, and after extraction at ff in one sign-off run.
 
-The bench's parameter slope sets PD's fall in V/s, and its default is {0.3/95u}. The first photocurrent guess scales with it, and each transient ends a fixed simulated time after its last event, so the bench runs at any slope. The longest time step lets PD fall by step_fall (0.6 mV, 190 ns at the specified slope). The charges that move while the comparator decides are femtocoulombs, so the deck sets chgtol to 1e-18 C, reltol to 1e-4 and trtol to 1, which let the step control shorten the steps there. At the five corners the delay then lies within 0.7 ns of a run with a 2 ns step (``signoff sim signoff/frontend.toml ramp --at step_fall=6.3u``), and a run takes 4.3 s to 5.1 s in ``signoff sim``. A fixed step of 20 ns, which the study below still used, read the delay 7 ns to 13 ns long and took 18.2 s to 19.5 s.
+The bench's parameter slope sets PD's fall in V/s, and its default is {0.3/95u}. The first photocurrent guess scales with it, and each transient ends a fixed simulated time after its last event, so the bench runs at any slope. The longest time step lets PD fall by step_fall (0.6 mV, 190 ns at the specified slope). The charges that move while the comparator decides are femtocoulombs, so the deck sets chgtol to 1e-18 C, reltol to 1e-4 and trtol to 1, which let the step control shorten the steps there. At the five corners, on the layout before the two-cut change, the delay then lies within 0.7 ns of a run with a 2 ns step (``signoff sim signoff/frontend.toml ramp --at step_fall=6.3u``), and a run takes 4.3 s to 5.1 s in ``signoff sim``. A fixed step of 20 ns, which the study below still used, read the delay 7 ns to 13 ns long and took 18.2 s to 19.5 s.
 
-The delay at a third of the specified slope and at three times it comes from ``signoff sim signoff/frontend.toml ramp --corner tt,ss --at 'slope={0.1/95u},{0.3/95u},{0.9/95u}'`` on the extracted netlist. No run was voided, and PD ends at 56 mV or more above VSS. Against runs with a 2 ns step (``signoff sim signoff/frontend.toml ramp --corner tt,ss --at 'slope={0.9/95u}' --at step_fall=19u``, and the same with {0.1/95u} and 2.1u), delay_us lies 1.5 ns to 1.6 ns short at three times the slope and within 2.0 ns at a third, where the extrapolated reading lies 4 ns to 5 ns long.
+The delay at a third of the specified slope and at three times it comes from ``signoff sim signoff/frontend.toml ramp --corner tt,ss --at 'slope={0.1/95u},{0.3/95u},{0.9/95u}'`` on the extracted netlist of the layout with two cuts. No run was voided, and PD ends at 55 mV or more above VSS. The crossing_delay row is specified at 0.3 V in 95 us only, and at a third of that slope the delay is 1.35 us to 1.57 us. On the layout before the two-cut change, against runs with a 2 ns step (``signoff sim signoff/frontend.toml ramp --corner tt,ss --at 'slope={0.9/95u}' --at step_fall=19u``, and the same with {0.1/95u} and 2.1u), delay_us lies 1.5 ns to 1.6 ns short at three times the slope and within 2.0 ns at a third, where the extrapolated reading lies 4 ns to 5 ns long.
 
 ======  ================  ===================  ==========  ===================  ========================
 Corner  Slope (mV/us)     Photocurrent (pA)    delay_us    delay_cross_us       delay_extrapolated_us
 ======  ================  ===================  ==========  ===================  ========================
-tt      1.053             232.2                1.351       1.351                1.156
-tt      3.158             696.9                0.739       0.739                0.667
-tt      9.474             2090.8               0.553       0.553                0.529
-ss      1.053             230.6                1.565       1.565                1.456
-ss      3.158             741.5                0.824       0.824                0.780
-ss      9.474             2274.4               0.610       0.610                0.595
+tt      1.053             233.0                1.353       1.353                1.159
+tt      3.158             699.0                0.740       0.740                0.667
+tt      9.474             2097.2               0.554       0.554                0.529
+ss      1.053             231.1                1.570       1.570                1.459
+ss      3.158             743.5                0.824       0.824                0.780
+ss      9.474             2280.8               0.610       0.610                0.595
 ======  ================  ===================  ==========  ===================  ========================
 
 From three times the slope to the specified one the delay grows by a factor of 1.34 at tt and 1.35 at ss, and from there to a third of it by 1.83 and 1.90. The slewing lag of the decision loop goes as one over the square root of the slope, which gives 1.73 for each step. The delay therefore follows the slope less steeply than the slewing lag on the steep side and more steeply on the shallow side, and a fit of the sizer needs more than that one term.
@@ -172,7 +172,7 @@ From three times the slope to the specified one the delay grows by a factor of 1
 Study of the kick
 -----------------
 
-Each row below is the schematic netlist of one parameter file in params/study/, run at the five locked corners by the command in its last column. The delay and the VDD-step shift come from the ramp bench, the sigma from 40 fixed-seed mismatch samples of the offset bench at every corner, and the systematic offset from the same bench without mismatch. The area is the estimate of catpix/layout/rules.py; only the chosen design is drawn. The schematic has no junction areas and no wiring, so its delays lie 0.17 us to 0.21 us under the extracted ones (the last row against the sign-off run). The study ran on 2026-12-23 on the design that the sign-off run checks, but with the ramp bench's former fixed step of 20 ns (see The crossing), and the sign-off run uses the present bench.
+Each row below is the schematic netlist of one parameter file in params/study/, run at the five locked corners by the command in its last column. The delay and the VDD-step shift come from the ramp bench, the sigma from 40 fixed-seed mismatch samples of the offset bench at every corner, and the systematic offset from the same bench without mismatch. The area is the estimate of catpix/layout/rules.py; only the chosen design is drawn. The schematic has no junction areas and no wiring, so its delays lie 0.18 us to 0.22 us under the extracted ones (the last row against the sign-off run). The study ran on 2026-12-23 on the design and the benches that the sign-off run checks, with each corner's resistors and capacitors as the limits file names them. At ff, with its low capacitors, tail_14 reads 0.694 us against 0.50 us to 0.61 us at its other corners, and cascode_mim_5 0.786 us against 0.59 us to 0.73 us.
 
 .. list-table::
    :header-rows: 1
@@ -192,10 +192,10 @@ Each row below is the schematic netlist of one parameter file in params/study/, 
      - VDD-step shift, worst (us)
      - Command
    * - landed
+     - 1.539
      - 1.528
-     - 1.535
-     - 1.430
-     - 1.457
+     - 1.437
+     - 1.460
      - 1.485
      - 2.66
      - 2.70 (ss)
@@ -203,14 +203,14 @@ Each row below is the schematic netlist of one parameter file in params/study/, 
      - 380.4
      - -0.04 (ss_cold)
      - 0.223 (ss)
-     - +0.556 (sf_cold)
+     - +0.550 (sf_cold)
      - ``python -m catpix study params/study/landed.toml --samples 40 --out build/study``
    * - cascode
-     - 0.879
-     - 0.983
-     - 0.820
-     - 0.780
-     - 0.746
+     - 0.877
+     - 0.984
+     - 0.810
+     - 0.770
+     - 0.747
      - 2.91
      - 2.96 (ss)
      - 0.599
@@ -220,11 +220,11 @@ Each row below is the schematic netlist of one parameter file in params/study/, 
      - +0.550 (sf_cold)
      - ``python -m catpix study params/study/cascode.toml --samples 40 --out build/study``
    * - cascode_pfet_3
-     - 0.674
-     - 0.760
-     - 0.611
-     - 0.602
-     - 0.588
+     - 0.675
+     - 0.753
+     - 0.606
+     - 0.592
+     - 0.582
      - 2.27
      - 2.31 (ss)
      - 0.599
@@ -234,53 +234,53 @@ Each row below is the schematic netlist of one parameter file in params/study/, 
      - +0.173 (tt)
      - ``python -m catpix study params/study/cascode_pfet_3.toml --samples 40 --out build/study``
    * - cascode_pfet_4
-     - 0.647
-     - 0.714
+     - 0.639
+     - 0.711
      - 0.591
-     - 0.567
-     - 0.560
+     - 0.569
+     - 0.556
      - 2.27
      - 2.31 (ss)
      - 0.599
      - 425.1
      - -0.03 (ss_cold)
      - 0.144 (ss)
-     - +0.048 (ff)
+     - +0.049 (ff)
      - ``python -m catpix study params/study/cascode_pfet_4.toml --samples 40 --out build/study``
    * - cascode_mim_5
-     - 0.679
-     - 0.739
-     - 0.612
-     - 0.614
-     - 0.797
+     - 0.675
+     - 0.731
+     - 0.607
+     - 0.594
+     - 0.786
      - 2.27
      - 2.31 (ss)
      - 0.599
      - 380.4
      - -0.03 (ss_cold)
-     - 0.174 (ss)
-     - +0.200 (sf_cold)
+     - 0.169 (ss)
+     - +0.223 (ff)
      - ``python -m catpix study params/study/cascode_mim_5.toml --samples 40 --out build/study``
    * - cascode_mim_7
-     - 0.643
-     - 0.717
-     - 0.602
-     - 0.577
+     - 0.644
+     - 0.704
+     - 0.591
+     - 0.569
      - 0.564
      - 2.27
      - 2.31 (ss)
      - 0.599
      - 380.4
      - -0.03 (ss_cold)
-     - 0.149 (ss)
-     - +0.063 (ff)
+     - 0.143 (ss)
+     - +0.092 (ff)
      - ``python -m catpix study params/study/cascode_mim_7.toml --samples 40 --out build/study``
    * - cascode_diode_8
-     - 0.920
-     - 0.755
-     - 0.633
+     - 0.916
+     - 0.757
+     - 0.627
      - 0.800
-     - 0.781
+     - 0.776
      - 2.91
      - 2.96 (ss)
      - 0.599
@@ -290,11 +290,11 @@ Each row below is the schematic netlist of one parameter file in params/study/, 
      - +0.344 (sf_cold)
      - ``python -m catpix study params/study/cascode_diode_8.toml --samples 40 --out build/study``
    * - cascode_diode_10
-     - 0.654
-     - 0.711
-     - 0.605
-     - 0.609
-     - 0.590
+     - 0.656
+     - 0.715
+     - 0.599
+     - 0.600
+     - 0.583
      - 2.91
      - 2.96 (ss)
      - 0.599
@@ -304,77 +304,77 @@ Each row below is the schematic netlist of one parameter file in params/study/, 
      - +0.182 (sf_cold)
      - ``python -m catpix study params/study/cascode_diode_10.toml --samples 40 --out build/study``
    * - loads_2x8
-     - 0.541
-     - 0.617
-     - 0.482
-     - 0.457
-     - 0.463
+     - 0.542
+     - 0.613
+     - 0.483
+     - 0.462
+     - 0.456
      - 2.02
      - 2.04 (ss)
      - 0.599
      - 380.4
      - -0.08 (ss_cold)
-     - 0.149 (ss)
-     - +0.063 (ff)
+     - 0.143 (ss)
+     - +0.092 (ff)
      - ``python -m catpix study params/study/loads_2x8.toml --samples 40 --out build/study``
    * - pair_wide
-     - 0.560
-     - 0.634
-     - 0.485
-     - 0.471
-     - 0.460
+     - 0.553
+     - 0.624
+     - 0.492
+     - 0.472
+     - 0.465
      - 1.80
      - 1.81 (ss)
      - 0.599
      - 406.4
      - -0.08 (ss_cold)
-     - 0.143 (ss)
-     - +0.192 (sf_cold)
+     - 0.138 (ss)
+     - +0.225 (ff)
      - ``python -m catpix study params/study/pair_wide.toml --samples 40 --out build/study``
    * - tail_14
-     - 0.562
-     - 0.615
-     - 0.519
-     - 0.517
-     - 0.504
+     - 0.565
+     - 0.608
+     - 0.512
+     - 0.496
+     - 0.694
      - 2.17
      - 2.21 (ss)
      - 0.838
      - 402.6
      - -0.03 (ss_cold)
-     - 0.148 (ss)
-     - +0.063 (ff)
+     - 0.143 (ss)
+     - +0.092 (ff)
      - ``python -m catpix study params/study/tail_14.toml --samples 40 --out build/study``
    * - chosen_tail_12
-     - 0.487
-     - 0.547
-     - 0.435
-     - 0.410
-     - 0.396
+     - 0.478
+     - 0.540
+     - 0.425
+     - 0.406
+     - 0.402
      - 2.33
      - 2.36 (ss)
      - 0.718
      - 408.3
      - -0.08 (ss_cold)
-     - 0.145 (ss)
-     - +0.101 (ff)
+     - 0.139 (ss)
+     - +0.135 (ff)
      - ``python -m catpix study params/study/chosen_tail_12.toml --samples 40 --out build/study``
    * - frontend
-     - 0.552
-     - 0.628
-     - 0.470
-     - 0.454
-     - 0.459
+     - 0.539
+     - 0.609
+     - 0.477
+     - 0.457
+     - 0.452
      - 2.36
      - 2.39 (ss)
      - 0.599
      - 389.1
      - -0.08 (ss_cold)
-     - 0.146 (ss)
-     - +0.101 (ff)
+     - 0.139 (ss)
+     - +0.135 (ff)
      - ``python -m catpix study params/frontend.toml --samples 40 --out build/study``
 
-The landed design and the cascodes alone miss the 0.95 us row. Every capacitor brings the delay under it, and beyond about 100 fF more capacitance buys little, because the first stage's own lag then sets the delay. The candidates differ in area and in the supply step. A pfet gate capacitor needs an n-well of its own tied to VSS and 1.27 um from the VDD well, which takes the block past 400 um2. A larger photodiode gives about 1 fF per um2 and takes 70 um2 to 170 um2 more. A MiM capacitor takes no silicon area, because it lies over the comparator, but it occupies met3 and met4 there. The design uses two 5 x 5 um MiM units, about 100 fF.
+The landed design and the cascodes alone miss the 0.95 us row. Every capacitor brings the delay under it, and beyond about 100 fF more capacitance buys little, because the first stage's own lag then sets the delay. The candidates differ in area and in the supply step. A pfet gate capacitor needs an n-well of its own tied to VSS and 1.27 um from the VDD well, which takes the block past 400 um2 by the estimate, whose term for that well no drawing checks (catpix:miss:area_pfet_capacitor). A larger photodiode gives about 1 fF per um2 and takes 70 um2 to 170 um2 more. A MiM capacitor takes no silicon area, because it lies over the comparator, but it occupies met3 and met4 there. The design uses two 5 x 5 um MiM units, about 100 fF.
 
 The lag is set by the first stage's transconductance and the capacitance on stage1, which the gate of M6 dominates. Loads of 2 / 8 in place of 1 / 8 let M6 shrink to 0.42 / 1.68 at the same W/L as M4, which lowers the delay by 0.1 us, and lower the loads' share of the offset (the loads_2x8 row). Fingers of 1.75 um in place of 1.5 um lower the offset further, from 2.36 mV to 2.24 mV by the schematic's device weights, for 8.6 um2. A 2.25 um finger (the pair_wide row) would take the block past 400 um2 once drawn. More tail current shortens the lag (the tail_14 and chosen_tail_12 rows) at the cost of supply current, of area beyond 400 um2 by the estimate, and of the tail_tenth fault's definition. The cascodes are 1 / 0.5 um, narrower than the plan's 1.5 / 0.5 um, which lowered the delay at ss after extraction by 0.02 us. Longer cascodes (1 / 1 to 1 / 2 um) moved M2's drain by 7 mV to 9 mV in place of 10 mV near the trip and left the delay on the schematic unchanged.
 

@@ -43,7 +43,7 @@ The sky130A kit is read from $PDK_ROOT. Simulations use the kit's combined model
 | catpix/params.py | parameters of the block, with the kit's model bins enforced |
 | catpix/spice/ | netlist template and generator, and the ngspice batch runner |
 | catpix/layout/ | layers and rules, drawn primitives, floorplan and routing of the front end |
-| catpix/checks/ | the project's own checks: PD's coupling after extraction, metal over the photodiode |
+| catpix/checks/ | the project's own checks: PD's coupling after extraction, metal over the photodiode, the cuts of each connection (`python -m catpix.checks.cuts GDS`) |
 | catpix/model/ | the reference's noise and offset equations, the A_VT fit and its table, the front end's noise budget, the comparator's decision loop and PD's share of a supply step |
 | catpix/study.py | the study of the candidates at every locked corner |
 | catpix/offset_estimate.py | the offset's sigma over many mismatch samples at every locked corner, from signoff sim |
