@@ -21,7 +21,7 @@ The plan of the front end was reviewed before any design work, and each finding 
      - The offset budget used one nfet mismatch constant, while the kit scales nfet mismatch by a geometry factor and the loads run near weak inversion.
      - high
      - A_VT is fitted per size against the kit expression, device weights come from the sized netlist, and the offset is held on 40-sample Monte Carlo at every corner.
-     - Sign-off offset_sigma: 1.79 mV to 1.86 mV, met. 200 samples of the extracted netlist at tt give 2.24 mV (runner). ``python -m catpix fit`` fits A_VT at five sizes a device type against the kit's expression with its factor: the ratio of the sample A_VT to the kit's is 1.206 at 0.42 / 20 and 1.204 at 7 / 1 for nfet (factors 1.55 and 1.06, same draws), and tests/test_pelgrom.py holds the spread over sizes to 3 %. The device weights and the prediction against 40-sample Monte Carlo belong to the sizer and are not covered (catpix:model:mc_agreement).
+     - Sign-off offset_sigma: 1.83 mV to 1.90 mV, met. 200 samples of the extracted netlist give 2.08 mV to 2.17 mV over the five corners, with 95 % intervals whose tops reach 2.41 mV (``python -m catpix offset``). ``python -m catpix fit`` fits A_VT at five sizes a device type against the kit's expression with its factor: the ratio of the sample A_VT to the kit's is 1.206 at 0.42 / 20 and 1.204 at 7 / 1 for nfet (factors 1.55 and 1.06, same draws), and tests/test_pelgrom.py holds the spread over sizes to 3 %. The device weights and the prediction against 40-sample Monte Carlo belong to the sizer and are not covered (catpix:model:mc_agreement).
    * - DR3
      - The trim DAC's taps did not reach the threshold minus the largest pedestal, so the code would pin at 0.
      - medium
@@ -66,7 +66,7 @@ The plan of the front end was reviewed before any design work, and each finding 
      - At ss, 1.62 V and -40 C the first window missed the delay and offset rows, and the reset switch has the least overdrive there.
      - high
      - ss_cold is a locked corner, and reset_settling holds the reset at every corner.
-     - Sign-off at ss_cold: offset 1.80 mV, delay 0.691 us, reset error 0.130 mV, all met.
+     - Sign-off at ss_cold: offset 1.83 mV, delay 0.678 us, reset error 0.115 mV, all met.
    * - DR12
      - With VREF at 0.5 V the tail device had 23 mV across it at ss and -40 C.
      - high
@@ -116,7 +116,7 @@ The first layout's crossing delay (case R2-1) led to a revision of the plan, whi
      - The cascodes and a gate capacitor took the landed 380 um2 layout past 400 um2, the cascodes raised the offset sigma on the schematic to 2.84 mV, and a larger photodiode gives only about 1 fF per um2.
      - high
      - The capacitor is two 5 x 5 um MiM units over the comparator, with no silicon area of their own. The loads are 2 / 8 and M6 0.42 / 1.68, and the pair's fingers 1.75 um, sized with the capacitor. The cascodes sit in the well beside the loads, where the first layout had room.
-     - The study in the datasheet (each candidate at every corner, with its command). The schematic's device weights give 2.24 mV against 2.58 mV for the landed sizes. Sign-off area 392.52 um2 and offset_sigma 1.79 mV to 1.86 mV, met. The cascodes' own share of the offset is below 0.03 mV by the device weights, so the 2.84 mV of the trial was the draw of 40 samples.
+     - The study in the datasheet (each candidate at every corner, with its command). The schematic's device weights give 2.24 mV against 2.58 mV for the landed sizes. Sign-off area 392.52 um2 and offset_sigma 1.83 mV to 1.90 mV, met. The cascodes' own share of the offset is below 0.03 mV by the device weights, so the 2.84 mV of the trial was the draw of 40 samples.
    * - DR19
      - The stall and the slewing lag were added, which overstated the kick's delay 2.3 to 2.8 times.
      - high
@@ -153,7 +153,7 @@ A second reading of the plan raised four cases. Each was run on the shortest ben
    * - R2-2
      - reset_error_mv read as PD minus VRST is negative after an incomplete reset from a discharged PD, so the max-only row would pass a reset that failed by 100 mV.
      - The pwm bench now prints the magnitude. tests/test_benches.py cuts the reset short from 0 V and from 0.8 V.
-     - Held and fixed: the cut resets give 131.1 mV below and 183.5 mV above VRST with the larger C_PD, both printed as positive errors, and the full reset gives 0.005 mV to 0.130 mV in sign-off.
+     - Held and fixed: the cut resets give 131.1 mV below and 183.5 mV above VRST with the larger C_PD, both printed as positive errors, and the full reset gives 0.004 mV to 0.115 mV in sign-off.
    * - R2-3
      - An array that varies only the offset is corrected exactly by one gain from a flat field, so the calibration's residual would be zero by construction.
      - Not run: the behavioural array is not built. The rule stands in the reason of catpix:calibration:residual: each pixel carries the extracted dark current at the corner's temperature, the crossing delay as a function of the slope and C_PD(V), and the residual is the worst over at least four photocurrents other than the flat field's, over two decades, at every corner.
@@ -175,6 +175,8 @@ The block follows the plan's revision with these changes, each measured on the b
 - The offset bench finds the trip point by bisection in place of a 600-point DC sweep, which with the cascodes started a gmin stepping at every point. One run on the extracted netlist took 40 s, and now takes about 1.5 s with 16 halvings of the 60 mV window, which leave the trip point known to 0.9 uV in place of 0.1 mV. The six samples compared at ss on the extracted netlist printed the same offsets with 16 halvings as with 24.
 - The ktc bench integrates up to ten times the reset switch's bandwidth in place of 100 GHz. With resistance extracted, the photodiode's diffusion and the wiring add the thermal noise of their own pieces at the PD port, which read 0.47 mV to 0.58 mV up to 100 GHz, while the charge that the switch leaves is still kT over the total capacitance (0.15 mV).
 - The runner gives each run the cards of its corner's section of the kit's combined library, with the resistors and capacitors of the corner as the limits file names them (high at ss, ss_cold and sf_cold, low at ff), as signoff does. It used to take ngspice's ``.lib`` card of the process section alone, so the project's own runs at those corners had typical resistors and capacitors, and every run spent about 4 s reading every section of the library. At ss on the schematic the MiM capacitors' high section raises the ramp's photocurrent from 650 pA to 702 pA for the same slope, and the delay moves from 0.628 us to 0.617 us. The tests on the schematic took 13 min 6 s on two cores before and 1 min 38 s after.
+- Every contact and via on PD, on the reset switch's VRST side and on the MiM bottom plate's tie to VSS has at least two cuts, so that one open cut cannot take part of C_PD away unseen. The switch keeps W = 0.42 um, with its diffusion lengthened so that each side takes a second licon behind the first. The area stays 392.52 um2, and catpix/checks/cuts.py, run by tests/test_layout.py, counts the cuts of every connection from the GDS. The connections that keep one cut are listed in the datasheet with their reasons.
+- The ramp bench takes its slope as a parameter, ends each transient a fixed time after its last event, and lets ngspice's step control shorten the steps where the comparator decides in place of a fixed 20 ns step. A run on the extracted netlist takes about 5 s in place of 19 s, and the delay lies within 0.7 ns of a 2 ns step where the fixed step read it 7 ns to 13 ns long, on the layout before the two-cut change.
 - The pwm bench uses 700 pA and 1.4 nA, so that t_int stays near 90 us with C_PD near 200 fF.
 - The ramp bench's VREF is a fixed fraction of VDD, as the trim DAC's tap will be, so that the VDD-step case sees VREF's own sensitivity.
 - The model's regression is gated on the recomputation with the CODATA constants. The plan's 0.3727 mV and 1.2691 mV follow from k = 1.38e-23 J/K and q = 1.6e-19 C. The CODATA values give 0.37282 mV and 1.27001 mV, within 0.1 % of the plan's and gated against both. The plan's dark-current figures (0.2546 uV and 80.50 uV) are the reference's own Table 3, 0.10 % and 0.12 % from the recomputation (0.25485 uV and 80.592 uV), so they are printed beside it and not gated.
@@ -187,7 +189,7 @@ The two-slope C_PD lies 15 % to 16 % below the C_PD that the kT/C noise implies 
 
 The decision loop of DR19 gives 1.11 us at tt on the extracted netlist against the ramp bench's 0.67 us. Its coupling-free lag alone, at the ramp's swing of stage1, is 0.81 us, because stage1 already rises when PD passes VREF, and the tail's 7 mV rise up to the OUT edge comes mostly near the trip, so that Cc taken there overstates the feedback over the rise. The case stays as an expected failure and on the open-item list as catpix:miss:dr19_loop_against_ramp. The sizer's delay budget must be fitted on the ramp bench, which that row's reason says.
 
-The quarter-area input pair is caught in the sign-off run named in the datasheet, at 4.00 mV to 4.03 mV, but its sigma from 200 samples of its extracted netlist is about 3.5 mV, so a 40-sample reading can fall under 3 mV with other draws. It read 2.71 mV to 2.73 mV in two earlier layouts of this design. The better loads lower every offset, the fault's too.
+The quarter-area input pair is caught in the sign-off run named in the datasheet, at 3.80 mV to 3.89 mV, but its sigma from 200 samples of its extracted netlist is about 3.5 mV, so a 40-sample reading can fall under 3 mV with other draws. It read 2.71 mV to 2.73 mV in two earlier layouts of this design. The better loads lower every offset, the fault's too.
 
 On the schematic at ff, with the corner's low capacitors, OUT rises at 92.31 us, falls back at 92.47 us and rises again at 92.57 us, while PD is pushed up by 1.9 mV and VBP dips by 9 mV as the comparator decides. The extracted netlist at ff holds OUT at 1.977 V after its edge, and every other corner holds on both netlists. The case was hidden while the runner took typical capacitors at ff. It stays in tests/test_benches.py as an expected failure and on the open-item list as catpix:miss:out_second_edge_schematic_ff.
 

@@ -381,7 +381,7 @@ The lag is set by the first stage's transconductance and the capacitance on stag
 Extraction with resistance
 --------------------------
 
-The sign-off configuration extracts resistance and capacitance. Against capacitance alone on the same layout (``signoff run signoff/frontend.toml --only spec`` on a copy of the same commit with parasitics = "c"), offset_sigma, supply_current and area moved by less than 0.2 % and crossing_delay by up to 1.9 %. reset_settling rose from 0.003 mV to 0.008 mV to 0.005 mV to 0.130 mV, because the resistance of the photodiode's diffusion slows the reset of its far side, and ktc_noise rose by 5 % to 18 %. Every row still holds.
+The sign-off configuration extracts resistance and capacitance. Against capacitance alone, on an earlier layout of this design with the ramp bench's former fixed step (``signoff run signoff/frontend.toml --only spec`` on a copy of that commit with parasitics = "c"), offset_sigma, supply_current and area moved by less than 0.2 % and crossing_delay by up to 1.9 %. reset_settling rose from 0.003 mV to 0.008 mV to 0.005 mV to 0.130 mV, because the resistance of the photodiode's diffusion slows the reset of its far side, and ktc_noise rose by 5 % to 18 %. Every row still holds.
 
 ktc_noise needed a change of its bench. Integrated from 1 Hz to 100 GHz on the PD port, the resistance of the photodiode's diffusion and of the wiring adds the thermal noise of its own pieces, and the figure rose from 0.15 mV to 0.47 mV to 0.58 mV, although the charge that the reset switch leaves on PD is still kT over the total capacitance. The ktc bench therefore integrates up to ten times the reset switch's bandwidth, which it finds from an AC run first. That band holds 97 % of the sampled noise, and gives 0.115 mV to 0.146 mV after extraction.
 
