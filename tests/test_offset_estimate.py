@@ -81,8 +81,12 @@ def test_interval_refuses_an_unusable_sigma(sigma):
 # reading signoff's output
 
 def copy_three(tmp_path: Path) -> Path:
+    """The three-sample case as signoff lays it out; its logs are kept as .txt, since the
+    repository holds no .log file."""
     folder = tmp_path / "tt"
     shutil.copytree(THREE, folder)
+    for text in folder.glob("spec/offset/*/run.txt"):
+        text.rename(text.with_name("run.log"))
     return folder
 
 
@@ -90,8 +94,8 @@ def sample(folder: Path, seed: int) -> Path:
     return folder / "spec" / "offset" / f"tt_sample_{seed}"
 
 
-def test_three_samples_are_read_in_seed_order():
-    estimate = estimates.read(THREE, "tt", 3)
+def test_three_samples_are_read_in_seed_order(tmp_path):
+    estimate = estimates.read(copy_three(tmp_path), "tt", 3)
     assert estimate.seeds == (1, 2, 3)
     assert estimate.values == THREE_VALUES
     assert estimate.sigma == pytest.approx(statistics.stdev(THREE_VALUES), rel=1e-15)
@@ -128,7 +132,7 @@ def test_first_sigma_takes_the_lowest_seeds_in_both_orders():
 ])
 def test_unusable_run_log_names_corner_file_and_cause(tmp_path, case, message):
     folder = copy_three(tmp_path)
-    shutil.copy(CASE / "run_log" / f"{case}.log", sample(folder, 2) / "run.log")
+    shutil.copy(CASE / "run_log" / f"{case}.txt", sample(folder, 2) / "run.log")
     path = re.escape(str(sample(folder, 2) / "run.log"))
     with pytest.raises(EstimateError, match=rf"^corner tt: {path} {message}"):
         estimates.read(folder, "tt", 3)
@@ -161,16 +165,16 @@ def test_fewer_sample_folders_than_asked(tmp_path):
         estimates.read(folder, "tt", 3)
 
 
-def test_more_samples_asked_than_drawn():
+def test_more_samples_asked_than_drawn(tmp_path):
     with pytest.raises(EstimateError, match=r"corner tt: signoff drew 3 samples, not the 4 "
                                             r"asked"):
-        estimates.read(THREE, "tt", 4)
+        estimates.read(copy_three(tmp_path), "tt", 4)
 
 
-def test_other_corner_has_no_row():
+def test_other_corner_has_no_row(tmp_path):
     with pytest.raises(EstimateError, match=r"corner ss: values file .* holds 0 rows "
                                             r"offset_sigma at ss"):
-        estimates.read(THREE, "ss", 3)
+        estimates.read(copy_three(tmp_path), "ss", 3)
 
 
 def test_missing_values_file(tmp_path):
@@ -209,9 +213,9 @@ def test_sigma_just_inside_agrees(tmp_path):
     assert estimates.read(folder, "tt", 3).values == THREE_VALUES
 
 
-def test_schematic_asked_but_layout_simulated():
+def test_schematic_asked_but_layout_simulated(tmp_path):
     with pytest.raises(EstimateError, match="simulated the extracted netlist, not the schematic asked"):
-        estimates.read(THREE, "tt", 3, schematic=True)
+        estimates.read(copy_three(tmp_path), "tt", 3, schematic=True)
 
 
 # signoff's exit
