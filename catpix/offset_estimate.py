@@ -2,11 +2,9 @@ from __future__ import annotations
 
 import csv
 import math
-import os
 import re
 import shlex
 import shutil
-import signal
 import statistics
 import subprocess
 import tomllib
@@ -129,13 +127,6 @@ def arguments(corner: str, samples: int, seed: int, folder: Path, schematic: boo
     return words + (["--schematic"] if schematic else [])
 
 
-def _end(process: subprocess.Popen) -> None:
-    try:
-        os.killpg(process.pid, signal.SIGKILL)
-    except ProcessLookupError:
-        pass
-
-
 def _cause(output: str) -> str:
     lines = [line.strip() for line in output.splitlines() if line.strip()]
     row = next((line for line in lines if line.startswith(f"row {ROW},")), None)
@@ -175,7 +166,7 @@ def simulate(corner: str, samples: int, seed: int, folder: Path, schematic: bool
     try:
         output, _ = process.communicate()
     except BaseException:
-        _end(process)
+        runner.end_group(process)
         process.wait()
         raise
     log.write_text(f"$ {shlex.join(words)}\n{output}")

@@ -131,16 +131,6 @@ def test_passives_the_kit_has_no_file_for_are_refused():
         runner.compose(Run("header", DIVIDER, corner))
 
 
-@pytest.mark.parametrize("case, message", [
-    ("res_unknown", "corner tt has res = 'hot'"),
-    ("cap_not_text", "corner tt has cap = 1"),
-])
-def test_bad_passive_sections_are_refused(case, message):
-    path = CASES / f"{case}.toml"
-    with pytest.raises(BenchError, match=rf"{re.escape(str(path))}.*{message}"):
-        runner.corners(path)
-
-
 # the section's own cards in place of ngspice's `.lib FILE SECTION`
 
 def test_section_simulates_as_the_library_card():
@@ -454,6 +444,8 @@ def test_supply_comes_from_the_corner():
     ("corner_not_a_table", "corner 1 must be a table"),
     ("no_corners", r"has no \[\[corner\]\] rows"),
     ("empty_corner_list", r"has no \[\[corner\]\] rows"),
+    ("res_unknown", "corner tt has res = 'hot'"),
+    ("cap_not_text", "corner tt has cap = 1"),
     ("garbled", "is not valid TOML"),
     ("vdd_with_unit", "is not valid TOML"),
     ("not_text", "is not valid TOML"),

@@ -382,7 +382,8 @@ def folder(run: Run) -> Path:
     return RUNS / run.name
 
 
-def _end(process: subprocess.Popen) -> None:
+def end_group(process: subprocess.Popen) -> None:
+    """Kill the process group that `process` leads."""
     try:
         os.killpg(process.pid, signal.SIGKILL)
     except ProcessLookupError:
@@ -415,7 +416,7 @@ def simulate(run: Run) -> Result:
     try:
         stdout, stderr = process.communicate(timeout=run.guard_s)
     except subprocess.TimeoutExpired:
-        _end(process)
+        end_group(process)
         stdout, stderr = process.communicate()
         (where / "run.log").write_text(stdout + stderr)
         raise SimulationError(f"run {run.name}: ngspice on {where / 'deck.sp'} was still running "
@@ -423,7 +424,7 @@ def simulate(run: Run) -> Result:
                               f"({GUARD_FACTOR} x normal_s {run.normal_s:g} s) and was ended; "
                               f"see {where / 'run.log'}") from None
     except BaseException:
-        _end(process)
+        end_group(process)
         process.wait()
         raise
 
