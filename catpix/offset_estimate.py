@@ -35,7 +35,6 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = {False: "layout", True: "schematic"}
 NETLIST_WORDS = {"layout": "extracted netlist", "schematic": "schematic"}
 SEED_LINE = re.compile(r"^\.option\s+seed\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
-FIGURE_LINE = re.compile(rf"^\s*{FIGURE}\s*=(.*)$", re.IGNORECASE)
 NUMBER = re.compile(runner.NUMBER)
 NON_FINITE = ("nan", "inf", "infinity")
 
@@ -237,13 +236,11 @@ def _offset(folder: Path, corner: str) -> float:
     path = folder / "run.log"
     if not path.is_file():
         raise EstimateError(f"corner {corner}: sample folder {folder} holds no run.log")
-    lines = [match[1].strip() for match in map(FIGURE_LINE.match,
-                                               path.read_text(errors="replace").splitlines())
-             if match]
-    if len(lines) != 1:
-        raise EstimateError(f"corner {corner}: {path} prints {FIGURE} {len(lines)} times, "
-                            f"not once")
-    return _number(lines[0], corner, f"{path} gives {FIGURE} =")
+    try:
+        figures = runner.parse(path.read_text(errors="replace"), folder.name, (FIGURE,))
+    except runner.SimulationError as error:
+        raise EstimateError(f"corner {corner}: {path}: {error}") from None
+    return figures[FIGURE]
 
 
 def read(folder: str | Path, corner: str, samples: int, schematic: bool = False) -> Estimate:

@@ -388,14 +388,24 @@ def test_a_guarded_connection_left_with_one_cut_fails(kind, tmp_path):
         [(*kind, connection.cuts[-1:])]
 
 
-def test_a_connection_with_both_cuts_taken_is_missed_and_named(tmp_path):
-    # with both cuts gone the plate is no longer on VSS, so the kinds are what finds it
+def test_a_plate_with_both_cuts_taken_is_refused(tmp_path, capsys):
     plate = next(c for c in cuts.plate_tie(_built_connections()) if c.cut == "via2")
     path = _without(tmp_path, "via2", plate.cuts)
-    found = cuts.guarded(cuts.read(path))
-    assert cuts.too_few(found) == []
-    assert GUARDED_KINDS - _kinds(found) == {("VSS", "via2", "met2"), ("VSS", "via", "met1"),
-                                             ("VSS", "mcon", "li1")}
+    with pytest.raises(cuts.CutError, match="bottom plate has no tie down to li1"):
+        cuts.guarded(cuts.read(path))
+    assert cuts.main([str(path)]) == 2
+    assert "bottom plate" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("net", ["PD", "VRST"])
+def test_a_guarded_net_without_a_label_is_refused(net, tmp_path):
+    library = gdstk.read_gds(str(BUILT_GDS))
+    cell = library.top_level()[0]
+    cell.remove(*[label for label in cell.labels if label.text == net])
+    path = tmp_path / "pixel_frontend.gds"
+    library.write_gds(str(path))
+    with pytest.raises(cuts.CutError, match=f"no connection is on net {net}"):
+        cuts.guarded(cuts.read(path))
 
 
 def test_a_cut_drawn_twice_counts_once(tmp_path):

@@ -122,19 +122,20 @@ def test_first_sigma_takes_the_lowest_seeds_in_both_orders():
 
 
 @pytest.mark.parametrize("case, message", [
-    ("garbled", r"gives vos_mv = '-0\.23\.45', not a number"),
-    ("with_unit", r"gives vos_mv = '-0\.2345mV', not a number"),
-    ("empty", r"gives vos_mv = '', not a number"),
-    ("nan", r"gives vos_mv = nan, not a finite number"),
-    ("inf", r"gives vos_mv = -inf, not a finite number"),
-    ("missing", r"prints vos_mv 0 times, not once"),
-    ("twice", r"prints vos_mv 2 times, not once"),
+    ("garbled", r"figure vos_mv is not a number: '-0\.23\.45'"),
+    ("with_unit", r"figure vos_mv is not a number: '-0\.2345mV'"),
+    ("empty", r"figure vos_mv is not a number: ''"),
+    ("nan", r"figure vos_mv is not a number: 'nan'"),
+    ("inf", r"figure vos_mv is not a number: '-inf'"),
+    ("missing", r"ngspice reported: Error: no such vector out"),
+    ("absent", r"expected figure\(s\) vos_mv not printed"),
+    ("twice", r"figure vos_mv is printed twice"),
 ])
 def test_unusable_run_log_names_corner_file_and_cause(tmp_path, case, message):
     folder = copy_three(tmp_path)
     shutil.copy(CASE / "run_log" / f"{case}.txt", sample(folder, 2) / "run.log")
     path = re.escape(str(sample(folder, 2) / "run.log"))
-    with pytest.raises(EstimateError, match=rf"^corner tt: {path} {message}"):
+    with pytest.raises(EstimateError, match=rf"^corner tt: {path}: run tt_sample_2: {message}"):
         estimates.read(folder, "tt", 3)
 
 

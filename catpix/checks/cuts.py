@@ -199,9 +199,20 @@ def plate_tie(layout: Layout) -> list[Connection]:
 
 def guarded(layout: Layout, nets: tuple[str, ...] = ("PD", "VRST")) -> list[Connection]:
     """The connections that must hold at least two cuts: every one on the given nets,
-    and the bottom plate's tie down to li1."""
+    and the bottom plate's tie down to li1.
+
+    A net without a connection, or a plate whose tie does not reach li1, is an error, since
+    a count over connections that are not there would pass.
+    """
     chosen = [connection for connection in layout.connections if connection.net in nets]
-    for connection in plate_tie(layout):
+    for net in nets:
+        if not any(connection.net == net for connection in chosen):
+            raise CutError(f"no connection is on net {net}: its label is missing or the net "
+                           f"has no cut")
+    tie = plate_tie(layout)
+    if layout.shapes["capm"] and not any(connection.cut == "mcon" for connection in tie):
+        raise CutError("the capacitor's bottom plate has no tie down to li1")
+    for connection in tie:
         if connection not in chosen:
             chosen.append(connection)
     return chosen
@@ -220,10 +231,10 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser.parse_args(argv)
     try:
         layout = read(arguments.gds, arguments.cell)
+        chosen = guarded(layout)
     except CutError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    chosen = guarded(layout)
     print(f"{len(layout.connections)} connections, {len(chosen)} on PD, VRST and the plate's tie")
     for connection in chosen:
         flag = "" if connection.count >= 2 else "  too few"
