@@ -1,13 +1,14 @@
-"""Command line: python -m catpix build, study, model, fit, plot and offset."""
+"""Command line: python -m catpix build, study, model, fit, plot, offset and size."""
 
 from __future__ import annotations
 
 import argparse
+import json
 import shlex
 import sys
 from pathlib import Path
 
-from catpix import offset_estimate
+from catpix import offset_estimate, size as sizer
 from catpix import params as parameters
 from catpix import study as studies
 from catpix.layout import frontend
@@ -18,6 +19,7 @@ from catpix.model.figures import FigureError
 from catpix.model.noise import ModelError
 from catpix.model.pelgrom import FitError
 from catpix.offset_estimate import EstimateError
+from catpix.size import SizingError
 from catpix.params import ParameterError
 from catpix.spice import benches, netlist, runner
 from catpix.spice.runner import BenchError, SimulationError
@@ -118,6 +120,45 @@ def offset(arguments: argparse.Namespace) -> None:
     print(f"written {table}")
 
 
+def size(arguments: argparse.Namespace) -> int | None:
+    if arguments.fit:
+        table = sizer.fit(Path(arguments.reference), workers=arguments.workers, kit=arguments.kit)
+        text = sizer.fit_text(table)
+        print(text, end="")
+        netlist.save(text, Path(arguments.fit_out))
+        print(f"written {arguments.fit_out}")
+        return None
+    if arguments.compare:
+        if not Path(arguments.out, "sizing.json").is_file():
+            raise SizingError(f"{Path(arguments.out, 'sizing.json')} does not exist; run "
+                              f"`python -m catpix size` first")
+        recorded = json.loads(Path(arguments.out, "sizing.json").read_text())
+        rows = sizer.compare(recorded, workers=arguments.workers)
+        text = sizer.comparison_text(rows, recorded)
+        print(text, end="")
+        netlist.save(text, sizer.COMPARISON)
+        print(f"written {sizer.COMPARISON.relative_to(runner.ROOT)}")
+        return None
+    targets = sizer.load_targets(arguments.targets)
+    simulator = sizer.Simulator(Path(arguments.out), workers=arguments.workers, kit=arguments.kit)
+    sizing = sizer.size(targets, simulator, sizer.load_fit(arguments.fit_table), kit=arguments.kit)
+    print(sizer.describe(sizing))
+    print(f"{simulator.runs} ngspice runs")
+    params_path = Path(arguments.params_out)
+    if arguments.check:
+        text = sizer.params_text(sizing)
+        if not params_path.is_file() or params_path.read_text() != text:
+            print(f"catpix: {params_path} is not the sizer's choice for {arguments.targets}; "
+                  f"run `python -m catpix size` to write it", file=sys.stderr)
+            return 1
+        print(f"{params_path} is the sizer's choice")
+        return None
+    views = None if arguments.no_views else Path(arguments.views)
+    for path in sizer.write(sizing, params_path, views, Path(arguments.out)):
+        print(f"written {path}")
+    return None
+
+
 def positive(text: str) -> float:
     try:
         value = float(text)
@@ -212,14 +253,43 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--workers", type=lambda text: count(text, 1), default=None,
                          help="cores for signoff sim; all usable CPUs when left out")
     command.set_defaults(run=offset)
+    command = commands.add_parser(
+        "size", help="size the comparator for the target file, print every budget and write "
+                     "params/frontend.toml, the netlist and the benches")
+    command.add_argument("--targets", default=str(sizer.TARGETS.relative_to(runner.ROOT)))
+    command.add_argument("--params-out", default="params/frontend.toml",
+                         help="the parameter file to write")
+    command.add_argument("--views", default=".",
+                         help="folder whose netlist/ and benches/ take the generated views")
+    command.add_argument("--no-views", action="store_true", help="write no netlist or benches")
+    command.add_argument("--check", action="store_true",
+                         help="write nothing; fail unless --params-out holds the sizer's choice")
+    command.add_argument("--out", default=str(sizer.OUT.relative_to(runner.ROOT)),
+                         help="folder for the candidates' runs and sizing.json")
+    command.add_argument("--fit-table", default=str(sizer.FIT_TABLE.relative_to(runner.ROOT)),
+                         help="the loop's fit that the delay budget reads")
+    command.add_argument("--fit", action="store_true",
+                         help="fit the decision loop on the ramp bench of the reference's "
+                              "extracted netlist, in place of sizing")
+    command.add_argument("--compare", action="store_true",
+                         help="write doc/sizing.rst: the recorded sizing against signoff's "
+                              "runs and a schematic Monte Carlo, in place of sizing")
+    command.add_argument("--reference", default=str(sizer.REFERENCE_DEFAULT),
+                         help="the parameter file that build/extracted was made from (--fit)")
+    command.add_argument("--fit-out", default=str(sizer.FIT_TABLE.relative_to(runner.ROOT)),
+                         help="where --fit writes its table")
+    command.add_argument("--kit", default=runner.KIT, help="kit folder under PDK_ROOT")
+    command.add_argument("--workers", type=lambda text: count(text, 1), default=None,
+                         help="ngspice runs at a time; all usable CPUs when left out")
+    command.set_defaults(run=size)
     arguments = parser.parse_args(argv)
     try:
-        arguments.run(arguments)
+        status = arguments.run(arguments)
     except (ParameterError, LayoutError, ModelError, FigureError) as error:
         print(f"catpix: {error}", file=sys.stderr)
         return 2
     except (SimulationError, BenchError, StudyError, FitError, BudgetError,
-            EstimateError) as error:
+            EstimateError, SizingError) as error:
         print(f"catpix: {error}", file=sys.stderr)
         return 1
-    return 0
+    return status or 0

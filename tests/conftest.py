@@ -71,6 +71,21 @@ def signed_off(bench: str, corner: str) -> Result:
     return Result(run, figures, folder, text)
 
 
+def signed_off_sigma(corner: str, samples: int) -> float:
+    """The offset_sigma that signoff took over `samples` samples of the extracted netlist."""
+    from catpix import offset_estimate
+
+    inputs = _signoff_inputs()
+    deck = ROOT / "build" / "benches" / "offset.sp"
+    if inputs.get("build/benches/offset.sp") != _digest(deck):
+        pytest.fail(f"signoff's offset runs are of another deck than {deck}; run `make signoff`")
+    try:
+        return offset_estimate._values_sigma(SIGNOFF / "spec" / "values.csv", corner, samples,
+                                             False)
+    except offset_estimate.EstimateError as error:
+        pytest.fail(str(error))
+
+
 # the short study of the landed design, shared by its own tests and by the ramp's readings
 
 @pytest.fixture(scope="session")

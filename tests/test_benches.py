@@ -304,18 +304,10 @@ def test_approach_slope_places_the_crossing(readings):
 
 # OUT rises once: a second edge would count twice in the pixel's counter
 
-# listed as catpix:miss:out_second_edge_schematic_ff in signoff/pending
-SECOND_EDGES = {("schematic", "ff")}
-
-
 @pytest.mark.parametrize("corner", CORNERS)
-def test_out_stays_high_after_its_edge(product, corner, request):
-    netlist_name, results = product
+def test_out_stays_high_after_its_edge(product, corner):
+    _, results = product
     result = results["ramp", corner]
-    if (netlist_name, corner) in SECOND_EDGES:
-        request.applymarker(pytest.mark.xfail(strict=True, reason=(
-            "OUT falls for 0.1 us after its edge on the schematic at ff with low capacitors; "
-            "catpix:miss:out_second_edge_schematic_ff")))
     assert result["out_after_v"] > result.run.corner.vdd / 2, result["out_after_v"]
 
 

@@ -97,3 +97,10 @@ def test_supply_shift_takes_the_sign_of_pd_against_vref(gain, sign):
 def test_bad_supply_inputs_are_refused(arguments):
     with pytest.raises(LoopError):
         loop.supply_gain(*arguments)
+
+
+# a weak coupling leaves tau far above the fire time, where the closed form cancels
+@pytest.mark.parametrize("cc", [1e-36, 1e-33, 1e-30, 1e-21, 1e-19])
+def test_weak_coupling_meets_the_coupling_free_limit(cc):
+    free = loop.fire_time(3e-6, 6e-15, 0.0, 2e-13, 3158.0, 0.45)
+    assert loop.fire_time(3e-6, 6e-15, cc, 2e-13, 3158.0, 0.45) == pytest.approx(free, rel=1e-4)

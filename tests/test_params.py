@@ -12,8 +12,9 @@ from conftest import CASES, ROOT
 PARAMS = CASES / "params"
 
 
-def test_committed_parameters_are_the_first_sizes():
-    assert params.load(ROOT / "params" / "frontend.toml") == FrontEndParams()
+# the defaults are the design before the sizer, which starts from them
+def test_defaults_are_the_sizers_reference():
+    assert params.load(ROOT / "params" / "size" / "reference.toml") == FrontEndParams()
 
 
 def test_dump_reads_back():

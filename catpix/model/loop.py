@@ -40,7 +40,14 @@ def output(t: float, gm: float, c1: float, cc: float, c_pd: float, slope: float)
     if cc == 0:
         return gm * slope * t * t / (2 * c1)
     tau = c1 * c_pd / (gm * cc)
-    return slope * c_pd / cc * (t - tau * -math.expm1(-t / tau))
+    x = t / tau
+    # t - tau (1 - exp(-x)) is tau (x - 1 + exp(-x)); for a weak coupling x is small and
+    # the difference cancels, so its series stands in
+    if x < 1e-3:
+        rest = tau * x * x / 2 * (1 - x / 3 + x * x / 12)
+    else:
+        rest = t + tau * math.expm1(-x)
+    return slope * c_pd / cc * rest
 
 
 def fire_time(gm: float, c1: float, cc: float, c_pd: float, slope: float, swing: float) -> float:

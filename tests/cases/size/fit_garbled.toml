@@ -1,0 +1,4 @@
+# a value without its closing quote
+
+[corner.tt]
+kit = "sky130A

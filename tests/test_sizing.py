@@ -1,0 +1,140 @@
+import json
+import statistics
+
+import pytest
+
+from catpix import size, study
+from catpix.spice import benches, netlist, runner
+from catpix.spice.runner import Run
+
+from conftest import CASES, ROOT, signed_off, signed_off_sigma
+
+SIZING = ROOT / "build" / "size" / "sizing.json"
+# the plan's agreement of the sizer with the benches
+MC_TOLERANCE = 0.30
+DELAY_TOLERANCE = 0.20
+MC_SAMPLES = 40
+
+
+def relative_error(measured: float, predicted: float) -> float:
+    return abs(measured - predicted) / abs(predicted)
+
+
+@pytest.fixture(scope="session")
+def simulator(tmp_path_factory):
+    return size.Simulator(tmp_path_factory.mktemp("size"))
+
+
+@pytest.fixture(scope="session")
+def product_sizing(simulator):
+    sizing = size.size(size.load_targets(), simulator, size.load_fit())
+    # the extracted tests, which follow signoff, read the estimates from here
+    netlist.save(json.dumps(size.result_json(sizing), indent=2) + "\n", SIZING)
+    return sizing
+
+
+# the block that make builds and signoff judges is the sizer's
+
+def test_product_is_the_sizers_choice(product_sizing):
+    assert size.params_text(product_sizing) == size.PRODUCT.read_text()
+
+
+def test_product_budgets(product_sizing):
+    unmet = [item for item in product_sizing.budgets if not item.met]
+    assert all(item.name == "delay" and item.out_of_reach for item in unmet), \
+        [item.text() for item in unmet]
+
+
+# each choice seen from the side that binds it
+
+BINDS = {
+    "binds_offset": ({"pair": "pair_sigma", "load": "narrowest choice", "bias": "lowest choice"},
+                     (1.75, 2.0, 70.0)),
+    "binds_delay": ({"pair": "narrowest choice", "load": "narrowest choice", "bias": "delay"},
+                    (1.5, 2.0, 70.0)),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BINDS))
+def test_choice_binds(simulator, case):
+    binding, (finger, load, bias) = BINDS[case]
+    sizing = size.size(size.load_targets(CASES / "size" / f"{case}.toml"), simulator,
+                       size.load_fit())
+    comparator = sizing.params.comparator
+    assert sizing.binding == binding
+    assert (comparator.input_pair.finger_w, comparator.load.w,
+            comparator.bias_current_na) == (finger, load, bias)
+    assert all(item.met for item in sizing.budgets)
+
+
+# the prediction against fixed-seed Monte Carlo on the schematic, at tt and the worst corner
+
+def mc_corners(sizing) -> list[str]:
+    predicted = {corner: values["offset_sigma_mv"] for corner, values in sizing.estimates.items()}
+    return list(dict.fromkeys([study.TYPICAL, study.worst_sigma(predicted)[0]]))
+
+
+@pytest.fixture(scope="session")
+def schematic_mc(product_sizing):
+    deck = (ROOT / "benches" / "offset.sp").read_text()
+    corners = mc_corners(product_sizing)
+    runs = [Run(f"test-size-mc-{corner}-{sample}", deck, runner.corner(corner),
+                netlist=runner.SCHEMATIC, sample=sample, expect=("vos_mv",),
+                normal_s=benches.NORMAL_S["offset"]["schematic"])
+            for corner in corners for sample in range(MC_SAMPLES)]
+    results = runner.simulate_all(runs)
+    return {corner: statistics.stdev(result["vos_mv"] for result in results
+                                     if result.run.corner.name == corner)
+            for corner in corners}
+
+
+def test_mc_agreement_on_the_schematic(product_sizing, schematic_mc):
+    for corner, sigma in schematic_mc.items():
+        predicted = product_sizing.estimates[corner]["offset_sigma_mv"]
+        assert relative_error(sigma, predicted) <= MC_TOLERANCE, (corner, sigma, predicted)
+
+
+# after extraction, against signoff's own runs
+
+@pytest.fixture(scope="module")
+def recorded():
+    if not SIZING.is_file():
+        pytest.fail(f"{SIZING} is missing; the schematic tests write it before signoff")
+    found = json.loads(SIZING.read_text())
+    if found["params"] + "\n" not in size.PRODUCT.read_text():
+        pytest.fail(f"{SIZING} sized another block than {size.PRODUCT}")
+    return found
+
+
+@pytest.mark.extracted
+@pytest.mark.parametrize("corner", ["ss", "ff"])
+def test_delay_estimate_against_extracted_ramp(recorded, corner):
+    measured = signed_off("ramp", corner)["delay_us"]
+    predicted = recorded["estimates"][corner]["delay_us"]
+    assert relative_error(measured, predicted) <= DELAY_TOLERANCE, (measured, predicted)
+
+
+@pytest.mark.extracted
+def test_mc_agreement_on_the_extracted_netlist(recorded):
+    predicted = {corner: values["offset_sigma_mv"]
+                 for corner, values in recorded["estimates"].items()}
+    for corner in dict.fromkeys([study.TYPICAL, study.worst_sigma(predicted)[0]]):
+        sigma = signed_off_sigma(corner, MC_SAMPLES)
+        assert relative_error(sigma, predicted[corner]) <= MC_TOLERANCE, (corner, sigma,
+                                                                           predicted[corner])
+
+
+# the sizer's own margin on the delay, which the block misses where the bias is capped by
+# the second edge; listed as catpix:miss:delay_margin_second_edge in signoff/pending
+DELAY_MARGIN_MISSES = {"tt", "ss"}
+
+
+@pytest.mark.extracted
+@pytest.mark.parametrize("corner", list(runner.corners()))
+def test_delay_meets_the_sizers_margin(corner, request):
+    if corner in DELAY_MARGIN_MISSES:
+        request.applymarker(pytest.mark.xfail(strict=True, reason=(
+            "OUT falls again after its edge before the delay reaches 0.7 us; "
+            "catpix:miss:delay_margin_second_edge")))
+    margin = size.load_targets().delay_us
+    assert signed_off("ramp", corner)["delay_us"] <= margin
