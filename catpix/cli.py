@@ -134,7 +134,7 @@ def size(arguments: argparse.Namespace) -> int | None:
                               f"`python -m catpix size` first")
         recorded = json.loads(Path(arguments.out, "sizing.json").read_text())
         rows = sizer.compare(recorded, workers=arguments.workers)
-        text = sizer.comparison_text(rows, recorded)
+        text = sizer.comparison_text(rows, recorded, sizer.held_out(arguments.workers))
         print(text, end="")
         netlist.save(text, sizer.COMPARISON)
         print(f"written {sizer.COMPARISON.relative_to(runner.ROOT)}")

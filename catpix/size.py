@@ -1,27 +1,8 @@
 """The comparator sizer: from the specification's targets to a FrontEndParams.
 
-The sizer follows the plan's section "Sizing". It budgets the offset first, then the
-crossing delay, then the current, and then checks the tail headroom, C_PD and the area:
-
-1. The input pair takes the narrowest finger of the target file's choices whose pair
-   sigma by equation (18), with the fitted A_VT at the finger's own size, meets the pair's
-   budget.
-2. The loads take the narrowest width whose share of the offset, with the device weights of
-   the sized netlist, meets the load budget at every corner. M6 follows with the W/L of M4.
-3. The bias current takes the lowest value whose crossing delay by the decision loop meets
-   the delay budget at every corner. The loop's C1 and Cc come from the fit of the ramp
-   bench on the reference's extracted netlist (catpix/model/loop_fit.toml), carried to each
-   candidate by its own operating point at balance.
-4. The supply current at the supply corner, the tail's and the pair's headroom at the
-   headroom corner, the whole offset at every corner, C_PD and the area estimate are then
-   held to their budgets.
-
 A device weight is the trip point's shift for a source in series with the gates of that
-device, over the source's value: +1 for M1, -1 for M2.  The offset's sigma adds every
+device, over the source's value (+1 for M1, -1 for M2). The offset's sigma adds each
 device's threshold sigma times its weight in power.
-
-Voltages are in V, currents in A and capacitances in F inside; the tables print mV, uA,
-fF and us.
 """
 
 from __future__ import annotations
@@ -43,7 +24,7 @@ from scipy.optimize import least_squares
 from catpix import params as parameters
 from catpix.layout import rules
 from catpix.model import loop, offset, pelgrom
-from catpix.params import NFET, PFET, Corner, DeviceSize, FrontEndParams, ParameterError
+from catpix.params import PFET, DeviceSize, FrontEndParams, ParameterError
 from catpix.spice import benches, extracted, netlist, runner
 from catpix.spice.runner import Result, Run
 
@@ -59,6 +40,10 @@ FIT_COMMAND = "python -m catpix size --fit"
 WEIGHT_STEP_MV = 1.0
 # the couplings from PD to stage1 that the fit adds to the reference's extracted netlist
 ADDED_COUPLINGS_FF = (0.0, 0.1, 0.2)
+RAMP_FIT_FIGURES = ("delay_us", "stage1_rise_v", "slope_mv_us", "iph_pa")
+# the fit's second bias, over the reference's; well above it OUT falls again after its edge
+# and the first edge no longer follows the loop
+FIT_BIAS_RATIO = 1.25
 # a fit whose loop misses one of its own ramp runs by more than this is refused
 FIT_TOLERANCE = 0.05
 # seconds of one run at tt on the schematic, one ngspice thread; the guard is ten times
@@ -266,13 +251,13 @@ def digest(text: str) -> str:
 def groups(params: FrontEndParams) -> dict[str, list[netlist.Instance]]:
     """The comparator's devices by name (M1 is every unit and finger of M1), with their gate.
 
-    The dummies, the decoupling pfet and the reset switch carry no signal at the trip point
-    and have no weight.
+    The dummies, the decoupling pfet, the pfet that isolates M7's gate and the reset switch
+    carry no signal at the trip point and have no weight.
     """
     found: dict[str, list[netlist.Instance]] = {}
     for device in netlist.devices(params):
         name = device.name.split("_", 1)[0]
-        if name in ("MD", "MDC", "MR"):
+        if name in ("MD", "MDC", "MR", "MF"):
             continue
         found.setdefault(name, []).append(device)
     for name, members in found.items():
@@ -343,6 +328,7 @@ class Balance:
     idd: float
     tail_margin: float
     pair_margin: float
+    gm4: float = 0.0
 
 
 def _fets(found: extracted.Extraction) -> list[extracted.Device]:
@@ -379,7 +365,9 @@ def balance(found: extracted.Extraction, figures: Mapping[str, float], where: st
     tail_margin = min(abs(value(device, "vds")) - abs(value(device, "vdsat")) for device in tail)
     pair_margin = min(abs(value(device, "vds")) - abs(value(device, "vdsat"))
                       for device in pd_side)
+    mirror = [device for device in fets if device.nets[1] == "load" and device.nets[0] == "stage1"]
     return Balance(
+        gm4=sum(value(device, "gm") for device in mirror),
         gm2=sum(value(device, "gm") for device in pd_side),
         c1=c1,
         cgs2=-sum(value(device, "cgs") for device in pd_side),
@@ -405,44 +393,81 @@ def with_coupling(text: str, added_ff: float) -> str:
     return "\n".join(lines) + "\n"
 
 
-def fit_corner(gm: float, c_pd: float, slope: float, vos: float,
-               delays: Sequence[float], swings: Sequence[float],
-               added: Sequence[float] = ADDED_COUPLINGS_FF) -> tuple[float, float, list[float]]:
-    """C1 and Cc in F, and the loop's delay for each run in s, from the ramp's delays.
+@dataclass(frozen=True)
+class FitPoint:
+    """One ramp run of the fit, with what the loop takes at its bias, in SI units.
 
-    Each run's delay is the loop's fire time at its own stage1 swing, less the systematic
-    offset over the slope (a trip above VREF fires early), with Cc plus the added coupling.
+    c1_scale is C1 at balance at the run's bias over C1 at the reference's bias, both on
+    the schematic, and added the coupling from PD to stage1 that the run adds.
     """
-    if not len(delays) == len(swings) == len(added) or len(delays) < 3:
-        raise SizingError(f"the fit needs a delay and a swing for each of at least three "
-                          f"couplings, got {len(delays)}, {len(swings)} and {len(added)}")
-    for what, values in (("delay", delays), ("swing", swings)):
-        for value in values:
-            _positive(value, f"the ramp's {what}")
+
+    gm: float
+    c1_scale: float
+    second_stage: float
+    vos: float
+    swing: float
+    added: float
+    delay: float
+
+
+def point_delay(point: FitPoint, c1: float, cc: float, q2: float, c_pd: float,
+                slope: float) -> float:
+    """The decision loop's fire time, the second stage's q2 over its current, less the
+    systematic offset over the slope (a trip above VREF fires early)."""
+    return (loop.fire_time(point.gm, c1 * point.c1_scale, cc + point.added, c_pd, slope,
+                           point.swing)
+            + q2 / point.second_stage - point.vos / slope)
+
+
+def fit_corner(points: Sequence[FitPoint], c_pd: float, slope: float
+               ) -> tuple[float, float, float, list[float]]:
+    """C1 and Cc in F and q2 in C, and the model's delay of each run in s.
+
+    The runs must hold three couplings at one bias and a second bias, so that C1, Cc and
+    the second stage's q2 are each pinned.
+    """
+    couplings = {point.added for point in points}
+    currents = {point.second_stage for point in points}
+    if len(points) < 4 or len(couplings) < 3 or len(currents) < 2:
+        raise SizingError(f"the fit needs at least three couplings and two bias currents over "
+                          f"four runs, got {len(points)} runs with {len(couplings)} coupling(s) "
+                          f"and {len(currents)} current(s)")
+    for point in points:
+        for name in ("gm", "c1_scale", "second_stage", "swing", "delay"):
+            _positive(getattr(point, name), f"the fit's {name}")
+        _number(point.vos, "the fit's vos")
+        if point.added < 0:
+            raise SizingError(f"the fit's added coupling must not be negative, got {point.added}")
 
     def model(x) -> np.ndarray:
-        c1, cc = x[0] * 1e-15, x[1] * 1e-15
-        return np.array([loop.fire_time(gm, c1, cc + extra * 1e-15, c_pd, slope, swing)
-                         - vos / slope for extra, swing in zip(added, swings)])
+        return np.array([point_delay(point, x[0] * 1e-15, x[1] * 1e-15, x[2] * 1e-15, c_pd,
+                                     slope) for point in points])
 
-    measured = np.array(delays)
-    start = [5.0, 0.1]
-    found = least_squares(lambda x: (model(x) - measured) / measured, x0=start,
-                          bounds=([0.01, 0.0], [1000.0, 100.0]))
+    measured = np.array([point.delay for point in points])
+    found = least_squares(lambda x: (model(x) - measured) / measured, x0=[5.0, 0.1, 10.0],
+                          bounds=([0.01, 0.0, 0.0], [1000.0, 100.0, 1e4]))
     if not found.success:
         raise SizingError(f"the loop's fit did not converge: {found.message}")
-    return float(found.x[0]) * 1e-15, float(found.x[1]) * 1e-15, [float(value) for value in model(found.x)]
+    c1, cc, q2 = (float(value) * 1e-15 for value in found.x)
+    return c1, cc, q2, [float(value) for value in model(found.x)]
+
+
+def _with_bias(params: FrontEndParams, bias_na: float) -> FrontEndParams:
+    return dataclasses.replace(params, comparator=dataclasses.replace(
+        params.comparator, bias_current_na=bias_na))
 
 
 def fit(reference: str | Path, workers: int | None = None, kit: str = runner.KIT,
         out: Path = OUT / "fit") -> dict[str, Any]:
-    """Fit C1 and Cc of the decision loop at every locked corner on the extracted reference.
+    """Fit C1, Cc and q2 at every locked corner on the extracted reference.
 
-    build/netlist and build/extracted must be the reference's, as `make PARAMS=REFERENCE
-    extract` leaves them.
+    The ramp bench runs at the reference's bias with each added coupling and at
+    FIT_BIAS_RATIO times that bias without one. build/netlist and build/extracted must be the reference's, as
+    `make PARAMS=REFERENCE extract` leaves them.
     """
     reference = Path(reference)
     params = parameters.load(reference)
+    second = _with_bias(params, FIT_BIAS_RATIO * params.comparator.bias_current_na)
     schematic_text = netlist.render(params, str(reference))
     built = ROOT / "build" / "netlist" / "pixel_frontend.spice"
     if not built.is_file() or _body(built.read_text()) != _body(schematic_text):
@@ -467,7 +492,8 @@ def fit(reference: str | Path, workers: int | None = None, kit: str = runner.KIT
         path = out / f"extracted_{added:g}fF.spice"
         netlist.save(with_coupling(extracted_text, added), path)
         copies[added] = path
-    decks = benches.render(params, str(reference))
+    decks = {"reference": benches.render(params, str(reference)),
+             "second": benches.render(second, f"{reference} at its second bias")}
     corners = runner.corners()
     runs = {}
     for name, corner in corners.items():
@@ -475,55 +501,79 @@ def fit(reference: str | Path, workers: int | None = None, kit: str = runner.KIT
             f"size-fit-balance-extracted-{name}",
             balance_deck(params, _fets(found_extracted)), corner, netlist=runner.EXTRACTED,
             normal_s=NORMAL_S["balance"] * 2, kit=kit)
-        runs[("balance", "schematic", name)] = Run(
-            f"size-fit-balance-schematic-{name}",
-            balance_deck(params, _fets(found_schematic)), corner, netlist=schematic,
-            normal_s=NORMAL_S["balance"], kit=kit)
-        runs[("offset", "extracted", name)] = Run(
-            f"size-fit-offset-{name}", decks["offset"], corner, netlist=runner.EXTRACTED,
-            expect=("vos_mv",), normal_s=benches.NORMAL_S["offset"]["extracted"], kit=kit)
+        for bias, design in (("reference", params), ("second", second)):
+            runs[("balance", bias, name)] = Run(
+                f"size-fit-balance-schematic-{bias}-{name}",
+                balance_deck(design, _fets(found_schematic)), corner, netlist=schematic,
+                normal_s=NORMAL_S["balance"], kit=kit)
+            runs[("offset", bias, name)] = Run(
+                f"size-fit-offset-{bias}-{name}", decks[bias]["offset"], corner,
+                netlist=runner.EXTRACTED, expect=("vos_mv",),
+                normal_s=benches.NORMAL_S["offset"]["extracted"], kit=kit)
         for added, path in copies.items():
             runs[("ramp", added, name)] = Run(
-                f"size-fit-ramp-{added:g}fF-{name}", decks["ramp"], corner, netlist=path,
-                expect=("delay_us", "stage1_rise_v", "slope_mv_us", "iph_pa"),
+                f"size-fit-ramp-{added:g}fF-{name}", decks["reference"]["ramp"], corner,
+                netlist=path, expect=RAMP_FIT_FIGURES,
                 normal_s=benches.NORMAL_S["ramp"]["extracted"], kit=kit)
+        runs[("ramp", "second", name)] = Run(
+            f"size-fit-ramp-second-{name}", decks["second"]["ramp"], corner,
+            netlist=runner.EXTRACTED, expect=RAMP_FIT_FIGURES,
+            normal_s=benches.NORMAL_S["ramp"]["extracted"], kit=kit)
     results = dict(zip(runs, runner.simulate_all(list(runs.values()), workers)))
 
     rows = {}
+    second_stage = {"reference": params.comparator.second_stage_current_na * 1e-9,
+                    "second": second.comparator.second_stage_current_na * 1e-9}
     for name in corners:
         where = f"corner {name}"
         on_extracted = balance(found_extracted, results[("balance", "extracted", name)].figures,
                                f"{where}, extracted balance")
-        on_schematic = balance(found_schematic, results[("balance", "schematic", name)].figures,
-                               f"{where}, schematic balance")
+        on_schematic = {bias: balance(found_schematic, results[("balance", bias, name)].figures,
+                                      f"{where}, schematic balance at the {bias} bias")
+                        for bias in ("reference", "second")}
         ramps = [results[("ramp", added, name)] for added in ADDED_COUPLINGS_FF]
         slope = ramps[0]["slope_mv_us"] * 1e3
         c_pd = ramps[0]["iph_pa"] * 1e-12 / slope
-        vos = results[("offset", "extracted", name)]["vos_mv"] * 1e-3
-        delays = [ramp["delay_us"] * 1e-6 for ramp in ramps]
-        swings = [ramp["stage1_rise_v"] for ramp in ramps]
-        c1, cc, model = fit_corner(on_extracted.gm2, c_pd, slope, vos, delays, swings)
-        worst = max(abs(found - measured) / measured for found, measured in zip(model, delays))
-        if worst > FIT_TOLERANCE:
-            raise SizingError(f"{where}: the fitted loop misses a ramp run by {worst:.1%}, more "
-                              f"than {FIT_TOLERANCE:.0%}; delays {delays}, loop {model}")
+        ratio = on_extracted.gm2 / on_schematic["reference"].gm2
+        vos = {bias: results[("offset", bias, name)]["vos_mv"] * 1e-3
+               for bias in ("reference", "second")}
+        points = [FitPoint(on_extracted.gm2, 1.0, second_stage["reference"], vos["reference"],
+                           ramp["stage1_rise_v"], added * 1e-15, ramp["delay_us"] * 1e-6)
+                  for added, ramp in zip(ADDED_COUPLINGS_FF, ramps)]
+        second_ramp = results[("ramp", "second", name)]
+        # the second bias takes the reference's swing, as every candidate does
+        points.append(FitPoint(on_schematic["second"].gm2 * ratio,
+                               on_schematic["second"].c1 / on_schematic["reference"].c1,
+                               second_stage["second"], vos["second"], points[0].swing, 0.0,
+                               second_ramp["delay_us"] * 1e-6))
+        c1, cc, q2, model = fit_corner(points, c_pd, slope)
+        worst_miss = max(abs(found - point.delay) / point.delay
+                         for found, point in zip(model, points))
+        if worst_miss > FIT_TOLERANCE:
+            raise SizingError(f"{where}: the fitted loop misses a ramp run by {worst_miss:.1%}, "
+                              f"more than {FIT_TOLERANCE:.0%}; delays "
+                              f"{[point.delay for point in points]}, model {model}")
+        reference_schematic = on_schematic["reference"]
         rows[name] = {
             "gm2_extracted_us": on_extracted.gm2 * 1e6,
-            "gm2_schematic_us": on_schematic.gm2 * 1e6,
+            "gm2_schematic_us": reference_schematic.gm2 * 1e6,
             "c1_balance_extracted_ff": on_extracted.c1 * 1e15,
-            "c1_balance_schematic_ff": on_schematic.c1 * 1e15,
-            "cgs2_schematic_ff": on_schematic.cgs2 * 1e15,
-            "cgg2_schematic_ff": on_schematic.cgg2 * 1e15,
+            "c1_balance_schematic_ff": reference_schematic.c1 * 1e15,
+            "cgs2_schematic_ff": reference_schematic.cgs2 * 1e15,
+            "cgg2_schematic_ff": reference_schematic.cgg2 * 1e15,
             "cpd_ff": c_pd * 1e15,
             "slope_mv_us": slope * 1e-3,
-            "swing_v": swings[0],
-            "vos_mv": vos * 1e3,
+            "swing_v": points[0].swing,
+            "vos_mv": vos["reference"] * 1e3,
             "c1_ff": c1 * 1e15,
             "cc_ff": cc * 1e15,
-            "added_ff": list(ADDED_COUPLINGS_FF),
-            "delay_us": [value * 1e6 for value in delays],
-            "swings_v": swings,
-            "loop_us": [value * 1e6 for value in model],
+            "q2_fc": q2 * 1e15,
+            "bias_na": [params.comparator.bias_current_na] * len(ADDED_COUPLINGS_FF)
+            + [second.comparator.bias_current_na],
+            "added_ff": list(ADDED_COUPLINGS_FF) + [0.0],
+            "delay_us": [point.delay * 1e6 for point in points],
+            "swings_v": [point.swing for point in points],
+            "model_us": [value * 1e6 for value in model],
         }
     return {
         "command": FIT_COMMAND + ("" if reference == REFERENCE_DEFAULT else f" {reference}"),
@@ -556,8 +606,9 @@ def _toml_value(value: Any) -> str:
 
 def fit_text(table: Mapping[str, Any]) -> str:
     lines = [f"# generated by `{table['command']}` from catpix/size.py; edit that, not this file",
-             "# C1 and Cc of the decision loop at each locked corner, fitted on the ramp bench",
-             "# of the reference's extracted netlist with PD to stage1 coupling added",
+             "# C1, Cc and the second stage's q2 at each locked corner, fitted on the ramp bench",
+             "# of the reference's extracted netlist with PD to stage1 coupling added and at",
+             f"# {FIT_BIAS_RATIO:g} times the reference's bias",
              f"command = {_toml_value(table['command'])}",
              f"kit = {_toml_value(table['kit'])}",
              f"reference = {_toml_value(table['reference'])}",
@@ -571,7 +622,7 @@ def fit_text(table: Mapping[str, Any]) -> str:
 
 FIT_FIELDS = ("gm2_extracted_us", "gm2_schematic_us", "c1_balance_schematic_ff",
               "cgs2_schematic_ff", "cgg2_schematic_ff", "cpd_ff", "slope_mv_us", "swing_v",
-              "vos_mv", "c1_ff", "cc_ff")
+              "vos_mv", "c1_ff", "cc_ff", "q2_fc")
 
 
 def load_fit(path: str | Path = FIT_TABLE, corners: Sequence[str] | None = None) -> dict:
@@ -593,28 +644,33 @@ def load_fit(path: str | Path = FIT_TABLE, corners: Sequence[str] | None = None)
             if key not in row:
                 raise SizingError(f"the loop's fit {path}: corner {name} lacks {key}")
             value = _number(row[key], f"the loop's fit {path}: corner.{name}.{key}")
-            if key not in ("vos_mv", "cc_ff") and value <= 0:
+            if key not in ("vos_mv", "cc_ff", "q2_fc") and value <= 0:
                 raise SizingError(f"the loop's fit {path}: corner.{name}.{key} must be above "
                                   f"0, got {value:g}")
-        if row["cc_ff"] < 0:
-            raise SizingError(f"the loop's fit {path}: corner.{name}.cc_ff must not be "
-                              f"negative, got {row['cc_ff']:g}")
+        for key in ("cc_ff", "q2_fc"):
+            if row[key] < 0:
+                raise SizingError(f"the loop's fit {path}: corner.{name}.{key} must not be "
+                                  f"negative, got {row[key]:g}")
     return table
 
 
-def delay_estimate(row: Mapping[str, float], found: Balance, vos: float) -> float:
+def delay_estimate(row: Mapping[str, float], found: Balance, vos: float,
+                   second_stage: float) -> float:
     """The crossing delay in s of a candidate at one corner, from the fit's row there.
 
     The fit's C1 and Cc are scaled by the candidate's own C1 and M2 gate-to-source
     capacitance at balance against the reference's, both on the schematic, and Gm by its
-    gm2; C_PD takes the change of M2's gate capacitance.
+    gm2; C_PD takes the change of M2's gate capacitance, and the second stage's q2 is
+    divided by the candidate's second-stage current in A.
     """
     gm = found.gm2 * row["gm2_extracted_us"] / row["gm2_schematic_us"]
     c1 = row["c1_ff"] * 1e-15 * found.c1 / (row["c1_balance_schematic_ff"] * 1e-15)
     cc = row["cc_ff"] * 1e-15 * found.cgs2 / (row["cgs2_schematic_ff"] * 1e-15)
     c_pd = (row["cpd_ff"] - row["cgg2_schematic_ff"]) * 1e-15 + found.cgg2
     slope = row["slope_mv_us"] * 1e3
-    return loop.fire_time(gm, c1, max(cc, 0.0), c_pd, slope, row["swing_v"]) - vos / slope
+    second_stage = _positive(second_stage, "the second stage's current")
+    return (loop.fire_time(gm, c1, max(cc, 0.0), c_pd, slope, row["swing_v"])
+            + row["q2_fc"] * 1e-15 / second_stage - vos / slope)
 
 
 def cpd_estimate(row: Mapping[str, float], found: Balance) -> float:
@@ -840,8 +896,10 @@ def offset_budgets(evaluation: Evaluation, targets: Targets, sigmas: Mapping[str
 
 def delay_budgets(evaluation: Evaluation, targets: Targets, fit_rows: Mapping[str, Any]
                   ) -> list[Budget]:
+    second_stage = evaluation.params.comparator.second_stage_current_na * 1e-9
     return [Budget("delay", corner, delay_estimate(fit_rows[corner], found,
-                                                   evaluation.vos_mv[corner] * 1e-3) * 1e6,
+                                                   evaluation.vos_mv[corner] * 1e-3,
+                                                   second_stage) * 1e6,
                    targets.delay_us, "us")
             for corner, found in evaluation.balance.items()]
 
@@ -972,8 +1030,10 @@ def size(targets: Targets, simulator: Simulator | Any, fit_table: Mapping[str, A
         raise SizingError(f"{failed[0].name}: with finger {pair_choice:g} um, load "
                           f"{load_choice:g} um and bias {bias_choice:g} nA, "
                           + "; ".join(item.text() for item in failed))
+    second_stage = chosen.comparator.second_stage_current_na * 1e-9
     estimates = {corner: {"delay_us": delay_estimate(fit_rows[corner], found,
-                                                     evaluation.vos_mv[corner] * 1e-3) * 1e6,
+                                                     evaluation.vos_mv[corner] * 1e-3,
+                                                     second_stage) * 1e6,
                           "offset_sigma_mv": sigma_share(evaluation.weights[corner], sigmas),
                           "vos_mv": evaluation.vos_mv[corner],
                           "idd_ua": found.idd * 1e6,
@@ -1005,6 +1065,10 @@ def describe(sizing: Sizing) -> str:
         verdict = "yes" if item.met else "NO, out of reach" if item.out_of_reach else "NO"
         lines.append(f"{item.name:<22} {item.corner or '-':<8} {item.value:>10.4g} "
                      f"{word} {item.limit:>6g} {item.unit:<3}  {verdict}")
+    loads = _names(sizing.params, r"M[34]")
+    lines += ["", "loads' share of the offset (mV)   " + "  ".join(
+        f"{corner} {sigma_share(weights, sizing.sigmas, loads):.3f}"
+        for corner, weights in sizing.weights.items())]
     lines += ["", "device weights (trip-point shift for 1 mV in series with the gates)"]
     corners = list(sizing.weights)
     lines.append(f"{'device':<8} {'sigma/mV':>8} " + " ".join(f"{c:>8}" for c in corners))
@@ -1162,7 +1226,45 @@ def compare(recorded: Mapping[str, Any], workers: int | None = None) -> list[lis
     return rows
 
 
-def comparison_text(rows: Sequence[Sequence[str]], recorded: Mapping[str, Any]) -> str:
+# the bias currents of the held-out comparison, past the sizer's choice
+HELD_OUT_NA = (90.0, 100.0, 110.0, 120.0, 130.0)
+
+
+def held_out(workers: int | None = None) -> list[list[str]]:
+    """The delay estimate at other bias currents against the extracted ramp bench.
+
+    The extracted netlist is the product's, which the bias does not change; OUT's lowest
+    level after its edge shows where a second edge starts.
+    """
+    product = parameters.load(PRODUCT)
+    simulator = Simulator(OUT / "held_out", workers=workers)
+    fit_rows = load_fit()["corner"]
+    designs = {bias: _with_bias(product, bias) for bias in HELD_OUT_NA}
+    evaluations = dict(zip(designs, simulator.evaluate_all(list(designs.values()))))
+    if not runner.EXTRACTED.is_file():
+        raise SizingError(f"{runner.EXTRACTED} does not exist; run `make extract` first")
+    runs = {(bias, name): Run(f"size-held-out-{bias:g}-{name}",
+                              benches.render(design, f"the product at {bias:g} nA")["ramp"],
+                              corner, netlist=runner.EXTRACTED,
+                              expect=("delay_us", "out_after_v"),
+                              normal_s=benches.NORMAL_S["ramp"]["extracted"])
+            for bias, design in designs.items() for name, corner in runner.corners().items()}
+    results = dict(zip(runs, runner.simulate_all(list(runs.values()), workers)))
+    rows = []
+    for (bias, name), result in results.items():
+        evaluation = evaluations[bias]
+        predicted = delay_estimate(fit_rows[name], evaluation.balance[name],
+                                   evaluation.vos_mv[name] * 1e-3,
+                                   designs[bias].comparator.second_stage_current_na * 1e-9) * 1e6
+        measured = result["delay_us"]
+        edge = "yes" if result["out_after_v"] > result.run.corner.vdd / 2 else "no"
+        rows.append([f"{bias:g} nA", name, f"{predicted:.3f} us", f"{measured:.3f} us",
+                     f"{(measured - predicted) / predicted:+.1%}", edge])
+    return rows
+
+
+def comparison_text(rows: Sequence[Sequence[str]], recorded: Mapping[str, Any],
+                    others: Sequence[Sequence[str]] = ()) -> str:
     lines = [f".. generated by ``{COMPARE_COMMAND}`` from catpix/size.py, the sizer's "
              f"build/size/sizing.json and signoff's runs; edit those, not this file", "",
              ".. list-table::", "   :header-rows: 1", ""]
@@ -1171,4 +1273,13 @@ def comparison_text(rows: Sequence[Sequence[str]], recorded: Mapping[str, Any]) 
     for values in [header, *rows]:
         lines.append(f"   * - {values[0]}")
         lines += [f"     - {value}" for value in values[1:]]
+    if others:
+        lines += ["", f"The crossing delay of the product at other bias currents, each against "
+                  f"the ramp bench on the product's extracted netlist with that bias, from the "
+                  f"same command. The last column says whether OUT stays above half the "
+                  f"supply after its edge.", "", ".. list-table::", "   :header-rows: 1", ""]
+        for values in [["Bias", "Corner", "Sizer's estimate", "Ramp bench, extracted",
+                        "Measured less predicted", "OUT holds"], *others]:
+            lines.append(f"   * - {values[0]}")
+            lines += [f"     - {value}" for value in values[1:]]
     return "\n".join(lines) + "\n"

@@ -148,7 +148,7 @@ The crossing
 
 The ramp bench lets PD float and discharges it with a photocurrent scaled to 0.3 V in 95 us between 40 mV and 20 mV above VREF. Two runs that stop 10 mV above VREF set the photocurrent. The third runs on until OUT has been high for 20 us, and the run with the VDD step stops 10 mV below VREF, so PD never falls far below VSS. It prints the delay from PD's crossing of VREF and from the extrapolated crossing, where the line through those two points reaches VREF, and delay_us is the larger. The cascodes leave a small kick of the other sense: PD speeds up to about 3.2 mV/us over its last 20 mV, so the delay from the crossing is the larger, by 0.04 us to 0.13 us. On the landed design, which PD's stall delayed, the extrapolated reading was the larger by 0.32 us to 0.44 us.
 
-A second case steps VDD up by 10 mV 20 us after reset, with VREF a fixed fraction of VDD as a tap of the trim DAC gives it. PD then moves up by 1.39 mV to 1.63 mV and VREF by 1.01 mV to 1.23 mV, and the crossing moves later by 0.024 us to 0.161 us (0.19 % of t_int at ff). PD follows VDD through its wiring (3.03 fF), through M2's gate-to-well capacitance and through the pair's common source, which the body effect lifts with VDD and which couples to PD through M2's gate-to-source capacitance. The wiring alone predicts a shift of the other sense. The hand calculation in tests/test_benches.py with all three terms gives 1.35 mV for PD's step at tt against the bench's 1.49 mV, and a shift of 0.074 us against 0.095 us.
+A second case steps VDD up by 10 mV 20 us after reset, with VREF a fixed fraction of VDD as a tap of the trim DAC gives it. PD then moves up by 1.24 mV to 1.47 mV and VREF by 1.01 mV to 1.23 mV, and the crossing moves by -0.019 us to 0.118 us (0.12 % of the 95 us ramp at ff). PD follows VDD through its wiring (3.03 fF), through M2's gate-to-well capacitance and through the pair's common source, which the body effect lifts with VDD and which couples to PD through M2's gate-to-source capacitance. The wiring alone predicts a shift of the other sense. The hand calculation in tests/test_benches.py with all three terms gives 1.21 mV for PD's step at tt against the bench's 1.34 mV, and a shift of 0.032 us against 0.051 us.
 
 OUT rises once. The ramp bench prints OUT's lowest level in the 20 us after its edge, and tests/test_benches.py holds it above VDD/2 at every corner on the schematic and the extracted netlist. Before the decoupling pfet was added, the second stage's fall pulled VBP down through M7's gate-drain capacitance, the tail current jumped, and the tail node pushed PD back above VREF. OUT then fell again 0.14 us to 0.16 us after its edge on the schematic at sf_cold and ff, and after extraction at ff in one sign-off run.
 
@@ -404,4 +404,4 @@ pedestal          1.62 mV      (Cgso VDD + W L Cox (VDD - VRST - Vth) / 2) / C_P
 tail node         1.3103 V     VDD less M5's source-to-drain voltage at the same point       1.3104 V
 ================  ===========  ===========================================================  ===========
 
-The pedestal is positive, with PD below VRST, because the falling gate pulls PD down through the overlap and half of the channel's charge goes to PD. The approach slope of the ramp bench is held to the two readings of its delay, since the difference of the two readings is 20 mV over the approach slope less 20 mV over the ramp's slope. With PD held through the closed reset switch (tests/cases/benches/ramp_through_switch.sp.j2) nothing couples back onto PD, and the delay after extraction at tt, 0.715 us, lies 14 % under the decision loop's coupling-free lag of 0.834 us, with Gm and C1 from the extracted netlist at balance.
+The pedestal is positive, with PD below VRST, because the falling gate pulls PD down through the overlap and half of the channel's charge goes to PD. The approach slope of the ramp bench is held to the two readings of its delay, since the difference of the two readings is 20 mV over the approach slope less 20 mV over the ramp's slope. With PD held through the closed reset switch (tests/cases/benches/ramp_through_switch.sp.j2) nothing couples back onto PD, and the delay after extraction at tt, 0.714 us, lies 15 % under the decision loop's coupling-free lag of 0.837 us, with Gm and C1 from the extracted netlist at balance.

@@ -111,6 +111,25 @@ ff       0.400 *  0.514   0.514   0.514   0.514
 
 Both tables come from one run of ``python -m catpix model`` on the extracted netlist of params/frontend.toml, on the layout with two cuts on every connection of PD, with each corner's resistors and capacitors as the limits file names them (high at ss, ss_cold and sf_cold, low at ff). The photocurrent shot noise dominates everywhere but at ss, where the diode's 25 pA of dark current leads up to 100 pA. Equation (2) counts only I_ph as the current that discharges PD, so where the dark current is above 10 % of I_ph (ss up to 100 pA) the pixel fires sooner than the model says and v_dk is overstated, and the command names those entries. The figures of both tables are not read back by any test. What the tests compare is listed under Checks of the model below. In that run v_rst at tt is 0.143 mV, and the ktc bench on the same netlist gave 0.145 mV (test_extracted_reset_noise_against_ktc_bench).
 
+Sizer
+-----
+
+``python -m catpix size`` sizes the comparator for the targets in params/size/targets.toml and writes params/frontend.toml, the schematic netlist and the benches through the generator, so the block that make builds and signoff judges is the sizer's. It starts from params/size/reference.toml and keeps every size that it does not choose. It prints the chosen sizes, every budget beside its limit, the device weights and each choice it tried. The budgets are taken in the order of the plan, the offset first, then the delay, then the current:
+
+=====================  ==========================================  ======================================
+Choice                 Budget that it meets                        Figure
+=====================  ==========================================  ======================================
+input pair finger      pair sigma at most 2.0 mV                   (18) with the fitted A_VT at the finger
+load width (M6 too)    whole offset sigma at most 2.4 mV           device weights of the sized netlist
+bias current           crossing delay at most 0.7 us               decision loop with the fitted C1 and Cc
+=====================  ==========================================  ======================================
+
+Each choice takes the first value of its list in the target file that meets its budget. M6 takes the narrowest width and the W/L of M4, on the 5 nm grid. The chosen design must then hold the supply current at tt (1.8 V) to 1.0 uA, the tail's and the input pair's drain-source voltage over their saturation voltage at balance at sf_cold (1.62 V) to 50 mV, C_PD to 30 fF at every corner, the area estimate of catpix/layout/rules.py to 400 um2 and the delay at the largest bias of the list above zero. A target file whose pair needs more area than the budget allows is refused before any simulation, and every other budget that no choice meets stops the sizer with the budget's name and its best figure. A target may not be looser than its locked row.
+
+A device weight is the shift of the trip point for 1 mV in series with the gates of that device. The weights deck (catpix/spice/templates/size/weights.sp.j2) finds the trip point by bisection, as the offset bench does, once with every source at 0 V and once with each device's source at 1 mV. Its resolution is 1 uV, so the weights are known to 0.001. Each device's threshold sigma is the fitted pair A_VT at its finger size over the root of 2 and of its gate area, and the offset's sigma adds the weighted sigmas in power. The inverter's devices lie outside the fitted law (L of 0.15 um) and are left out, which the sizer allows only while their weight is under 0.01. The current-factor terms of (19) are left out, because the fit finds the current factor's own mismatch under 0.05 %.
+
+The delay budget uses the decision loop of catpix/model/loop.py. ``python -m catpix size --fit`` fits its C1 and Cc at every locked corner on the extracted netlist of the reference, from the ramp bench with 0, 0.1 and 0.2 fF added from PD to stage1, each run at its own stage1 swing from the ramp transient and with the systematic offset over the slope taken off. It writes catpix/model/loop_fit.toml. For a candidate, the sizer scales the fitted C1 and Cc by the candidate's own C1 and M2 gate-to-source capacitance at balance against the reference's, both on the schematic, takes Gm from the candidate's gm2 and C_PD with the change of M2's gate capacitance, and subtracts the candidate's systematic offset over the slope. The ramp bench on each candidate's schematic at every corner shows whether OUT falls again after its edge, and no higher bias is tried once it does.
+
 Checks of the model
 -------------------
 
@@ -216,7 +235,7 @@ Each figure below is compared by a pytest case in tests/. Where the comparison i
      - 30 %
      - test_benches.py, test_held_delay_against_coupling_free_loop (extracted)
 
-Two comparisons fail and are kept as strict expected failures. The decision loop with its coupling gives 1.11 us against the ramp bench's 0.68 us (extracted, tt), 64 % apart (catpix:miss:dr19_loop_against_ramp). The two-slope C_PD lies 6 % to 16 % from kT over the noise squared on the schematic at tt and ss and on the extracted netlist at ss, against 5 % (catpix:miss:dr4_cpd_against_noise).
+Two comparisons fail and are kept as strict expected failures. The decision loop with its coupling taken from the node movements gives 1.09 us against the ramp bench's 0.67 us (extracted, tt), 61 % apart (catpix:miss:dr19_loop_against_ramp), which is why the sizer fits its C1 and Cc. The two-slope C_PD lies 7 % to 17 % from kT over the noise squared on the schematic at tt and ss and on the extracted netlist at ss, against 5 % (catpix:miss:dr4_cpd_against_noise).
 
 Commands
 --------
@@ -229,6 +248,9 @@ Command                                 Result
 ``python -m catpix fit``                the A_VT fit, written to catpix/model/avt_fit.toml
 ``python -m catpix fit --short``        the fit's short form, written to build/fit/avt_fit_short.toml
 ``python -m catpix plot``               the figures in doc/figures and the table doc/avt_fit.rst
+``python -m catpix size``               the sizer's choice, written to params/frontend.toml
+``python -m catpix size --fit``         the decision loop's fit, written to catpix/model/loop_fit.toml
+``python -m catpix size --compare``     the sizer's prediction against the benches, doc/sizing.rst
 ======================================  ==============================================================
 
-``fit`` and ``model`` take ``--kit`` (default sky130A, under PDK_ROOT) and ``--workers``.
+``fit``, ``model`` and ``size`` take ``--kit`` (default sky130A, under PDK_ROOT) and ``--workers``. ``size --fit`` needs build/netlist and build/extracted made from the reference, which ``make PARAMS=params/size/reference.toml extract`` leaves, and ``size --compare`` reads the sizer's build/size/sizing.json and the runs of ``make signoff``.

@@ -494,7 +494,7 @@ def test_two_slope_cpd_against_noise_capacitance(product, corner, request):
     pwm, ktc = results["pwm", corner], results["ktc", corner]
     if (netlist_name, corner) in DR4_MISSES:
         request.applymarker(pytest.mark.xfail(strict=True, reason=(
-            "two-slope C_PD sits 6 % to 16 % from kT/noise^2; catpix:miss:dr4_cpd_against_noise")))
+            "two-slope C_PD sits 7 % to 17 % from kT/noise^2; catpix:miss:dr4_cpd_against_noise")))
     temperature = ktc.run.corner.temp
     assert cpd_agrees(pwm["cpd_reset_ff"], ktc["noise_mv"], temperature), (
         pwm["cpd_reset_ff"], noise_capacitance_ff(ktc["noise_mv"], temperature))

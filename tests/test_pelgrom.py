@@ -6,10 +6,13 @@ import tomllib
 import pytest
 import sympy
 
+from catpix import params
 from catpix.model import pelgrom
 from catpix.model.pelgrom import FitError, KitMismatch, Sample, Size, SizeFit
 from catpix.spice import runner
 from catpix.spice.netlist import save
+
+from conftest import ROOT
 
 # the kit's constants and the nfet geometry factor, as the plan writes them
 NFET_MV_UM = 3.356
@@ -483,10 +486,13 @@ def test_committed_kit_expression_is_todays_kit():
 def test_committed_law_at_the_products_pair_and_load():
     # the input pair's finger and the load, each against the law's hand form
     table = pelgrom.load_table()
-    assert pelgrom.a_vt("pfet", 1.75, 3.0) == pytest.approx(
+    comparator = params.load(ROOT / "params" / "frontend.toml").comparator
+    pair, load = comparator.input_pair, comparator.load
+    assert pelgrom.a_vt("pfet", pair.finger_w, pair.l) == pytest.approx(
         table["law"]["pfet"]["reach"] * math.sqrt(2) * PFET_MV_UM, rel=1e-5)
-    assert pelgrom.a_vt("nfet", 2.0, 8.0) == pytest.approx(
-        table["law"]["nfet"]["reach"] * math.sqrt(2) * NFET_MV_UM * nfet_factor(2.0, 8.0), rel=1e-5)
+    assert pelgrom.a_vt("nfet", load.finger_w, load.l) == pytest.approx(
+        table["law"]["nfet"]["reach"] * math.sqrt(2) * NFET_MV_UM
+        * nfet_factor(load.finger_w, load.l), rel=1e-5)
 
 
 # the short form that CI runs: fewer sizes, the same seeds, so the same figures

@@ -8,7 +8,7 @@ from catpix import size
 from catpix.cli import main
 from catpix.model import loop
 from catpix.params import DeviceSize
-from catpix.size import Balance, Budget, Edges, Evaluation, SizingError
+from catpix.size import Balance, Budget, Edges, Evaluation, FitPoint, SizingError
 from catpix.spice import netlist, runner
 
 from conftest import CASES, ROOT
@@ -246,34 +246,51 @@ C_PD = 220e-15
 SLOPE = 3158.0
 VOS = 0.1e-3
 SWINGS = [0.458, 0.460, 0.462]
+SECOND_STAGE = 200e-9
 
 
-def ramp_delays(c1, cc):
-    return [loop.fire_time(GM, c1, cc + added * 1e-15, C_PD, SLOPE, swing) - VOS / SLOPE
-            for added, swing in zip(size.ADDED_COUPLINGS_FF, SWINGS)]
+def fit_points(c1, cc, q2, couplings=size.ADDED_COUPLINGS_FF, doubled=True):
+    """Three couplings at one bias and one run at twice it, with delays from the model."""
+    points = [FitPoint(GM, 1.0, SECOND_STAGE, VOS, swing, added * 1e-15, 1.0)
+              for added, swing in zip(couplings, SWINGS)]
+    if doubled:
+        points.append(FitPoint(1.6 * GM, 1.02, 2 * SECOND_STAGE, 0.8 * VOS, SWINGS[0], 0.0, 1.0))
+    return [dataclasses.replace(point, delay=size.point_delay(point, c1, cc, q2, C_PD, SLOPE))
+            for point in points]
 
 
-def test_the_fit_recovers_c1_and_cc():
-    delays = ramp_delays(6e-15, 0.3e-15)
-    c1, cc, model = size.fit_corner(GM, C_PD, SLOPE, VOS, delays, SWINGS)
+def test_the_fit_recovers_c1_cc_and_q2():
+    points = fit_points(6e-15, 0.3e-15, 40e-15)
+    c1, cc, q2, model = size.fit_corner(points, C_PD, SLOPE)
     assert c1 == pytest.approx(6e-15, rel=0.01)
     assert cc == pytest.approx(0.3e-15, rel=0.01)
-    assert model == pytest.approx(delays, rel=1e-3)
+    assert q2 == pytest.approx(40e-15, rel=0.01)
+    assert model == pytest.approx([point.delay for point in points], rel=1e-3)
 
 
-def test_the_fit_needs_three_couplings():
-    delays = ramp_delays(6e-15, 0.3e-15)
-    with pytest.raises(SizingError, match="three"):
-        size.fit_corner(GM, C_PD, SLOPE, VOS, delays[:2], SWINGS[:2],
-                        size.ADDED_COUPLINGS_FF[:2])
+def test_the_model_of_a_point_by_hand():
+    point = fit_points(6e-15, 0.3e-15, 40e-15)[3]
+    expected = (loop.fire_time(1.6 * GM, 1.02 * 6e-15, 0.3e-15, C_PD, SLOPE, SWINGS[0])
+                + 40e-15 / (2 * SECOND_STAGE) - 0.8 * VOS / SLOPE)
+    assert point.delay == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("couplings, doubled", [
+    (size.ADDED_COUPLINGS_FF[:2], True),
+    (size.ADDED_COUPLINGS_FF, False),
+])
+def test_the_fit_needs_three_couplings_and_two_biases(couplings, doubled):
+    points = fit_points(6e-15, 0.3e-15, 40e-15, couplings, doubled)
+    with pytest.raises(SizingError, match="three couplings and two bias currents"):
+        size.fit_corner(points, C_PD, SLOPE)
 
 
 @pytest.mark.parametrize("delay", [0.0, -0.7e-6])
 def test_the_fit_refuses_a_delay_not_above_zero(delay):
-    delays = ramp_delays(6e-15, 0.3e-15)
-    delays[1] = delay
+    points = fit_points(6e-15, 0.3e-15, 40e-15)
+    points[1] = dataclasses.replace(points[1], delay=delay)
     with pytest.raises(SizingError, match="delay"):
-        size.fit_corner(GM, C_PD, SLOPE, VOS, delays, SWINGS)
+        size.fit_corner(points, C_PD, SLOPE)
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))
@@ -282,15 +299,17 @@ def test_the_delay_of_the_reference_is_its_fitted_loop(fit, corner):
     reference = schematic_balance(row)
     vos = row["vos_mv"] * 1e-3
     slope = row["slope_mv_us"] * 1e3
+    second_stage = START.comparator.second_stage_current_na * 1e-9
     expected = loop.fire_time(row["gm2_extracted_us"] * 1e-6, row["c1_ff"] * 1e-15,
                               row["cc_ff"] * 1e-15, row["cpd_ff"] * 1e-15, slope,
-                              row["swing_v"]) - vos / slope
-    found = size.delay_estimate(row, reference, vos)
+                              row["swing_v"]) + row["q2_fc"] * 1e-15 / second_stage - vos / slope
+    found = size.delay_estimate(row, reference, vos, second_stage)
     assert found == pytest.approx(expected, rel=1e-9)
     heavier = dataclasses.replace(reference, c1=2 * reference.c1)
     stronger = dataclasses.replace(reference, gm2=2 * reference.gm2)
-    assert size.delay_estimate(row, heavier, vos) > found
-    assert size.delay_estimate(row, stronger, vos) < found
+    assert size.delay_estimate(row, heavier, vos, second_stage) > found
+    assert size.delay_estimate(row, stronger, vos, second_stage) < found
+    assert size.delay_estimate(row, reference, vos, 2 * second_stage) < found
 
 
 def test_the_committed_fit_loads():
@@ -302,6 +321,7 @@ def test_the_committed_fit_loads():
     ("fit_lacks_ss", "corner ss"),
     ("fit_lacks_c1_ff", "c1_ff"),
     ("fit_cc_ff_negative", "cc_ff"),
+    ("fit_q2_fc_negative", "q2_fc"),
 ])
 def test_a_broken_fit_is_refused(name, named):
     path = HERE / f"{name}.toml"
@@ -366,9 +386,12 @@ def area(params):
 
 def delays_us(fit, bias):
     """The loop's delay at each corner by hand, vos taken as zero."""
-    return [loop.fire_time(row["gm2_extracted_us"] * 1e-6 * bias / REFERENCE_BIAS_NA,
-                           row["c1_ff"] * 1e-15, row["cc_ff"] * 1e-15, row["cpd_ff"] * 1e-15,
-                           row["slope_mv_us"] * 1e3, row["swing_v"]) * 1e6
+    comparator = START.comparator
+    second_stage = bias * 1e-9 * comparator.second_load.units / comparator.bias.units
+    return [(loop.fire_time(row["gm2_extracted_us"] * 1e-6 * bias / REFERENCE_BIAS_NA,
+                            row["c1_ff"] * 1e-15, row["cc_ff"] * 1e-15, row["cpd_ff"] * 1e-15,
+                            row["slope_mv_us"] * 1e3, row["swing_v"])
+             + row["q2_fc"] * 1e-15 / second_stage) * 1e6
             for row in (fit["corner"][name] for name in CORNERS)]
 
 

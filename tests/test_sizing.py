@@ -45,26 +45,40 @@ def test_product_budgets(product_sizing):
         [item.text() for item in unmet]
 
 
-# each choice seen from the side that binds it
+# each choice seen from the side that binds it: the choice meets its budget and the one
+# before it in the target file misses it
 
 BINDS = {
-    "binds_offset": ({"pair": "pair_sigma", "load": "narrowest choice", "bias": "lowest choice"},
-                     (1.75, 2.0, 70.0)),
-    "binds_delay": ({"pair": "narrowest choice", "load": "narrowest choice", "bias": "delay"},
-                    (1.5, 2.0, 70.0)),
+    "binds_offset": {"pair": "pair_sigma", "load": "narrowest choice", "bias": "lowest choice"},
+    "binds_delay": {"pair": "narrowest choice", "load": "narrowest choice", "bias": "delay"},
 }
 
 
 @pytest.mark.parametrize("case", sorted(BINDS))
 def test_choice_binds(simulator, case):
-    binding, (finger, load, bias) = BINDS[case]
-    sizing = size.size(size.load_targets(CASES / "size" / f"{case}.toml"), simulator,
-                       size.load_fit())
-    comparator = sizing.params.comparator
-    assert sizing.binding == binding
-    assert (comparator.input_pair.finger_w, comparator.load.w,
-            comparator.bias_current_na) == (finger, load, bias)
+    targets = size.load_targets(CASES / "size" / f"{case}.toml")
+    fit = size.load_fit()
+    sizing = size.size(targets, simulator, fit)
+    assert sizing.binding == BINDS[case]
     assert all(item.met for item in sizing.budgets)
+    comparator = sizing.params.comparator
+    start = size.candidate(sizing.params, comparator.input_pair.finger_w, comparator.load.w,
+                           comparator.bias_current_na)
+    assert start == sizing.params
+    if BINDS[case]["pair"] == "pair_sigma":
+        fingers = targets.pair_finger_w_um
+        before = fingers[fingers.index(comparator.input_pair.finger_w) - 1]
+        narrower = size.candidate(sizing.params, before, comparator.load.w,
+                                  comparator.bias_current_na)
+        assert size.pair_sigma_mv(narrower) > targets.pair_sigma_mv >= \
+            size.pair_sigma_mv(sizing.params)
+    if BINDS[case]["bias"] == "delay":
+        biases = targets.bias_current_na
+        before = biases[biases.index(comparator.bias_current_na) - 1]
+        weaker = size.candidate(sizing.params, comparator.input_pair.finger_w,
+                                comparator.load.w, before)
+        missed = size.delay_budgets(simulator.evaluate(weaker), targets, fit["corner"])
+        assert not all(item.met for item in missed)
 
 
 # the prediction against fixed-seed Monte Carlo on the schematic, at tt and the worst corner
@@ -138,3 +152,21 @@ def test_delay_meets_the_sizers_margin(corner, request):
             "catpix:miss:delay_margin_second_edge")))
     margin = size.load_targets().delay_us
     assert signed_off("ramp", corner)["delay_us"] <= margin
+
+
+# a load's weight against equation (19)'s gm4 / gm2 from the same netlist's balance
+WEIGHT_TOLERANCE = 0.10
+
+
+def test_load_weight_against_transconductance_ratio(simulator, product_sizing):
+    evaluation = simulator.evaluate(product_sizing.params)
+    for corner, found in evaluation.balance.items():
+        weights = evaluation.weights[corner]
+        # a source on M1's gate is one on VREF, and on M2's one on PD
+        assert weights["M1"] == pytest.approx(1.0, abs=1e-3)
+        assert weights["M2"] == pytest.approx(-1.0, abs=1e-3)
+        assert weights["M3"] > 0 > weights["M4"]
+        ratio = found.gm4 / found.gm2
+        for name in ("M3", "M4"):
+            weight = abs(evaluation.weights[corner][name])
+            assert relative_error(weight, ratio) <= WEIGHT_TOLERANCE, (corner, name, weight, ratio)

@@ -11,3 +11,4 @@ slope_mv_us = 3.1579
 swing_v = 0.457771
 vos_mv = -0.0145
 cc_ff = 0.05
+q2_fc = 40.0

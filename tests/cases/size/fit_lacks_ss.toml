@@ -12,3 +12,4 @@ swing_v = 0.457771
 vos_mv = -0.0145
 c1_ff = 6.39073
 cc_ff = 0.05
+q2_fc = 40.0

@@ -1,0 +1,15 @@
+# tt with a negative charge of the second stage
+
+[corner.tt]
+gm2_extracted_us = 3.43323
+gm2_schematic_us = 3.43757
+c1_balance_schematic_ff = 4.74175
+cgs2_schematic_ff = 66.7612
+cgg2_schematic_ff = 79.5148
+cpd_ff = 221.355
+slope_mv_us = 3.1579
+swing_v = 0.457771
+vos_mv = -0.0145
+c1_ff = 6.39073
+cc_ff = 0.05
+q2_fc = -1.0
