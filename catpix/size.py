@@ -110,9 +110,6 @@ class Targets:
     path: Path
     out_of_reach: dict[str, str] = field(default_factory=dict)
 
-    def limit(self, key: str) -> float:
-        return getattr(self, key)
-
 
 def _spec_limits(path: Path = runner.LIMITS) -> dict[str, float]:
     try:
@@ -135,15 +132,19 @@ def _choices(values: Any, what: str) -> tuple[float, ...]:
     return found
 
 
+def _read_toml(path: Path, what: str, hint: str) -> dict:
+    if not path.is_file():
+        raise SizingError(f"{what} {path} does not exist{hint}")
+    try:
+        return tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SizingError(f"{what} {path} is not valid TOML: {error}") from None
+
+
 def load_targets(path: str | Path = TARGETS, limits: Path = runner.LIMITS) -> Targets:
     """Read a target file; a missing, garbled or out-of-range entry raises SizingError."""
     path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"target file {path} does not exist")
-    try:
-        table = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SizingError(f"target file {path} is not valid TOML: {error}") from None
+    table = _read_toml(path, "target file", "")
     expected = {"targets", "corners", "start", "choices"}
     if not expected <= set(table) <= expected | {"out_of_reach"}:
         raise SizingError(f"target file {path} must hold start and the tables "
@@ -294,11 +295,12 @@ def _environment() -> jinja2.Environment:
                               undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 
 
-def probes(devices: Sequence[extracted.Device]) -> str:
+def probes(devices: Sequence[extracted.Device], parameters: Sequence[str] = OP_PARAMETERS) -> str:
+    """Control lines that print each parameter of each device at its operating point."""
     lines = []
     for device in devices:
         path = f"@m.xdut.{device.name.lower()}.m{device.model}"
-        for parameter in OP_PARAMETERS:
+        for parameter in parameters:
             figure = f"{device.name.lower()}_{parameter}"
             lines += [f"let {figure} = {path}[{parameter}]", f'echo "{figure} = $&{figure}"']
     return "\n".join(lines)
@@ -335,6 +337,22 @@ def _fets(found: extracted.Extraction) -> list[extracted.Device]:
     return [device for device in found.devices if "fet" in device.model]
 
 
+def stage1_capacitance(found: extracted.Extraction, fets: Sequence[extracted.Device],
+                       value: Callable[[extracted.Device, str], float]) -> float:
+    """C1: the second stage's gate, the junctions and overlaps of the drains on stage1,
+    and stage1's wiring."""
+    second = [device for device in fets if device.nets[1] == "stage1"]
+    if len(second) != 1:
+        raise SizingError(f"{found.path}: {len(second)} devices have their gate on stage1, not one")
+    c1 = value(second[0], "cgg") + found.wiring("stage1") * 1e-15
+    for device in fets:
+        if device is second[0] or "stage1" not in (device.nets[0], device.nets[2]):
+            continue
+        side = "d" if device.nets[0] == "stage1" else "s"
+        c1 += value(device, f"capb{side}") + value(device, f"cg{side}o")
+    return c1
+
+
 def balance(found: extracted.Extraction, figures: Mapping[str, float], where: str) -> Balance:
     """The loop's and the headroom's inputs from a balance run on the netlist `found`."""
     fets = _fets(found)
@@ -356,12 +374,7 @@ def balance(found: extracted.Extraction, figures: Mapping[str, float], where: st
     if not pd_side or len(second) != 1 or not tail:
         raise SizingError(f"{found.path}: the input device on PD, M6 on stage1 or the tail "
                           f"on VBP is missing")
-    c1 = value(second[0], "cgg") + found.wiring("stage1") * 1e-15
-    for device in fets:
-        if device is second[0] or "stage1" not in (device.nets[0], device.nets[2]):
-            continue
-        side = "d" if device.nets[0] == "stage1" else "s"
-        c1 += value(device, f"capb{side}") + value(device, f"cg{side}o")
+    c1 = stage1_capacitance(found, fets, value)
     tail_margin = min(abs(value(device, "vds")) - abs(value(device, "vdsat")) for device in tail)
     pair_margin = min(abs(value(device, "vds")) - abs(value(device, "vdsat"))
                       for device in pd_side)
@@ -627,12 +640,7 @@ FIT_FIELDS = ("gm2_extracted_us", "gm2_schematic_us", "c1_balance_schematic_ff",
 
 def load_fit(path: str | Path = FIT_TABLE, corners: Sequence[str] | None = None) -> dict:
     path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"the loop's fit {path} does not exist; `{FIT_COMMAND}` writes it")
-    try:
-        table = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SizingError(f"the loop's fit {path} is not valid TOML: {error}") from None
+    table = _read_toml(path, "the loop's fit", f"; `{FIT_COMMAND}` writes it")
     rows = table.get("corner")
     if not isinstance(rows, dict):
         raise SizingError(f"the loop's fit {path} has no [corner.NAME] tables")
@@ -1182,10 +1190,11 @@ def schematic_mc(corners: Sequence[str], samples: int = MC_SAMPLES,
 
 def mc_corners(predicted: Mapping[str, float]) -> list[str]:
     """tt and the corner of the largest predicted sigma (the first of equals)."""
-    if "tt" not in predicted:
-        raise SizingError("the prediction has no corner tt")
-    top = max(predicted.items(), key=lambda pair: pair[1])[0]
-    return list(dict.fromkeys(["tt", top]))
+    from catpix import study
+
+    if study.TYPICAL not in predicted:
+        raise SizingError(f"the prediction has no corner {study.TYPICAL}")
+    return list(dict.fromkeys([study.TYPICAL, study.worst_sigma(predicted)[0]]))
 
 
 def compare(recorded: Mapping[str, Any], workers: int | None = None) -> list[list[str]]:
@@ -1193,7 +1202,19 @@ def compare(recorded: Mapping[str, Any], workers: int | None = None) -> list[lis
     estimates = recorded["estimates"]
     if recorded["params"] + "\n" not in PRODUCT.read_text():
         raise SizingError(f"the recorded sizing is of another block than {PRODUCT}")
-    values = _signoff_values(SIGNOFF_RUNS / "values.csv")
+    judged = SIGNOFF_RUNS.parent / "netlists" / "pixel_frontend.spice"
+    if not judged.is_file() or not runner.EXTRACTED.is_file() or \
+            judged.read_bytes() != runner.EXTRACTED.read_bytes():
+        raise SizingError(f"signoff's runs are not of the layout built now ({judged} against "
+                          f"{runner.EXTRACTED}); run `make signoff` first")
+    found = _signoff_values(SIGNOFF_RUNS / "values.csv")
+
+    def values(key: tuple[str, str | None]) -> float:
+        if key not in found:
+            raise SizingError(f"signoff's values file has no row {key[0]}"
+                              + (f" at {key[1]}" if key[1] else ""))
+        return found[key]
+
     signoff = "``signoff run signoff/frontend.toml``"
     rows = []
 
@@ -1204,15 +1225,15 @@ def compare(recorded: Mapping[str, Any], workers: int | None = None) -> list[lis
 
     predicted = {corner: item["offset_sigma_mv"] for corner, item in estimates.items()}
     for corner, value in predicted.items():
-        row("offset sigma, extracted", corner, value, values[("offset_sigma", corner)], "mV",
+        row("offset sigma, extracted", corner, value, values(("offset_sigma", corner)), "mV",
             f"{signoff}, {MC_SAMPLES} samples")
     for corner, sigma in schematic_mc(mc_corners(predicted), workers=workers).items():
         row("offset sigma, schematic", corner, predicted[corner], sigma, "mV",
             f"``{COMPARE_COMMAND}``, {MC_SAMPLES} samples, seeds 1 to {MC_SAMPLES}")
     for corner, item in estimates.items():
-        row("crossing delay", corner, item["delay_us"], values[("crossing_delay", corner)],
+        row("crossing delay", corner, item["delay_us"], values(("crossing_delay", corner)),
             "us", f"{signoff}, ramp bench")
-    row("supply at 1.8 V", "tt", estimates["tt"]["idd_ua"], values[("supply_current", "tt")],
+    row("supply at 1.8 V", "tt", estimates["tt"]["idd_ua"], values(("supply_current", "tt")),
         "uA", f"{signoff}, supply bench")
     for corner in estimates:
         slope = _signoff_figure("ramp", corner, "slope_mv_us") * 1e3
@@ -1222,7 +1243,7 @@ def compare(recorded: Mapping[str, Any], workers: int | None = None) -> list[lis
         row("C_PD on the ramp", corner, budget["value"], measured, "fF",
             f"{signoff}, ramp bench, I_ph over the slope")
     area = next(item for item in recorded["budgets"] if item["name"] == "area")
-    row("area", "-", area["value"], values[("area", None)], "um2", f"{signoff}, drawn box")
+    row("area", "-", area["value"], values(("area", None)), "um2", f"{signoff}, drawn box")
     return rows
 
 

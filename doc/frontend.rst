@@ -26,7 +26,7 @@ OUT     output     low during integration, rises when PD crosses VREF
 Devices
 -------
 
-The sizes are read from params/frontend.toml.
+The sizes are read from params/frontend.toml, which ``python -m catpix size`` writes from the targets in params/size/targets.toml (the model's manual, section Sizer).
 
 ========  ===============================  =======================================================
 Device    Kit device                       Size (W / L in um)
@@ -34,9 +34,9 @@ Device    Kit device                       Size (W / L in um)
 D1        sky130_fd_pr__diode_pw2nd_05v5   6 x 6 drawn, anode VSS, cathode PD
 C_1, C_2  sky130_fd_pr__cap_mim_m3_1       5 x 5 each, top plate PD, bottom plate VSS
 MR        sky130_fd_pr__nfet_01v8          0.42 / 0.15, VRST to PD
-M1        sky130_fd_pr__pfet_01v8          two units of 3.5 / 3, each drawn as two 1.75 / 3 fingers
+M1        sky130_fd_pr__pfet_01v8          two units of 3 / 3, each drawn as two 1.5 / 3 fingers
 M2        sky130_fd_pr__pfet_01v8          as M1
-MD        sky130_fd_pr__pfet_01v8          1.75 / 3, one end dummy at each end of the pair row
+MD        sky130_fd_pr__pfet_01v8          1.5 / 3, one end dummy at each end of the pair row
 M1C, M2C  sky130_fd_pr__pfet_01v8          two units of 1 / 0.5 each, gate on VSS
 M3, M4    sky130_fd_pr__nfet_01v8          2 / 8
 M5        sky130_fd_pr__pfet_01v8          ten units of 0.42 / 4
@@ -49,7 +49,7 @@ M8, M9    nfet_01v8, pfet_01v8             0.42 / 0.15
 Layout
 ------
 
-The cell is 34.87 um by 11.255 um, 392.52 um2. The upper band is an n-well with the input-pair row, drawn as dummy, A, B, B, A, dummy, where each unit's two fingers share their drain so that every unit and the row itself end on the tail. M2's gate contacts and PD's li bar lie below the row, VREF's above it. The tail and casc2 buses run on met1 over the row, and casc1 rises on met2 to a bus above it.
+The cell is 34.875 um by 11.005 um, 383.80 um2. The upper band is an n-well with the input-pair row, drawn as dummy, A, B, B, A, dummy, where each unit's two fingers share their drain so that every unit and the row itself end on the tail. M2's gate contacts and PD's li bar lie below the row, VREF's above it. The tail and casc2 buses run on met1 over the row, and casc1 rises on met2 to a bus above it.
 
 The lower band holds the photodiode in the bottom left corner with the reset switch beside it, and the nfets, in one p+ ring tied to VSS. M3 lies at the bottom and M4 above it under one gate, drains on the right, and M6 with M8 sits above M4, so that stage1 runs a few micrometres from M4's drain to M6's gate. The well continues down at the right inside an L-shaped n+ ring tied to VDD. It holds the cascodes as a column next to the p ring, in the order A, B, B, A of the pair's units, the inverter pfet above them, and the tail, second-load and decoupling units under one bias gate.
 
@@ -118,35 +118,35 @@ At 1.8 V the front end draws 0.39 uA to 0.40 uA with PD above VREF and 0.60 uA w
 Specification
 -------------
 
-The comparator's input offset is best estimated from 200 mismatch samples of the extracted netlist at each locked corner. The table below gives the sigma of those samples with its 95 % confidence interval, taken from the chi-squared distribution with 199 degrees of freedom, so it assumes that the offset is normally distributed. It was made outside CI by ``python -m catpix offset``, which runs ``signoff sim`` of the offset bench on the extracted netlist at each corner. The 1000 runs took 5 min 57 s on five cores, on the layout of this revision.
+The comparator's input offset is best estimated from 200 mismatch samples of the extracted netlist at each locked corner. The table below gives the sigma of those samples with its 95 % confidence interval, taken from the chi-squared distribution with 199 degrees of freedom, so it assumes that the offset is normally distributed. It was made outside CI by ``python -m catpix offset``, which runs ``signoff sim`` of the offset bench on the extracted netlist at each corner. It was run on the layout of this revision, on four cores.
 
 .. include:: offset_estimate.rst
 
-The gate is the row offset_sigma in the table that follows, the sigma of 40 samples at each corner, which ``signoff run`` judges against 3 mV on every commit. Sign-off draws its samples with seeds 1 to 40, which are the first 40 of the 200 above, so the last column is the gate's reading (1.830 mV to 1.897 mV in both). A sigma from 40 samples scatters by about 11 %, and its 95 % interval runs from 0.82 to 1.28 times the sigma, and these 40 read 12 % to 13 % below the estimate from 200. The upper end of the interval is 2.41 mV at most, under the limit of 3 mV.
+The gate is the row offset_sigma in the table that follows, the sigma of 40 samples at each corner, which ``signoff run`` judges against 3 mV on every commit. Sign-off draws its samples with seeds 1 to 40, which are the first 40 of the 200 above, so the last column is the gate's reading (1.942 mV to 2.005 mV in both). A sigma from 40 samples scatters by about 11 %, and its 95 % interval runs from 0.82 to 1.28 times the sigma, and these 40 read 12 % below the estimate from 200. The upper end of the interval is 2.53 mV at most, under the limit of 3 mV. The sizer's prediction from the device weights, 2.30 mV to 2.37 mV, lies 3 % to 6 % above the estimate.
 
 Every row is judged on the extracted netlist, with resistance and capacitance, at tt (1.8 V, 27 C), ss (1.62 V, 85 C), ss_cold (1.62 V, -40 C), sf_cold (sf, 1.62 V, -40 C) and ff (1.98 V, -40 C), the offset over 40 mismatch samples at each. The figures are from ``signoff run signoff/frontend.toml`` (signoff 1.6c) on 2026-12-23, whose verdict was SIGNOFF PASS, the run that CI repeats on every commit.
 
 ==============  ==================  ==================  ================  ======
 Row             Limit               Worst               Range             Status
 ==============  ==================  ==================  ================  ======
-offset_sigma    at most 3 mV        1.897 mV, ss        1.830 to 1.897    met
+offset_sigma    at most 3 mV        2.005 mV, ss        1.942 to 2.005    met
 supply_current  at most 2 uA        0.599 uA, ss        0.595 to 0.599    met
-crossing_delay  at most 0.95 us     0.824 us, ss        0.634 to 0.824    met
-ktc_noise       at most 0.5 mV rms  0.146 mV, tt        0.115 to 0.146    met
-area            at most 400 um2     392.52 um2          one value         met
-reset_settling  at most 1 mV        0.115 mV, ss_cold   0.004 to 0.115    met
+crossing_delay  at most 0.95 us     0.822 us, ss        0.632 to 0.822    met
+ktc_noise       at most 0.5 mV rms  0.148 mV, tt        0.116 to 0.148    met
+area            at most 400 um2     383.80 um2          one value         met
+reset_settling  at most 1 mV        0.118 mV, ss_cold   0.016 to 0.118    met
 ==============  ==================  ==================  ================  ======
 
-Each change of the layout renumbers the extracted devices, so that each device draws other numbers under the same seeds, and the gate's reading moves with the layout even where the design does not. The layouts on the way to this one read 1.95 mV to 2.70 mV with the same design of the comparator. The schematic's device weights give 2.24 mV, inside the interval of every corner.
+Each change of the layout renumbers the extracted devices, so that each device draws other numbers under the same seeds, and the gate's reading moves with the layout even where the design does not. The layouts on the way to the previous revision, with 1.75 um fingers, read 1.95 mV to 2.70 mV with one design of the comparator. The schematic's device weights give 2.30 mV to 2.37 mV, inside the interval of every corner.
 
-Both planted comparator faults are caught: one tail unit left gives 2.75 us to 3.43 us, and a quarter-area input pair 3.80 mV to 3.89 mV. The quarter pair's own sigma is about 3.5 mV (200 samples of its extracted netlist at tt), so its 40-sample reading depends on the draws. In two earlier layouts of the same design it read 2.71 mV to 2.73 mV and was not caught.
+Both planted comparator faults are caught: one tail unit left gives 2.74 us to 3.43 us, and a quarter-area input pair 4.06 mV to 4.15 mV. With the previous revision's 1.75 um fingers the quarter pair's own sigma was about 3.5 mV (200 samples of its extracted netlist at tt), and in two earlier layouts it read 2.71 mV to 2.73 mV and was not caught, so its 40-sample reading depends on the draws.
 
-The crossing delay misses the 0.7 us that the sizer of Release 0.1 aims for at tt (0.740 us) and ss (0.824 us). The comparator is now limited by its own lag rather than by the kick: a larger capacitor (three units of 4.8 x 5.5 um) left the delay at ss unchanged on an earlier layout, and twelve tail units with six in M7 gave 0.745 us at ss and 0.678 us at tt after extraction of an earlier layout of this design, at 0.72 uA. The tail stays at ten units here, because the tail_tenth fault is defined on ten.
+The crossing delay misses the sizer's budget of 0.7 us at tt (0.737 us) and ss (0.822 us). More bias current would reach it (0.680 us at ss with 110 nA), but a comparator that fast answers the kick that its own decision sends through VBP and the tail onto PD, and OUT falls again after its edge at ff from 100 nA after extraction. The bias therefore stays at 80 nA, the fastest without a second edge on the schematic. The design review gives the attempts (section Changes to the plan), and the model's manual the sizer's figures (section Sizer).
 
 The crossing
 ------------
 
-The ramp bench lets PD float and discharges it with a photocurrent scaled to 0.3 V in 95 us between 40 mV and 20 mV above VREF. Two runs that stop 10 mV above VREF set the photocurrent. The third runs on until OUT has been high for 20 us, and the run with the VDD step stops 10 mV below VREF, so PD never falls far below VSS. It prints the delay from PD's crossing of VREF and from the extrapolated crossing, where the line through those two points reaches VREF, and delay_us is the larger. The cascodes leave a small kick of the other sense: PD speeds up to about 3.2 mV/us over its last 20 mV, so the delay from the crossing is the larger, by 0.04 us to 0.13 us. On the landed design, which PD's stall delayed, the extrapolated reading was the larger by 0.32 us to 0.44 us.
+The ramp bench lets PD float and discharges it with a photocurrent scaled to 0.3 V in 95 us between 40 mV and 20 mV above VREF. Two runs that stop 10 mV above VREF set the photocurrent. The third runs on until OUT has been high for 20 us, and the run with the VDD step stops 10 mV below VREF, so PD never falls far below VSS. It prints the delay from PD's crossing of VREF and from the extrapolated crossing, where the line through those two points reaches VREF, and delay_us is the larger. The cascodes leave a small kick of the other sense: PD speeds up to 3.18 mV/us to 3.21 mV/us over its last 20 mV, so the delay from the crossing is the larger, by 0.04 us to 0.11 us. On the landed design, which PD's stall delayed, the extrapolated reading was the larger by 0.32 us to 0.44 us.
 
 A second case steps VDD up by 10 mV 20 us after reset, with VREF a fixed fraction of VDD as a tap of the trim DAC gives it. PD then moves up by 1.24 mV to 1.47 mV and VREF by 1.01 mV to 1.23 mV, and the crossing moves by -0.019 us to 0.118 us (0.12 % of the 95 us ramp at ff). PD follows VDD through its wiring (3.03 fF), through M2's gate-to-well capacitance and through the pair's common source, which the body effect lifts with VDD and which couples to PD through M2's gate-to-source capacitance. The wiring alone predicts a shift of the other sense. The hand calculation in tests/test_benches.py with all three terms gives 1.21 mV for PD's step at tt against the bench's 1.34 mV, and a shift of 0.032 us against 0.051 us.
 
@@ -154,20 +154,20 @@ OUT rises once. The ramp bench prints OUT's lowest level in the 20 us after its 
 
 The bench's parameter slope sets PD's fall in V/s, and its default is {0.3/95u}. The first photocurrent guess scales with it, and each transient ends a fixed simulated time after its last event, so the bench runs at any slope. The longest time step lets PD fall by step_fall (0.6 mV, 190 ns at the specified slope). The charges that move while the comparator decides are femtocoulombs, so the deck sets chgtol to 1e-18 C, reltol to 1e-4 and trtol to 1, which let the step control shorten the steps there. At the five corners, on the layout before the two-cut change, the delay then lies within 0.7 ns of a run with a 2 ns step (``signoff sim signoff/frontend.toml ramp --at step_fall=6.3u``), and a run takes 4.3 s to 5.1 s in ``signoff sim``. A fixed step of 20 ns, which the study below still used, read the delay 7 ns to 13 ns long and took 18.2 s to 19.5 s.
 
-The delay at a third of the specified slope and at three times it comes from ``signoff sim signoff/frontend.toml ramp --corner tt,ss --at 'slope={0.1/95u},{0.3/95u},{0.9/95u}'`` on the extracted netlist of the layout with two cuts. No run was voided, and PD ends at 55 mV or more above VSS. The crossing_delay row is specified at 0.3 V in 95 us only, and at a third of that slope the delay is 1.35 us to 1.57 us. On the layout before the two-cut change, against runs with a 2 ns step (``signoff sim signoff/frontend.toml ramp --corner tt,ss --at 'slope={0.9/95u}' --at step_fall=19u``, and the same with {0.1/95u} and 2.1u), delay_us lies 1.5 ns to 1.6 ns short at three times the slope and within 2.0 ns at a third, where the extrapolated reading lies 4 ns to 5 ns long.
+The delay at a third of the specified slope and at three times it comes from ``signoff sim signoff/frontend.toml ramp --corner tt,ss --at 'slope={0.1/95u},{0.3/95u},{0.9/95u}'`` on the extracted netlist of the sizer's layout. No run was voided, and PD ends at 52 mV or more above VSS. The crossing_delay row is specified at 0.3 V in 95 us only, and at a third of that slope the delay is 1.35 us to 1.57 us. On the layout before the two-cut change, against runs with a 2 ns step (``signoff sim signoff/frontend.toml ramp --corner tt,ss --at 'slope={0.9/95u}' --at step_fall=19u``, and the same with {0.1/95u} and 2.1u), delay_us lies 1.5 ns to 1.6 ns short at three times the slope and within 2.0 ns at a third, where the extrapolated reading lies 4 ns to 5 ns long.
 
 ======  ================  ===================  ==========  ===================  ========================
 Corner  Slope (mV/us)     Photocurrent (pA)    delay_us    delay_cross_us       delay_extrapolated_us
 ======  ================  ===================  ==========  ===================  ========================
-tt      1.053             233.0                1.353       1.353                1.159
-tt      3.158             699.0                0.740       0.740                0.667
-tt      9.474             2097.2               0.554       0.554                0.529
-ss      1.053             231.1                1.570       1.570                1.459
-ss      3.158             743.5                0.824       0.824                0.780
-ss      9.474             2280.8               0.610       0.610                0.595
+tt      1.053             224.7                1.353       1.353                1.188
+tt      3.158             674.2                0.737       0.737                0.674
+tt      9.474             2022.7               0.554       0.554                0.532
+ss      1.053             223.2                1.565       1.565                1.474
+ss      3.158             720.0                0.822       0.822                0.784
+ss      9.474             2210.3               0.610       0.610                0.597
 ======  ================  ===================  ==========  ===================  ========================
 
-From three times the slope to the specified one the delay grows by a factor of 1.34 at tt and 1.35 at ss, and from there to a third of it by 1.83 and 1.90. The slewing lag of the decision loop goes as one over the square root of the slope, which gives 1.73 for each step. The delay therefore follows the slope less steeply than the slewing lag on the steep side and more steeply on the shallow side, and a fit of the sizer needs more than that one term.
+From three times the slope to the specified one the delay grows by a factor of 1.33 at tt and 1.35 at ss, and from there to a third of it by 1.84 and 1.90. The slewing lag of the decision loop goes as one over the square root of the slope, which gives 1.73 for each step. The delay therefore follows the slope less steeply than the slewing lag on the steep side and more steeply on the shallow side. The sizer fits its loop at the specified slope only.
 
 Study of the kick
 -----------------
@@ -360,23 +360,23 @@ Each row below is the schematic netlist of one parameter file in params/study/, 
      - +0.135 (ff)
      - ``python -m catpix study params/study/chosen_tail_12.toml --samples 40 --out build/study``
    * - frontend
-     - 0.539
-     - 0.609
-     - 0.477
-     - 0.457
-     - 0.452
-     - 2.36
-     - 2.39 (ss)
+     - 0.535
+     - 0.606
+     - 0.474
+     - 0.454
+     - 0.449
+     - 2.48
+     - 2.50 (ss)
      - 0.599
-     - 389.1
+     - 380.4
      - -0.08 (ss_cold)
-     - 0.139 (ss)
-     - +0.135 (ff)
-     - ``python -m catpix study params/frontend.toml --samples 40 --out build/study``
+     - 0.141 (ss)
+     - +0.087 (ff)
+     - ``python -m catpix study params/frontend.toml --samples 40 --out build/study --workers 6``
 
 The landed design and the cascodes alone miss the 0.95 us row. Every capacitor brings the delay under it, and beyond about 100 fF more capacitance buys little, because the first stage's own lag then sets the delay. The candidates differ in area and in the supply step. A pfet gate capacitor needs an n-well of its own tied to VSS and 1.27 um from the VDD well, which takes the block past 400 um2 by the estimate, whose term for that well no drawing checks (catpix:miss:area_pfet_capacitor). A larger photodiode gives about 1 fF per um2 and takes 70 um2 to 170 um2 more. A MiM capacitor takes no silicon area, because it lies over the comparator, but it occupies met3 and met4 there. The design uses two 5 x 5 um MiM units, about 100 fF.
 
-The lag is set by the first stage's transconductance and the capacitance on stage1, which the gate of M6 dominates. Loads of 2 / 8 in place of 1 / 8 let M6 shrink to 0.42 / 1.68 at the same W/L as M4, which lowers the delay by 0.1 us, and lower the loads' share of the offset (the loads_2x8 row). Fingers of 1.75 um in place of 1.5 um lower the offset further, from 2.36 mV to 2.24 mV by the schematic's device weights, for 8.6 um2. A 2.25 um finger (the pair_wide row) would take the block past 400 um2 once drawn. More tail current shortens the lag (the tail_14 and chosen_tail_12 rows) at the cost of supply current, of area beyond 400 um2 by the estimate, and of the tail_tenth fault's definition. The cascodes are 1 / 0.5 um, narrower than the plan's 1.5 / 0.5 um, which lowered the delay at ss after extraction by 0.02 us. Longer cascodes (1 / 1 to 1 / 2 um) moved M2's drain by 7 mV to 9 mV in place of 10 mV near the trip and left the delay on the schematic unchanged.
+The lag is set by the first stage's transconductance and the capacitance on stage1, which the gate of M6 dominates. Loads of 2 / 8 in place of 1 / 8 let M6 shrink to 0.42 / 1.68 at the same W/L as M4, which lowers the delay by 0.1 us, and lower the loads' share of the offset (the loads_2x8 row). Fingers of 1.75 um in place of 1.5 um lower the offset, from 2.37 mV to 2.24 mV by the schematic's device weights at ss, for 8.6 um2, and the previous revision used them. The sizer takes the narrowest finger that meets the plan's 2.0 mV for the pair alone, which is 1.5 um (the frontend row). A 2.25 um finger (the pair_wide row) would take the block past 400 um2 once drawn. More tail current shortens the lag (the tail_14 and chosen_tail_12 rows) at the cost of supply current, of area beyond 400 um2 by the estimate, and of the tail_tenth fault's definition, and more bias current does the same at no area, but from 90 nA makes OUT fall again after its edge (the design review, section Changes to the plan). The cascodes are 1 / 0.5 um, narrower than the plan's 1.5 / 0.5 um, which lowered the delay at ss after extraction by 0.02 us. Longer cascodes (1 / 1 to 1 / 2 um) moved M2's drain by 7 mV to 9 mV in place of 10 mV near the trip and left the delay on the schematic unchanged.
 
 Extraction with resistance
 --------------------------

@@ -90,11 +90,11 @@ Noise budget of the front end
 =======  ======  ==========  ===========  =========  =========  ========  ========
 Corner   T (C)   C_reset     C_window     Swing      I_dk       v_rst     v_ph
 =======  ======  ==========  ===========  =========  =========  ========  ========
-tt       27      202.78 fF   216.22 fF    297.95 mV  0.083 pA   0.143 mV  0.470 mV
-ss       85      229.26 fF   239.74 fF    298.56 mV  25.5 pA    0.147 mV  0.447 mV
-ss_cold  -40     223.12 fF   241.07 fF    298.62 mV  0.0010 pA  0.120 mV  0.446 mV
-sf_cold  -40     208.66 fF   225.81 fF    298.32 mV  0.0010 pA  0.124 mV  0.460 mV
-ff       -40     175.97 fF   194.27 fF    297.87 mV  0.0011 pA  0.135 mV  0.496 mV
+tt       27      197.20 fF   209.12 fF    297.96 mV  0.083 pA   0.145 mV  0.478 mV
+ss       85      223.37 fF   232.69 fF    298.56 mV  25.4 pA    0.149 mV  0.453 mV
+ss_cold  -40     217.45 fF   233.47 fF    298.60 mV  0.0010 pA  0.122 mV  0.453 mV
+sf_cold  -40     203.06 fF   218.16 fF    298.34 mV  0.0011 pA  0.126 mV  0.468 mV
+ff       -40     170.74 fF   187.00 fF    297.78 mV  0.0009 pA  0.137 mV  0.505 mV
 =======  ======  ==========  ===========  =========  =========  ========  ========
 
 The total noise of (20), without FPN, with t_int,max = 33 ms (one frame at 30 frames/s, an example), is below in mV. An asterisk marks a photocurrent whose integration passes t_int,max.
@@ -102,14 +102,14 @@ The total noise of (20), without FPN, with t_int,max = 33 ms (one frame at 30 fr
 =======  =======  ======  ======  ======  ======
 Corner   1 pA     10 pA   100 pA  1 nA    10 nA
 =======  =======  ======  ======  ======  ======
-tt       0.380 *  0.493   0.491   0.491   0.491
-ss       1.575 *  0.854   0.521   0.476   0.471
-ss_cold  0.326 *  0.461   0.461   0.461   0.461
-sf_cold  0.347 *  0.477   0.477   0.477   0.477
-ff       0.400 *  0.514   0.514   0.514   0.514
+tt       0.392 *  0.501   0.500   0.499   0.499
+ss       1.622 *  0.867   0.529   0.483   0.478
+ss_cold  0.336 *  0.469   0.469   0.469   0.469
+sf_cold  0.358 *  0.485   0.485   0.485   0.485
+ff       0.414 *  0.524   0.523   0.523   0.523
 =======  =======  ======  ======  ======  ======
 
-Both tables come from one run of ``python -m catpix model`` on the extracted netlist of params/frontend.toml, on the layout with two cuts on every connection of PD, with each corner's resistors and capacitors as the limits file names them (high at ss, ss_cold and sf_cold, low at ff). The photocurrent shot noise dominates everywhere but at ss, where the diode's 25 pA of dark current leads up to 100 pA. Equation (2) counts only I_ph as the current that discharges PD, so where the dark current is above 10 % of I_ph (ss up to 100 pA) the pixel fires sooner than the model says and v_dk is overstated, and the command names those entries. The figures of both tables are not read back by any test. What the tests compare is listed under Checks of the model below. In that run v_rst at tt is 0.143 mV, and the ktc bench on the same netlist gave 0.145 mV (test_extracted_reset_noise_against_ktc_bench).
+Both tables come from one run of ``python -m catpix model`` on the extracted netlist of params/frontend.toml as the sizer chose it, with each corner's resistors and capacitors as the limits file names them (high at ss, ss_cold and sf_cold, low at ff). The photocurrent shot noise dominates everywhere but at ss, where the diode's 25 pA of dark current leads up to 100 pA. Equation (2) counts only I_ph as the current that discharges PD, so where the dark current is above 10 % of I_ph (ss up to 100 pA) the pixel fires sooner than the model says and v_dk is overstated, and the command names those entries. The figures of both tables are not read back by any test. What the tests compare is listed under Checks of the model below. In that run v_rst at tt is 0.145 mV, and the ktc bench on the same netlist gave 0.148 mV in sign-off (test_extracted_reset_noise_against_ktc_bench).
 
 Sizer
 -----
@@ -129,6 +129,26 @@ Each choice takes the first value of its list in the target file that meets its 
 A device weight is the shift of the trip point for 1 mV in series with the gates of that device. The weights deck (catpix/spice/templates/size/weights.sp.j2) finds the trip point by bisection, as the offset bench does, once with every source at 0 V and once with each device's source at 1 mV. Its resolution is 1 uV, so the weights are known to 0.001. Each device's threshold sigma is the fitted pair A_VT at its finger size over the root of 2 and of its gate area, and the offset's sigma adds the weighted sigmas in power. The inverter's devices lie outside the fitted law (L of 0.15 um) and are left out, which the sizer allows only while their weight is under 0.01. The current-factor terms of (19) are left out, because the fit finds the current factor's own mismatch under 0.05 %.
 
 The delay budget uses the decision loop of catpix/model/loop.py. ``python -m catpix size --fit`` fits its C1 and Cc at every locked corner on the extracted netlist of the reference, from the ramp bench with 0, 0.1 and 0.2 fF added from PD to stage1, each run at its own stage1 swing from the ramp transient and with the systematic offset over the slope taken off. It writes catpix/model/loop_fit.toml. For a candidate, the sizer scales the fitted C1 and Cc by the candidate's own C1 and M2 gate-to-source capacitance at balance against the reference's, both on the schematic, takes Gm from the candidate's gm2 and C_PD with the change of M2's gate capacitance, and subtracts the candidate's systematic offset over the slope. The ramp bench on each candidate's schematic at every corner shows whether OUT falls again after its edge, and no higher bias is tried once it does.
+
+The loop alone cannot follow the bias current, because the second stage's own transition is part of the delay. The delay is therefore the loop's fire time plus a charge q2 over the second stage's current, less the systematic offset over the slope. The fit runs the ramp bench at the reference's 80 nA with the three couplings and at 100 nA without one, and fits C1, Cc and q2 to those four delays. Above about 100 nA OUT falls again after its edge, and the first edge no longer follows the loop, so the second bias stays close. The fit of params/size/reference.toml, the design before the sizer with 1.75 um fingers:
+
+=======  =========  =============  ========  =======  ==========
+Corner   C1 fitted  C1 at balance  Cc        q2       Worst miss
+=======  =========  =============  ========  =======  ==========
+tt       3.66 fF    7.71 fF        0.000 fF  35.7 fC  0.04 %
+ss       3.69 fF    7.86 fF        0.000 fF  41.4 fC  0.15 %
+ss_cold  3.22 fF    7.95 fF        0.013 fF  34.1 fC  0.03 %
+sf_cold  3.60 fF    7.79 fF        0.000 fF  30.6 fC  0.05 %
+ff       3.60 fF    7.60 fF        0.040 fF  29.9 fC  0.04 %
+=======  =========  =============  ========  =======  ==========
+
+C1 at balance is the extracted netlist's, from its operating point with PD at VREF. The fitted C1 is about half of it, because stage1 already rises before PD crosses VREF, and Cc comes out near zero, because the cascodes leave a kick of the other sense (PD falls 1 % to 2 % faster over its last 20 mV). The worst miss is the largest difference of the fitted model from its own four runs.
+
+For params/size/targets.toml the sizer narrows the pair's fingers to 1.5 um (1.936 mV by (18), 18 um2 a side), keeps the loads at 2 / 8 (the whole offset 2.30 mV to 2.37 mV, with 1.5 um loads at 2.46 mV) and keeps 80 nA of bias. At 90 nA OUT falls again after its edge on the schematic at ff, so the delay budget of 0.7 us is out of reach, which the target file states with its reason, and the sizer prints the delay at tt (0.754 us) and ss (0.840 us) as unmet. The design review gives the attempts to reach it (section Changes to the plan). Its loads' share of the offset is 1.24 mV to 1.36 mV, since their weight is 0.97 to 1.06.
+
+The table below sets the sizer's prediction for the chosen block beside the measured figure. The extracted offset is sign-off's 40 samples, which read 15 % to 16 % under the prediction, and 200 samples of the same netlist (doc/offset_estimate.rst) give 2.20 mV to 2.28 mV, 3 % to 6 % under it. The second table is the check of the delay model at bias currents that the fit did not see, on the product's extracted netlist.
+
+.. include:: sizing.rst
 
 Checks of the model
 -------------------
@@ -234,6 +254,26 @@ Each figure below is compared by a pytest case in tests/. Where the comparison i
      - the delay of the ramp through the switch on the extracted netlist at tt
      - 30 %
      - test_benches.py, test_held_delay_against_coupling_free_loop (extracted)
+   * - the sizer's delay estimate (loop, fitted C1, Cc and q2)
+     - sign-off's ramp bench on the extracted netlist at ss and ff
+     - 20 %
+     - test_sizing.py, test_delay_estimate_against_extracted_ramp (extracted)
+   * - the sizer's offset sigma from the device weights
+     - 40 fixed-seed samples of the schematic at tt and at the worst predicted corner, and sign-off's 40 samples of the extracted netlist there
+     - 30 %
+     - test_sizing.py, test_mc_agreement_on_the_schematic, test_mc_agreement_on_the_extracted_netlist (extracted)
+   * - the device weights of M1 to M4
+     - +1 and -1 for M1 and M2 (a source on VREF or on PD, 0.001), and gm4 / gm2 at balance for the loads (10 %)
+     - 0.001, 10 %
+     - test_sizing.py, test_load_weight_against_transconductance_ratio
+   * - the loop's fit of C1, Cc and q2
+     - the values behind four made-up delays, and the model of one point by hand
+     - 1 %, 1e-12
+     - test_size.py, test_the_fit_recovers_c1_cc_and_q2, test_the_model_of_a_point_by_hand
+   * - the sizer's choice and its binding budgets
+     - params/frontend.toml, and a narrower pair or a lower bias that misses the budget, with target files where the offset and where the delay binds
+     - exact
+     - test_sizing.py, test_product_is_the_sizers_choice, test_choice_binds
 
 Two comparisons fail and are kept as strict expected failures. The decision loop with its coupling taken from the node movements gives 1.09 us against the ramp bench's 0.67 us (extracted, tt), 61 % apart (catpix:miss:dr19_loop_against_ramp), which is why the sizer fits its C1 and Cc. The two-slope C_PD lies 7 % to 17 % from kT over the noise squared on the schematic at tt and ss and on the extracted netlist at ss, against 5 % (catpix:miss:dr4_cpd_against_noise).
 

@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from catpix import params
+from catpix import params, size
 from catpix.model import loop
 from catpix.spice import benches, extracted, netlist, runner
 from catpix.spice.runner import Run
@@ -318,13 +318,7 @@ OP_PARAMETERS = ("gm", "gmbs", "cgs", "cgd", "cgb", "cgg", "capbd", "capbs", "cg
 
 
 def device_probes(devices) -> str:
-    lines = []
-    for device in devices:
-        path = f"@m.xdut.{device.name.lower()}.m{device.model}"
-        for parameter in OP_PARAMETERS:
-            figure = f"{device.name.lower()}_{parameter}"
-            lines += [f"let {figure} = {path}[{parameter}]", f'echo "{figure} = $&{figure}"']
-    return "\n".join(lines)
+    return size.probes(devices, OP_PARAMETERS)
 
 
 @pytest.fixture(scope="module")
@@ -400,7 +394,7 @@ def test_decision_loop_against_ramp(extracted_ramp, balance):
     values = pair_values(fets, value)
     gm1, gm2, gmb = values["gm1"], values["gm2"], values["gmb"]
 
-    c1 = stage1_capacitance(found, fets, value)
+    c1 = size.stage1_capacitance(found, fets, value)
 
     # Cc: the charge pushed onto PD by the nodes that move up to the OUT edge, less the
     # common source's share of PD's own movement, over the first stage's rise. M2's drain
@@ -417,19 +411,6 @@ def test_decision_loop_against_ramp(extracted_ramp, balance):
         ramp["delay_extrapolated_us"], hand_us, c1, cc)
 
 
-def stage1_capacitance(found, fets, value) -> float:
-    """C1: the second stage's gate, the junctions and overlaps of the drains on stage1,
-    and stage1's wiring."""
-    (second,) = [device for device in fets if device.nets[1] == "stage1"]
-    c1 = value(second, "cgg") + found.wiring("stage1") * 1e-15
-    for device in fets:
-        if device is second or "stage1" not in (device.nets[0], device.nets[2]):
-            continue
-        side = "d" if device.nets[0] == "stage1" else "s"
-        c1 += value(device, f"capb{side}") + value(device, f"cg{side}o")
-    return c1
-
-
 # with PD held through the closed switch nothing couples back, so the delay is the loop's
 # coupling-free lag at the ramp's slope
 
@@ -440,7 +421,7 @@ def test_held_delay_against_coupling_free_loop(balance):
                                "extracted", expect=("delay_us", "stage1_rise_v")))
     gm2 = pair_values(fets, value)["gm2"]
     slope = SLOPE_MV_US * 1e3
-    hand_us = loop.fire_time(gm2, stage1_capacitance(found, fets, value), 0.0, 1e-13, slope,
+    hand_us = loop.fire_time(gm2, size.stage1_capacitance(found, fets, value), 0.0, 1e-13, slope,
                              held["stage1_rise_v"]) * 1e6
     assert relative_error(held["delay_us"], hand_us, "held delay") <= HAND_TOLERANCE, (
         held["delay_us"], hand_us)

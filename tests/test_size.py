@@ -9,7 +9,7 @@ from catpix.cli import main
 from catpix.model import loop
 from catpix.params import DeviceSize
 from catpix.size import Balance, Budget, Edges, Evaluation, FitPoint, SizingError
-from catpix.spice import netlist, runner
+from catpix.spice import extracted, netlist, runner
 
 from conftest import CASES, ROOT
 
@@ -486,3 +486,50 @@ def test_the_command_refuses_a_missing_target_file(tmp_path, capsys):
     assert status == 1
     assert str(missing) in capsys.readouterr().err
     assert params_out.read_text() == text
+
+
+# a netlist without the second stage has no C1 and no balance
+def test_a_netlist_without_the_second_stage_is_refused():
+    found = extracted.Extraction(CASES / "extracted" / "no_stage2.spice")
+    fets = [device for device in found.devices if "fet" in device.model]
+    with pytest.raises(SizingError, match="stage1"):
+        size.stage1_capacitance(found, fets, lambda device, parameter: 1e-15)
+    with pytest.raises(SizingError, match="missing"):
+        size.balance(found, {}, "the case without a second stage")
+
+
+# signoff's values file as the comparison reads it
+
+def test_signoff_values_by_row_and_corner():
+    found = size._signoff_values(HERE / "values_good.csv")
+    assert found == {("offset_sigma", "tt"): 1.98, ("area", None): 383.8}
+
+
+@pytest.mark.parametrize("name, named", [
+    ("values_header", "does not begin"),
+    ("values_text", "not a number"),
+    ("values_short_line", "fields"),
+])
+def test_a_broken_values_file_is_refused(name, named):
+    with pytest.raises(SizingError, match=named):
+        size._signoff_values(HERE / f"{name}.csv")
+
+
+def test_a_missing_values_file_is_refused(tmp_path):
+    with pytest.raises(SizingError, match="make signoff"):
+        size._signoff_values(tmp_path / "values.csv")
+
+
+@pytest.mark.parametrize("predicted, corners", [
+    ({"tt": 2.0, "ss": 2.3, "ff": 2.1}, ["tt", "ss"]),
+    ({"tt": 2.0, "ff": 2.1, "ss": 2.3}, ["tt", "ss"]),
+    ({"tt": 2.4, "ss": 2.3}, ["tt"]),
+    ({"tt": 2.0, "ss": 2.3, "ff": 2.3}, ["tt", "ss"]),
+])
+def test_mc_corners_are_tt_and_the_worst(predicted, corners):
+    assert size.mc_corners(predicted) == corners
+
+
+def test_mc_corners_need_tt():
+    with pytest.raises(SizingError, match="tt"):
+        size.mc_corners({"ss": 2.3})

@@ -1,11 +1,9 @@
 import json
-import statistics
 
 import pytest
 
-from catpix import size, study
-from catpix.spice import benches, netlist, runner
-from catpix.spice.runner import Run
+from catpix import size
+from catpix.spice import netlist, runner
 
 from conftest import CASES, ROOT, signed_off, signed_off_sigma
 
@@ -84,22 +82,13 @@ def test_choice_binds(simulator, case):
 # the prediction against fixed-seed Monte Carlo on the schematic, at tt and the worst corner
 
 def mc_corners(sizing) -> list[str]:
-    predicted = {corner: values["offset_sigma_mv"] for corner, values in sizing.estimates.items()}
-    return list(dict.fromkeys([study.TYPICAL, study.worst_sigma(predicted)[0]]))
+    return size.mc_corners({corner: values["offset_sigma_mv"]
+                            for corner, values in sizing.estimates.items()})
 
 
 @pytest.fixture(scope="session")
 def schematic_mc(product_sizing):
-    deck = (ROOT / "benches" / "offset.sp").read_text()
-    corners = mc_corners(product_sizing)
-    runs = [Run(f"test-size-mc-{corner}-{sample}", deck, runner.corner(corner),
-                netlist=runner.SCHEMATIC, sample=sample, expect=("vos_mv",),
-                normal_s=benches.NORMAL_S["offset"]["schematic"])
-            for corner in corners for sample in range(MC_SAMPLES)]
-    results = runner.simulate_all(runs)
-    return {corner: statistics.stdev(result["vos_mv"] for result in results
-                                     if result.run.corner.name == corner)
-            for corner in corners}
+    return size.schematic_mc(mc_corners(product_sizing), MC_SAMPLES)
 
 
 def test_mc_agreement_on_the_schematic(product_sizing, schematic_mc):
@@ -132,7 +121,7 @@ def test_delay_estimate_against_extracted_ramp(recorded, corner):
 def test_mc_agreement_on_the_extracted_netlist(recorded):
     predicted = {corner: values["offset_sigma_mv"]
                  for corner, values in recorded["estimates"].items()}
-    for corner in dict.fromkeys([study.TYPICAL, study.worst_sigma(predicted)[0]]):
+    for corner in size.mc_corners(predicted):
         sigma = signed_off_sigma(corner, MC_SAMPLES)
         assert relative_error(sigma, predicted[corner]) <= MC_TOLERANCE, (corner, sigma,
                                                                            predicted[corner])

@@ -22,6 +22,12 @@ The noise and offset model of doc/model.rst has three commands. `model` prints t
     .venv/bin/python -m catpix fit
     .venv/bin/python -m catpix plot
 
+The sizer chooses the comparator's sizes and bias from the targets in params/size/targets.toml and writes params/frontend.toml, the netlist and the benches. It prints every budget beside its limit, and the tests hold params/frontend.toml to its choice. `size --fit` refits its decision loop on the reference's extracted netlist (build it with `make PARAMS=params/size/reference.toml extract`, and `make clean` before building the product again), and `size --compare` writes doc/sizing.rst from the sizer's last run and the runs of `make signoff`.
+
+    .venv/bin/python -m catpix size
+    .venv/bin/python -m catpix size --fit
+    .venv/bin/python -m catpix size --compare
+
 The best estimate of the comparator's offset is the sigma of 200 mismatch samples of the extracted netlist at every locked corner, with its 95 % confidence interval. `offset` runs `signoff sim` of the offset bench on the layout that `make` built, which signoff extracts itself, and writes the table doc/offset_estimate.rst for doc/frontend.rst. It takes 1000 ngspice runs and is not run in CI.
 
     .venv/bin/python -m catpix offset
@@ -46,11 +52,14 @@ The sky130A kit is read from $PDK_ROOT. Simulations use the kit's combined model
 | catpix/checks/ | the project's own checks: PD's coupling after extraction, metal over the photodiode, the cuts of each connection (`python -m catpix.checks.cuts GDS`) |
 | catpix/model/ | the reference's noise and offset equations, the A_VT fit and its table, the front end's noise budget, the comparator's decision loop and PD's share of a supply step |
 | catpix/study.py | the study of the candidates at every locked corner |
+| catpix/size.py | the comparator sizer, its fit of the decision loop and its comparison with the benches |
 | catpix/offset_estimate.py | the offset's sigma over many mismatch samples at every locked corner, from signoff sim |
-| params/frontend.toml | the sizes that `make` builds |
+| params/frontend.toml | the sizes that `make` builds, written by the sizer |
+| params/size/ | the sizer's targets and the design it starts from |
 | params/study/ | the study's candidates, written by make_variants.py |
 | netlist/pixel_frontend.spice | the generated schematic, committed; `make netlist` refreshes it and the benches |
 | benches/ | the ngspice benches, generated from catpix/spice/templates/benches/ with the window and bias current of params/frontend.toml and committed; signoff runs the copies in build/benches/ and holds the two equal |
 | signoff/ | sign-off configuration, the locked limits and the open-item list |
 | tests/ | unit tests, their input cases and the planted faults |
+| doc/probes/ | scripts behind figures of the design review that no command of the package prints |
 | doc/ | datasheet of the front end, the model's reference manual with its generated figures and A_VT table, and the design review table |
