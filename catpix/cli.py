@@ -132,9 +132,13 @@ def size(arguments: argparse.Namespace) -> int | None:
         if not Path(arguments.out, "sizing.json").is_file():
             raise SizingError(f"{Path(arguments.out, 'sizing.json')} does not exist; run "
                               f"`python -m catpix size` first")
-        recorded = json.loads(Path(arguments.out, "sizing.json").read_text())
+        try:
+            recorded = json.loads(Path(arguments.out, "sizing.json").read_text())
+        except json.JSONDecodeError as error:
+            raise SizingError(f"{Path(arguments.out, 'sizing.json')} is not valid JSON: "
+                              f"{error}") from None
         rows = sizer.compare(recorded, workers=arguments.workers)
-        text = sizer.comparison_text(rows, recorded, sizer.held_out(arguments.workers))
+        text = sizer.comparison_text(rows, sizer.held_out(arguments.workers))
         print(text, end="")
         netlist.save(text, sizer.COMPARISON)
         print(f"written {sizer.COMPARISON.relative_to(runner.ROOT)}")

@@ -184,7 +184,7 @@ def _number(text: str, corner: str, what: str) -> float:
     return value
 
 
-def _values_sigma(path: Path, corner: str, samples: int, schematic: bool) -> float:
+def values_sigma(path: Path, corner: str, samples: int, schematic: bool) -> float:
     """The sigma that signoff wrote for this corner into spec/values.csv."""
     if not path.is_file():
         raise EstimateError(f"corner {corner}: signoff wrote no values file {path}")
@@ -246,7 +246,7 @@ def _offset(folder: Path, corner: str) -> float:
 def read(folder: str | Path, corner: str, samples: int, schematic: bool = False) -> Estimate:
     """One corner's offsets from what signoff sim left in FOLDER, checked against its sigma."""
     spec = Path(folder) / "spec"
-    sigma = _values_sigma(spec / "values.csv", corner, samples, schematic)
+    sigma = values_sigma(spec / "values.csv", corner, samples, schematic)
 
     runs = spec / BENCH
     name = re.compile(rf"{re.escape(corner)}_sample_(\d+)")

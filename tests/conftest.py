@@ -80,7 +80,7 @@ def signed_off_sigma(corner: str, samples: int) -> float:
     if inputs.get("build/benches/offset.sp") != _digest(deck):
         pytest.fail(f"signoff's offset runs are of another deck than {deck}; run `make signoff`")
     try:
-        return offset_estimate._values_sigma(SIGNOFF / "spec" / "values.csv", corner, samples,
+        return offset_estimate.values_sigma(SIGNOFF / "spec" / "values.csv", corner, samples,
                                              False)
     except offset_estimate.EstimateError as error:
         pytest.fail(str(error))

@@ -533,3 +533,14 @@ def test_mc_corners_are_tt_and_the_worst(predicted, corners):
 def test_mc_corners_need_tt():
     with pytest.raises(SizingError, match="tt"):
         size.mc_corners({"ss": 2.3})
+
+
+def test_the_comparison_refuses_a_garbled_sizing(tmp_path, capsys):
+    (tmp_path / "sizing.json").write_text("{ not json")
+    assert main(["size", "--compare", "--out", str(tmp_path)]) == 1
+    assert "not valid JSON" in capsys.readouterr().err
+
+
+def test_the_comparison_needs_a_sizing(tmp_path, capsys):
+    assert main(["size", "--compare", "--out", str(tmp_path)]) == 1
+    assert "does not exist" in capsys.readouterr().err
