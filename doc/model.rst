@@ -121,7 +121,7 @@ Choice                 Budget that it meets                        Figure
 =====================  ==========================================  ======================================
 input pair finger      pair sigma at most 2.0 mV                   (18) with the fitted A_VT at the finger
 load width (M6 too)    whole offset sigma at most 2.4 mV           device weights of the sized netlist
-bias current           crossing delay at most 0.7 us               decision loop with the fitted C1 and Cc
+bias current           crossing delay at most 0.7 us               decision loop with the fitted C1, Cc, q2
 =====================  ==========================================  ======================================
 
 Each choice takes the first value of its list in the target file that meets its budget. M6 takes the narrowest width and the W/L of M4, on the 5 nm grid. The chosen design must then hold the supply current at tt (1.8 V) to 1.0 uA, the tail's and the input pair's drain-source voltage over their saturation voltage at balance at sf_cold (1.62 V) to 50 mV, C_PD to 30 fF at every corner, the area estimate of catpix/layout/rules.py to 400 um2 and the delay at the largest bias of the list above zero. A target file whose pair needs more area than the budget allows is refused before any simulation, and every other budget that no choice meets stops the sizer with the budget's name and its best figure. A target may not be looser than its locked row.
