@@ -141,6 +141,15 @@ def _read_toml(path: Path, what: str, hint: str) -> dict:
         raise SizingError(f"{what} {path} is not valid TOML: {error}") from None
 
 
+def _keys(table: Mapping[str, Any], known, where: str) -> None:
+    unknown = sorted(set(table) - set(known))
+    missing = sorted(set(known) - set(table))
+    parts = ([f"has unknown key(s) {', '.join(unknown)}"] if unknown else []) + \
+        ([f"lacks {', '.join(missing)}"] if missing else [])
+    if parts:
+        raise SizingError(f"{where} " + "; ".join(parts))
+
+
 def load_targets(path: str | Path = TARGETS, limits: Path = runner.LIMITS) -> Targets:
     """Read a target file; a missing, garbled or out-of-range entry raises SizingError."""
     path = Path(path)
@@ -161,13 +170,7 @@ def load_targets(path: str | Path = TARGETS, limits: Path = runner.LIMITS) -> Ta
             raise SizingError(f"target file {path}: [{name}] must be a table")
 
     targets, spec = table["targets"], _spec_limits(limits)
-    unknown = sorted(set(targets) - set(TARGET_KEYS))
-    missing = sorted(set(TARGET_KEYS) - set(targets))
-    if unknown or missing:
-        raise SizingError(f"target file {path}: [targets] "
-                          + "; ".join(part for part in (
-                              f"has unknown key(s) {', '.join(unknown)}" if unknown else "",
-                              f"lacks {', '.join(missing)}" if missing else "") if part))
+    _keys(targets, TARGET_KEYS, f"target file {path}: [targets]")
     values = {}
     for key, (unit, _, row) in TARGET_KEYS.items():
         value = _positive(targets[key], f"target file {path}: targets.{key}")
@@ -206,13 +209,7 @@ def load_targets(path: str | Path = TARGETS, limits: Path = runner.LIMITS) -> Ta
         raise SizingError(f"target file {path}: start file {start} does not exist")
 
     choices = table["choices"]
-    unknown = sorted(set(choices) - set(CHOICE_KEYS))
-    missing = sorted(set(CHOICE_KEYS) - set(choices))
-    if unknown or missing:
-        raise SizingError(f"target file {path}: [choices] "
-                          + "; ".join(part for part in (
-                              f"has unknown key(s) {', '.join(unknown)}" if unknown else "",
-                              f"lacks {', '.join(missing)}" if missing else "") if part))
+    _keys(choices, CHOICE_KEYS, f"target file {path}: [choices]")
     return Targets(**values, supply_corner=chosen["supply"], headroom_corner=chosen["headroom"],
                    start=start_path,
                    **{key: _choices(choices[key], f"target file {path}: choices.{key}")
@@ -330,7 +327,7 @@ class Balance:
     idd: float
     tail_margin: float
     pair_margin: float
-    gm4: float = 0.0
+    gm4: float
 
 
 def _fets(found: extracted.Extraction) -> list[extracted.Device]:
@@ -371,14 +368,14 @@ def balance(found: extracted.Extraction, figures: Mapping[str, float], where: st
     pd_side = [device for device in fets if device.nets[1] == "PD" and "pfet" in device.model]
     second = [device for device in fets if device.nets[1] == "stage1"]
     tail = [device for device in fets if device.nets[0] == "tail" and device.nets[1] == "VBP"]
-    if not pd_side or len(second) != 1 or not tail:
-        raise SizingError(f"{found.path}: the input device on PD, M6 on stage1 or the tail "
-                          f"on VBP is missing")
+    mirror = [device for device in fets if device.nets[1] == "load" and device.nets[0] == "stage1"]
+    if not pd_side or len(second) != 1 or not tail or not mirror:
+        raise SizingError(f"{found.path}: the input device on PD, M6 on stage1, the tail on "
+                          f"VBP or M4 from stage1 is missing")
     c1 = stage1_capacitance(found, fets, value)
     tail_margin = min(abs(value(device, "vds")) - abs(value(device, "vdsat")) for device in tail)
     pair_margin = min(abs(value(device, "vds")) - abs(value(device, "vdsat"))
                       for device in pd_side)
-    mirror = [device for device in fets if device.nets[1] == "load" and device.nets[0] == "stage1"]
     return Balance(
         gm4=sum(value(device, "gm") for device in mirror),
         gm2=sum(value(device, "gm") for device in pd_side),

@@ -56,7 +56,8 @@ def schematic_balance(row, bias_ratio=1.0):
                    c1=row["c1_balance_schematic_ff"] * 1e-15,
                    cgs2=row["cgs2_schematic_ff"] * 1e-15,
                    cgg2=row["cgg2_schematic_ff"] * 1e-15,
-                   idd=0.5e-6, tail_margin=0.2, pair_margin=0.2)
+                   idd=0.5e-6, tail_margin=0.2, pair_margin=0.2,
+                   gm4=row["gm2_schematic_us"] * 1e-6 * bias_ratio)
 
 
 # target file
@@ -104,9 +105,13 @@ def test_a_target_exactly_at_its_locked_row_passes(name, key, value):
     ("start_missing", "params/size/absent.toml"),
 ])
 def test_a_broken_target_file_is_refused(name, named):
-    path = HERE / f"{name}.toml"
+    refused_naming(size.load_targets, HERE / f"{name}.toml", named)
+
+
+def refused_naming(load, path, named):
+    # the file's own name often holds the key, so the key is looked for without the path
     with pytest.raises(SizingError) as error:
-        size.load_targets(path)
+        load(path)
     assert str(path) in str(error.value)
     assert named in str(error.value).replace(str(path), "")
 
@@ -324,11 +329,7 @@ def test_the_committed_fit_loads():
     ("fit_q2_fc_negative", "q2_fc"),
 ])
 def test_a_broken_fit_is_refused(name, named):
-    path = HERE / f"{name}.toml"
-    with pytest.raises(SizingError) as error:
-        size.load_fit(path)
-    assert str(path) in str(error.value)
-    assert named in str(error.value).replace(str(path), "")
+    refused_naming(size.load_fit, HERE / f"{name}.toml", named)
 
 
 def test_a_missing_fit_is_refused(tmp_path):
@@ -544,3 +545,12 @@ def test_the_comparison_refuses_a_garbled_sizing(tmp_path, capsys):
 def test_the_comparison_needs_a_sizing(tmp_path, capsys):
     assert main(["size", "--compare", "--out", str(tmp_path)]) == 1
     assert "does not exist" in capsys.readouterr().err
+
+
+def test_a_balance_without_the_mirror_output_is_refused(tmp_path):
+    text = netlist.render(START, "the sizer's test")
+    lines = [line for line in text.splitlines() if not line.startswith("XM4 ")]
+    path = tmp_path / "no_m4.spice"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SizingError, match="M4"):
+        size.balance(extracted.Extraction(path), {}, "the case without M4")
