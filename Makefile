@@ -5,7 +5,7 @@ PARAMS := params/frontend.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(shell find catpix -name '*.py' -o -name '*.j2') $(PARAMS)
 
-.PHONY: all views netlist extract test pytest pytest-extracted signoff clean
+.PHONY: all views netlist extract test pytest pytest-extracted rings signoff clean
 
 all: views
 
@@ -33,6 +33,7 @@ netlist: views
 test: views
 	@status=0; \
 	$(MAKE) pytest || status=1; \
+	$(MAKE) rings || status=1; \
 	$(MAKE) signoff || status=1; \
 	$(MAKE) pytest-extracted || status=1; \
 	exit $$status
@@ -44,6 +45,9 @@ extract: views
 # the benches, so they follow `make signoff`
 pytest: views
 	$(PY) -m pytest -q -m "not extracted"
+
+rings: views
+	$(PY) -m catpix rings build/gds/pixel_frontend.gds
 
 pytest-extracted: extract
 	$(PY) -m pytest -q -m extracted

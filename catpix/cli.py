@@ -1,4 +1,5 @@
-"""Command line: python -m catpix build, study, model, fit, plot, offset and size."""
+"""Command line: python -m catpix build, study, model, fit, plot, offset, size, rings and
+trnoise."""
 
 from __future__ import annotations
 
@@ -11,6 +12,9 @@ from pathlib import Path
 from catpix import offset_estimate, size as sizer
 from catpix import params as parameters
 from catpix import study as studies
+from catpix import trnoise
+from catpix.checks import guard_ring
+from catpix.checks.guard_ring import RingError
 from catpix.layout import frontend
 from catpix.layout.primitives import LayoutError
 from catpix.model import budget, figures, noise, pelgrom
@@ -22,8 +26,10 @@ from catpix.offset_estimate import EstimateError
 from catpix.size import SizingError
 from catpix.params import ParameterError
 from catpix.spice import benches, netlist, runner
+from catpix.spice.extracted import ExtractionError
 from catpix.spice.runner import BenchError, SimulationError
 from catpix.study import StudyError
+from catpix.trnoise import NoiseError
 
 
 def build(arguments: argparse.Namespace) -> None:
@@ -163,6 +169,38 @@ def size(arguments: argparse.Namespace) -> int | None:
     return None
 
 
+def rings(arguments: argparse.Namespace) -> int | None:
+    regions = guard_ring.check(arguments.gds, arguments.cell)
+    for region in regions:
+        print(region.line())
+    print(guard_ring.summary(regions))
+    return 1 if any(not region.passed for region in regions) else None
+
+
+def transient_noise(arguments: argparse.Namespace) -> int | None:
+    netlist = Path(budget.NETLISTS.get(arguments.netlist, arguments.netlist))
+    params = parameters.load(arguments.params)
+    corner = runner.corner(arguments.corner)
+    sizing = trnoise.size(params, corner, netlist, arguments.params, workers=arguments.workers)
+    cases = trnoise.check(trnoise.static_cases(sizing, arguments.accuracy), sizing,
+                          tuple(arguments.cases), workers=arguments.workers)
+    spreads = []
+    if not arguments.no_spread:
+        window = trnoise.measure_window(params, corner, netlist, workers=arguments.workers)
+        seeds = trnoise.SHORT_SEEDS if arguments.short else tuple(range(1, arguments.seeds + 1))
+        spreads = trnoise.spread(sizing, window, seeds=seeds, level_seeds=trnoise.SEEDS,
+                                 workers=arguments.workers)
+    print(trnoise.describe(sizing, cases, spreads))
+    words = ["python", "-m", "catpix", "trnoise"] + arguments.words
+    path = trnoise.write_record(trnoise.record(sizing, cases, spreads, shlex.join(words)),
+                                Path(arguments.record))
+    print(f"written {path}")
+    found = trnoise.failures(cases, spreads)
+    for line in found:
+        print(f"catpix: {line}", file=sys.stderr)
+    return 1 if found else None
+
+
 def positive(text: str) -> float:
     try:
         value = float(text)
@@ -286,14 +324,41 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--workers", type=lambda text: count(text, 1), default=None,
                          help="ngspice runs at a time; all usable CPUs when left out")
     command.set_defaults(run=size)
+    command = commands.add_parser(
+        "rings", help="hold every device region of a GDS to a closed tap ring on its supply")
+    command.add_argument("gds", nargs="?", default="build/gds/pixel_frontend.gds")
+    command.add_argument("--cell", default=frontend.CELL)
+    command.set_defaults(run=rings)
+    command = commands.add_parser(
+        "trnoise", help="size the transient-noise sources from .noise, check each on its static "
+                        "case and take the spread of t_int over seeds")
+    command.add_argument("--netlist", default="extracted",
+                         help="extracted, schematic or the path of a netlist")
+    command.add_argument("--params", default="params/frontend.toml")
+    command.add_argument("--corner", default=trnoise.CORNER, help="a locked corner")
+    command.add_argument("--cases", nargs="+", choices=trnoise.SOURCES, default=trnoise.SOURCES,
+                         help="the static cases to run")
+    command.add_argument("--accuracy", type=positive, default=trnoise.RECORD_ACCURACY,
+                         help="the static records' rms is known to this fraction, one sigma")
+    command.add_argument("--seeds", type=lambda text: count(text, 2), default=len(trnoise.SEEDS),
+                         help="seeds of the spread, 1 to N")
+    command.add_argument("--short", action="store_true",
+                         help=f"the spread over the {len(trnoise.SHORT_SEEDS)} seeds of CI's form")
+    command.add_argument("--no-spread", action="store_true", help="the static cases alone")
+    command.add_argument("--record", default=str(trnoise.RECORD.relative_to(runner.ROOT)))
+    command.add_argument("--workers", type=lambda text: count(text, 1), default=None,
+                         help="ngspice runs at a time; all usable CPUs when left out")
+    command.set_defaults(run=transient_noise)
     arguments = parser.parse_args(argv)
+    arguments.words = list(argv if argv is not None else sys.argv[1:])[1:]
     try:
         status = arguments.run(arguments)
-    except (ParameterError, LayoutError, ModelError, FigureError) as error:
+    except (ParameterError, LayoutError, ModelError, FigureError, RingError,
+            ExtractionError) as error:
         print(f"catpix: {error}", file=sys.stderr)
         return 2
     except (SimulationError, BenchError, StudyError, FitError, BudgetError,
-            EstimateError, SizingError) as error:
+            EstimateError, SizingError, NoiseError) as error:
         print(f"catpix: {error}", file=sys.stderr)
         return 1
     return status or 0

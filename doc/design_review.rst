@@ -41,7 +41,7 @@ The plan of the front end was reviewed before any design work, and each finding 
      - The transient-noise check held only the reset switch's source to .noise, so a wrong shot-noise density went unseen.
      - medium
      - Each source is checked on a static case where it dominates.
-     - Not covered: the transient-noise benches are not built.
+     - ``python -m catpix trnoise`` sizes the reset switch's, the photocurrent's, the dark current's and the comparator's sources from .noise on the extracted netlist at tt, and checks each alone on its own static case against a counterpart that .noise sees (the photocurrent's and the dark current's a resistor of 2kT/(qI) copied into PD): ratios 1.056, 0.995, 1.006 and 1.037 against a limit of 10 %. A test patch that doubles the photocurrent's density reads 1.408 and fails its case (tests/test_trnoise.py). t_int over 40 seeds lies at 0.924 and 0.965 of the model's reset and shot noise at 1 nA and 10 nA, inside the 99 % band of 0.716 to 1.296. The reset source leaves 0.90 of sqrt(kT/C_reset) on PD over 200 seeds (catpix:miss:trnoise_reset_below_ktc). The datasheet gives the figures (section Transient noise).
    * - DR7
      - A dummy tied to VDD at the end of the row would short the mirror node to VDD.
      - medium
@@ -184,6 +184,7 @@ The block follows the plan's revision with these changes, each measured on the b
 - The ramp bench's VREF is a fixed fraction of VDD, as the trim DAC's tap will be, so that the VDD-step case sees VREF's own sensitivity.
 - The model's regression is gated on the recomputation with the CODATA constants. The plan's 0.3727 mV and 1.2691 mV follow from k = 1.38e-23 J/K and q = 1.6e-19 C. The CODATA values give 0.37282 mV and 1.27001 mV, within 0.1 % of the plan's and gated against both. The plan's dark-current figures (0.2546 uV and 80.50 uV) are the reference's own Table 3, 0.10 % and 0.12 % from the recomputation (0.25485 uV and 80.592 uV), so they are printed beside it and not gated.
 - The A_VT fit holds each side's drain at half the supply instead of a diode connection, which lets drain-induced barrier lowering hide part of the threshold difference at short channels. Its law covers L from 0.5 um up, because at L = 0.15 um only 93 % of the pfet's drawn threshold reaches the gate.
+- The transient-noise sources are TRRANDOM (a Gaussian value held for one step) in place of the plan's TRNOISE, because ngspice 45 fills TRNOISE's pool from the process id when it starts and no seed repeats a run, while setseed repeats TRRANDOM. A noise current is a held voltage through a noiseless 1 nS transconductance, because a current source's TRRANDOM kept its first value in the pwm bench beside the other sources. The pwm bench with noise runs in two parts, a reset run and an integration run from the level that it leaves, because the reset switch's source needs steps of 0.2 ns that an integration of 60 us cannot afford, and a trial that ended that source inside one run with ngspice's stop, alter and resume left a held current fixed after the resume.
 
 Open misses
 -----------
@@ -197,3 +198,5 @@ The quarter-area input pair is caught in the sign-off run named in the datasheet
 The block misses the sizer's delay budget of 0.7 us at tt (0.737 us) and ss (0.822 us), because a faster comparator answers the kick of its own decision and OUT falls again after its edge (Changes to the plan). tests/test_sizing.py holds the sign-off delay to 0.7 us at every corner and keeps tt and ss as expected failures, listed as catpix:miss:delay_margin_second_edge.
 
 The area estimate of catpix/layout/rules.py has two branches that no drawing can check, because the layout draws only the cascoded pair and a MiM capacitor: the block without cascodes (380.4 um2 for the landed sizes) and the pfet gate capacitor with its own well (414.1 um2 for cascode_pfet_3, of which the well adds 33.7 um2). tests/test_layout.py holds each branch to a sum by hand and keeps the comparison with a drawing as an expected failure (catpix:miss:area_without_cascodes and catpix:miss:area_pfet_capacitor). The study's statement that a pfet capacitor takes the block past 400 um2 rests on that undrawn term.
+
+The transient-noise bench's reset source leaves 0.900 of sqrt(kT/C_reset) on PD over 200 seeds (``.venv/bin/python doc/probes/reset_levels.py``), inside the 99 % band of 200 seeds (0.872 to 1.130) and outside the 95 % band, and another 200 seeds, drawn with an earlier window of the source, gave 0.868 (catpix:miss:trnoise_reset_below_ktc). The source holds the density of the closed switch, while the channel's resistance and with it its noise rise as the switch opens, so the level that freezes on PD carries less than kT/C. The check of the 40 seeds that CI runs reads 0.995 and passes. The shortfall moves the model's variance of t_int by under 2 %, so the spread of t_int agrees with the model.

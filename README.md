@@ -32,6 +32,11 @@ The best estimate of the comparator's offset is the sigma of 200 mismatch sample
 
     .venv/bin/python -m catpix offset
 
+The guard-ring rule holds every device region of a GDS to a closed tap ring on its supply and prints a line per region; `make test` runs it on the built layout. `trnoise` sizes the transient-noise sources of the pwm bench from .noise on the extracted netlist at tt, checks each on its own static case, and takes the spread of t_int over 40 seeds against the model; it writes build/trnoise/trnoise.json. The tests run it in a shorter form.
+
+    .venv/bin/python -m catpix rings build/gds/pixel_frontend.gds
+    .venv/bin/python -m catpix trnoise
+
 ## Tools
 
 The project needs, on PATH:
@@ -49,10 +54,11 @@ The sky130A kit is read from $PDK_ROOT. Simulations use the kit's combined model
 | catpix/params.py | parameters of the block, with the kit's model bins enforced |
 | catpix/spice/ | netlist template and generator, and the ngspice batch runner |
 | catpix/layout/ | layers and rules, drawn primitives, floorplan and routing of the front end |
-| catpix/checks/ | the project's own checks: PD's coupling after extraction, metal over the photodiode, the cuts of each connection (`python -m catpix.checks.cuts GDS`) |
+| catpix/checks/ | the project's own checks: PD's coupling after extraction, metal over the photodiode, the cuts of each connection (`python -m catpix.checks.cuts GDS`), the guard rings (`python -m catpix rings`) |
 | catpix/model/ | the reference's noise and offset equations, the A_VT fit and its table, the front end's noise budget, the comparator's decision loop and PD's share of a supply step |
 | catpix/study.py | the study of the candidates at every locked corner |
 | catpix/size.py | the comparator sizer, its fit of the decision loop and its comparison with the benches |
+| catpix/trnoise.py | the transient-noise sources, sized from .noise, their static cases and the spread of t_int, with the decks in catpix/spice/templates/noise/ |
 | catpix/offset_estimate.py | the offset's sigma over many mismatch samples at every locked corner, from signoff sim |
 | params/frontend.toml | the sizes that `make` builds, written by the sizer |
 | params/size/ | the sizer's targets and the design it starts from |
