@@ -42,9 +42,11 @@ RECORD_ACCURACY = 0.03
 HOLD_STEPS = 4
 # the band over which C_PD is taken from the switch's kT/C, as the ktc bench integrates
 RESET_BAND = 10
-# stage1 is held this far below its level at the trip point, so that the second stage stays
-# off while the first stage's output moves with its noise
-STAGE1_MARGIN_V = 0.15
+# stage1 is held this far below its level at the trip point, and at least this many of its
+# rms noise, so that the second stage stays off while the first stage's output moves with
+# its noise; 0.15 V left 3.9 of it on the schematic, and the case read 23 % high
+STAGE1_MARGIN_V = 0.25
+MARGIN_SIGMAS = 6
 # the reset source starts this many time constants of the switch before the reset ends,
 # and the reset run stops this many after the end of the gate's fall
 RESET_LEAD = 10
@@ -489,6 +491,12 @@ def static_cases(sizing: Sizing, accuracy: float = RECORD_ACCURACY) -> dict[str,
         source, spectrum = sizing.sources[name], sizing.spectra[name]
         record = max(record_length(spectrum, source.step, LOW_HZ, accuracy), 200 * source.step)
         cases[name] = Case(name, source, spectrum, 1.1 * record, 0.1 * record)
+    held = cases["comparator"].noise_rms
+    if STAGE1_MARGIN_V < MARGIN_SIGMAS * held:
+        raise NoiseError(f"stage1 is held {STAGE1_MARGIN_V * 1e3:g} mV below its trip level, "
+                         f"{STAGE1_MARGIN_V / held:.2f} times its rms noise of "
+                         f"{held * 1e3:.3g} mV and not {MARGIN_SIGMAS}, so the second stage "
+                         f"would follow the noise")
     return cases
 
 

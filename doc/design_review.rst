@@ -41,7 +41,7 @@ The plan of the front end was reviewed before any design work, and each finding 
      - The transient-noise check held only the reset switch's source to .noise, so a wrong shot-noise density went unseen.
      - medium
      - Each source is checked on a static case where it dominates.
-     - ``python -m catpix trnoise`` sizes the reset switch's, the photocurrent's, the dark current's and the comparator's sources from .noise on the extracted netlist at tt, and checks each alone on its own static case against a counterpart that .noise sees (the photocurrent's and the dark current's a resistor of 2kT/(qI) copied into PD): ratios 1.056, 0.995, 1.006 and 1.037 against a limit of 10 %. A test patch that doubles the photocurrent's density reads 1.408 and fails its case (tests/test_trnoise.py). t_int over 40 seeds lies at 0.924 and 0.965 of the model's reset and shot noise at 1 nA and 10 nA, inside the 99 % band of 0.716 to 1.296. The reset source leaves 0.90 of sqrt(kT/C_reset) on PD over 200 seeds (catpix:miss:trnoise_reset_below_ktc). The datasheet gives the figures (section Transient noise).
+     - ``python -m catpix trnoise`` sizes the reset switch's, the photocurrent's, the dark current's and the comparator's sources from .noise on the extracted netlist at tt, and checks each alone on its own static case against a counterpart that .noise sees (the photocurrent's and the dark current's a resistor of 2kT/(qI) copied into PD): ratios 1.056, 0.995, 1.006 and 1.029 against a limit of 10 %. A test patch that doubles the photocurrent's density reads 1.408 and fails its case (tests/test_trnoise.py). t_int over 40 seeds lies at 0.924 and 0.965 of the model's reset and shot noise at 1 nA and 10 nA, inside the 99 % band of 0.716 to 1.296. The reset source leaves 0.90 of sqrt(kT/C_reset) on PD over 200 seeds (catpix:miss:trnoise_reset_below_ktc). The datasheet gives the figures (section Transient noise).
    * - DR7
      - A dummy tied to VDD at the end of the row would short the mirror node to VDD.
      - medium

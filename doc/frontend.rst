@@ -463,13 +463,13 @@ Source         Placed as                                            Density     
 reset switch   a voltage in series with VRST, on during the reset   7.655 nV/rtHz     0.2 ns    382.8 uV
 photocurrent   a current into PD, 2 q I_ph (at 1 nA)                17.9 fA/rtHz      0.2 us    28.3 pA
 dark current   a current into PD, 2 q I_dk with I_dk 0.0831 pA      163.2 aA/rtHz     0.2 us    2.58 fA
-comparator     a voltage in series with VREF, the thermal noise     160.4 nV/rtHz     0.2 us    253.6 uV
+comparator     a voltage in series with VREF, the thermal noise     160.3 nV/rtHz     0.2 us    253.4 uV
                of the comparator's own devices referred to VREF
 =============  ===================================================  ================  ========  ========
 
 Each source is a Gaussian value held for one step. ngspice 45 fills TRNOISE's Gaussian pool from the process id when it starts, so neither rndseed nor setseed repeats a TRNOISE run, and the sources are TRRANDOM type 2, which setseed repeats. A value of rms sigma held for a step ts has the one-sided density 2 sigma^2 ts, shaped by sinc^2(f ts), so a one-sided density S is given the rms sqrt(S / (2 ts)). In these benches a current source's TRRANDOM kept its first value for the whole run while the voltage sources' values changed at every step, so each noise current is a held voltage through a noiseless transconductance of 1 nS.
 
-The densities come from .noise. The reset switch's is its thermal noise at PD with the switch closed (its channel and its series and body resistances), over the square of the transfer from VRST to PD, at low frequency. The dark current is the leakage of PD held near VRST with RST low, and the comparator's density is the thermal noise of its own MOS devices at stage1 over the square of the gain from VREF, below its pole. Each source's step is the longest of the 1-2-5 series within a quarter of the time constant of the pole that its static case reads: 182.6 MHz for the switch on C_PD and about 200 kHz for stage1. The shot sources share the comparator's step in the pwm bench. The comparator's flicker noise is left out, and it is 8.2 % of its own noise at stage1 above 1/t_int at 1 nA and 3.2 % at 10 nA.
+The densities come from .noise. The reset switch's is its thermal noise at PD with the switch closed (its channel and its series and body resistances), over the square of the transfer from VRST to PD, at low frequency. The dark current is the leakage of PD held near VRST with RST low, and the comparator's density is the thermal noise of its own MOS devices at stage1 over the square of the gain from VREF, below its pole. Each source's step is the longest of the 1-2-5 series within a quarter of the time constant of the pole that its static case reads: 182.6 MHz for the switch on C_PD and about 200 kHz for stage1. The shot sources share the comparator's step in the pwm bench. The comparator's flicker noise is left out, and it is 8.0 % of its own noise at stage1 above 1/t_int at 1 nA and 3.2 % at 10 nA.
 
 Each source is checked on a static case of its own, with the other sources off, against a counterpart that .noise can see. The transient's rms, taken on the source's steps after a settling tenth of the record, is compared with .noise's counterpart integrated over the same band: from one over the record's length up, weighted by sinc^2(f ts). Each record is long enough for its rms to be known to 3 %, one sigma, from the counterpart's spectrum, and each case has a seed of its own. The check passes within 10 %.
 
@@ -481,13 +481,13 @@ photocurrent  switch open, PD held near VRST by a     a resistor of 2kT/(qI) who
               noiseless transconductance of 0.24 uS   noise current is copied into PD
 dark          as above, the hold weakened to 0.02 nS  as above, for I_dk                       6.93 s    0.16 Hz     40.21 uV   40.46 uV   1.006  51 %
               so that PD sees the same noise
-comparator    PD held 0.40 mV above the trip point    the thermal generators of every MOS      605 us    1.82 kHz    28.98 mV   30.04 mV   1.037  87 %
+comparator    PD held 0.70 mV above the trip point    the thermal generators of every MOS      599 us    1.84 kHz    27.02 mV   27.80 mV   1.029  87 %
               through the closed switch, so that      device of the comparator, read at
-              stage1 sits 150 mV below its level at   stage1
+              stage1 sits 250 mV below its level at   stage1
               the trip and the second stage is off
 ============  ======================================  ======================================  ========  ==========  =========  =========  =====  =====
 
-Share is the counterpart's part of all that .noise finds at the case's node in the same band. The rest is the wiring's thermal noise at the PD port, which the transient does not carry, and the comparator's flicker noise. A test patch (tests/faults/trnoise_photocurrent_doubled.patch, applied to a copy by tests/test_trnoise.py) sizes the photocurrent's source at 4 q I. Its static case then reads 1.408 of .noise with the records above and 1.251 with the test's records of 5 %, and fails.
+Share is the counterpart's part of all that .noise finds at the case's node in the same band. The rest is the wiring's thermal noise at the PD port, which the transient does not carry, and the comparator's flicker noise. stage1 must be held at least six of its rms noise below the trip level, or the case is refused. With 150 mV, 3.9 of it on the schematic, the second stage followed the noise and the case read 1.233 there, where 250 mV reads 0.995 (``python -m catpix trnoise --netlist schematic --no-spread``). A test patch (tests/faults/trnoise_photocurrent_doubled.patch, applied to a copy by tests/test_trnoise.py) sizes the photocurrent's source at 4 q I. Its static case then reads 1.408 of .noise with the records above and 1.251 with the test's records of 5 %, and fails.
 
 The pwm bench with every source on is run in two parts for each seed. The reset run resets PD from a discharged photodiode for 2 us, with the switch's source on from ten of its time constants before RST falls and the run ending five after the fall, and records PD's level and the time of RST's edge. The integration run starts from that level with RST low and ends at OUT's edge, which is timed on steps of a tenth of the spread that the model expects, over six of that spread either side of the edge of a noiseless run. The switch's source and its fine steps thus end with the reset. t_int over 40 seeds is compared with the model's reset and shot noise (equations (13), (8) and (9) of Noise in a CMOS digital pixel sensor, through the model's manual) as charges on C_reset and on the window's charge, over I_ph, with C_reset, the window's charge and I_dk from the pwm bench in sign-off. The comparison passes inside the 99 % band that the seed count allows, from the chi-squared distribution with 39 degrees of freedom.
 
@@ -498,6 +498,6 @@ I_ph      Seeds  Mean t_int  rms        Model      Ratio  99 % band       Verdic
 10 nA     40     6.567 us    10.03 ns   10.39 ns   0.965  0.716 to 1.296  agrees
 ========  =====  ==========  =========  =========  =====  ==============  =======
 
-The photocurrent's shot noise is 92 % of the model's variance at both currents, so the relative spread of t_int is about 0.16 % at any light. The reset runs' level has an rms of 144.2 uV over the same 40 seeds, 0.995 of sqrt(kT/C_reset) (145.0 uV), inside the same band. Over 200 seeds (``.venv/bin/python doc/probes/reset_levels.py``) it is 130.5 uV, 0.900 of sqrt(kT/C_reset), inside the 99 % band of 200 seeds (0.872 to 1.130) and outside the 95 % band (0.902 to 1.098), and its blocks of 40 seeds read 0.755 to 0.995. The source holds the closed switch's density while the channel's resistance and its noise rise as the switch opens, so it leaves somewhat less than kT/C on PD. That shortfall is listed as catpix:miss:trnoise_reset_below_ktc. It moves the model's variance of t_int by under 2 %.
+The photocurrent's shot noise is 92 % of the model's variance at both currents, so the relative spread of t_int is about 0.16 % at any light. The reset runs' level has an rms of 144.3 uV over the same 40 seeds, 0.995 of sqrt(kT/C_reset) (145.0 uV), inside the same band. Over 200 seeds (``.venv/bin/python doc/probes/reset_levels.py``) it is 130.5 uV, 0.900 of sqrt(kT/C_reset), inside the 99 % band of 200 seeds (0.872 to 1.130) and outside the 95 % band (0.902 to 1.098), and its blocks of 40 seeds read 0.755 to 0.995. The source holds the closed switch's density while the channel's resistance and its noise rise as the switch opens, so it leaves somewhat less than kT/C on PD. That shortfall is listed as catpix:miss:trnoise_reset_below_ktc. It moves the model's variance of t_int by under 2 %.
 
-All figures of this section come from one run of ``python -m catpix trnoise`` on the extracted netlist of this revision (72 s on six cores), which writes build/trnoise/trnoise.json, and the 200 seeds from the probe above. CI runs the four static cases, the patch and a short form in tests/test_trnoise.py: the spread over seeds 1 to 10, whose 99 % band is 0.439 to 1.619, and the reset level over seeds 1 to 40.
+All figures of this section come from one run of ``python -m catpix trnoise`` on the extracted netlist of this revision (92 s on six cores), which writes build/trnoise/trnoise.json, and the 200 seeds from the probe above. CI runs the four static cases, the patch and a short form in tests/test_trnoise.py: the spread over seeds 1 to 10, whose 99 % band is 0.439 to 1.619, and the reset level over seeds 1 to 40.

@@ -207,11 +207,13 @@ def test_a_waveform_is_resampled_on_its_steps(tmp_path):
     assert values.size == 900
 
 
-def test_a_waveform_too_short_for_its_step_is_refused(tmp_path):
-    time = np.linspace(0.0, 1e-7, 11)
+def test_a_waveform_of_a_hundred_steps_passes_and_one_of_fewer_is_refused(tmp_path):
+    time = np.linspace(0.0, 1.005e-7, 11)
     path = write_table(tmp_path / "waveform.txt", zip(time, time))
-    with pytest.raises(NoiseError, match="fewer than 100"):
-        trnoise.read_waveform(path, 2e-9, 0.0)
+    assert trnoise.read_waveform(path, 1e-9, 0.0).size == 101
+    assert trnoise.read_waveform(path, 1e-9, 0.5e-9).size == 100
+    with pytest.raises(NoiseError, match="holds 99 steps after 1.5e-09 s, fewer than 100"):
+        trnoise.read_waveform(path, 1e-9, 1.5e-9)
 
 
 # decks and sources
@@ -256,6 +258,23 @@ def test_a_netlist_without_one_reset_switch_is_refused(name, count):
 def test_a_netlist_without_a_comparator_is_refused():
     with pytest.raises(NoiseError, match="no device of the comparator"):
         trnoise.comparator_devices(Extraction(NETLISTS / "switch_only.spice"))
+
+
+def test_a_missing_netlist_is_named_before_any_run(tmp_path):
+    with pytest.raises(NoiseError, match="netlist .*missing.spice does not exist"):
+        trnoise.size(None, TT, tmp_path / "missing.spice")
+
+
+def test_the_command_names_a_missing_or_garbled_netlist(tmp_path, capsys, monkeypatch):
+    from catpix.cli import main
+
+    monkeypatch.chdir(ROOT)
+    assert main(["trnoise", "--netlist", str(tmp_path / "missing.spice")]) == 1
+    assert "missing.spice does not exist" in capsys.readouterr().err
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(".subckt pixel_frontend PD\nthis is no card\n.ends\n")
+    assert main(["trnoise", "--netlist", str(garbled)]) == 2
+    assert "unparsed line" in capsys.readouterr().err
 
 
 # the verdicts
@@ -347,6 +366,22 @@ def test_seeds_must_be_distinct_whole_numbers(seeds):
 def test_record_accuracy_must_lie_below_the_agreement(accuracy):
     with pytest.raises(NoiseError, match="accuracy must lie above 0 and below 0.1"):
         trnoise.static_cases(None, accuracy)
+
+
+def sizing_of(level: float):
+    spectrum = lorentzian(1e6, level)
+    sources = {name: Source(name, 1e-14, 1e-8) for name in trnoise.SOURCES}
+    return trnoise.Sizing(TT, NETLISTS / "one_switch.spice", None, "params", sources,
+                          dict.fromkeys(trnoise.SOURCES, spectrum), 1e8, 2e-13, 1e-13, 0.2,
+                          1e-9, {}, np.zeros(1))
+
+
+def test_stage1_held_six_sigma_from_its_trip_passes_and_closer_is_refused():
+    # the comparator's rms is sqrt(level * corner * pi / 2) to within the held step's weight
+    edge = (trnoise.STAGE1_MARGIN_V / trnoise.MARGIN_SIGMAS) ** 2 / (1e6 * math.pi / 2)
+    trnoise.static_cases(sizing_of(edge * 0.98))
+    with pytest.raises(NoiseError, match="times its rms noise .* and not 6"):
+        trnoise.static_cases(sizing_of(edge * 1.05))
 
 
 def test_static_seeds_differ_by_case():
