@@ -548,8 +548,8 @@ def check(cases: dict[str, Case], sizing: Sizing, names: tuple[str, ...] = SOURC
 # the spread of t_int
 
 @dataclass(frozen=True)
-class Levels:
-    """PD's level that the reset leaves, over seeds, against kT/C_reset."""
+class Draws:
+    """Values over seeds at one photocurrent, against the rms that the model gives them."""
 
     photocurrent: float
     seeds: tuple[int, ...]
@@ -558,7 +558,14 @@ class Levels:
 
     @property
     def sigma(self) -> float:
+        if len(self.values) < 2:
+            raise NoiseError(f"the draws at {self.photocurrent:g} A hold {len(self.values)} "
+                             f"value(s), not two or more")
         return float(np.std(self.values, ddof=1))
+
+    @property
+    def mean(self) -> float:
+        return float(np.mean(self.values))
 
     @property
     def ratio(self) -> float:
@@ -575,37 +582,10 @@ class Levels:
 
 
 @dataclass(frozen=True)
-class Spread:
-    """t_int over seeds at one photocurrent, with the level that each reset left on PD."""
+class Spread(Draws):
+    """t_int over seeds, with PD's level that each reset left against sqrt(kT/C_reset)."""
 
-    photocurrent: float
-    seeds: tuple[int, ...]
-    times: tuple[float, ...]
-    model_sigma: float
-    reset: Levels
-
-    @property
-    def sigma(self) -> float:
-        if len(self.times) < 2:
-            raise NoiseError(f"the spread at {self.photocurrent:g} A has {len(self.times)} run(s)")
-        return float(np.std(self.times, ddof=1))
-
-    @property
-    def mean(self) -> float:
-        return float(np.mean(self.times))
-
-    @property
-    def ratio(self) -> float:
-        return self.sigma / self.model_sigma
-
-    @property
-    def limits(self) -> tuple[float, float]:
-        return seed_band(len(self.times))
-
-    @property
-    def agrees(self) -> bool:
-        low, high = self.limits
-        return low <= self.ratio <= high
+    reset: Draws
 
 
 def seed_band(count: int, confidence: float = CONFIDENCE) -> tuple[float, float]:
@@ -767,8 +747,8 @@ def spread(sizing: Sizing, window: Window, photocurrents=PHOTOCURRENTS_A, seeds=
                                  f"outside its fine steps from {edge.start * 1e6:.4f} us to "
                                  f"{edge.stop * 1e6:.4f} us")
             times.append(end - resets[(current, seed)]["trst_us"] * 1e-6 + out)
-        levels = Levels(current, drawn, tuple(sampled[(current, seed)] for seed in drawn),
-                        reset_model)
+        levels = Draws(current, drawn, tuple(sampled[(current, seed)] for seed in drawn),
+                       reset_model)
         found.append(Spread(current, seeds, tuple(times), model_sigma(window, current), levels))
     return found
 

@@ -15,7 +15,7 @@ from catpix.model.budget import Window, window as pwm_window
 from catpix.params import Corner
 from catpix.spice import runner
 from catpix.spice.extracted import Extraction
-from catpix.trnoise import Case, Levels, NoiseError, Source, Spectrum, Spread
+from catpix.trnoise import Case, Draws, NoiseError, Source, Spectrum, Spread
 
 from conftest import CASES, ROOT, signed_off
 
@@ -323,7 +323,7 @@ def spread_with(ratio: float, count: int = 10, reset_ratio: float = 1.0) -> Spre
     base = np.arange(count, dtype=float)
     base = (base - base.mean()) / np.std(base, ddof=1)
     seeds = tuple(range(1, count + 1))
-    levels = Levels(1e-9, seeds, tuple(-2e-3 + reset_ratio * 1e-4 * base), 1e-4)
+    levels = Draws(1e-9, seeds, tuple(-2e-3 + reset_ratio * 1e-4 * base), 1e-4)
     return Spread(1e-9, seeds, tuple(1e-5 + ratio * 1e-9 * base), 1e-9, levels)
 
 
@@ -333,6 +333,11 @@ def test_a_spread_agrees_inside_its_band_and_not_past_either_end():
     assert not spread_with(high * 1.001).agrees
     assert spread_with(low * 1.001).agrees
     assert not spread_with(low * 0.999).agrees
+
+
+def test_draws_of_one_value_have_no_sigma():
+    with pytest.raises(NoiseError, match="hold 1 value"):
+        Draws(1e-9, (1,), (1e-5,), 1e-9).sigma
 
 
 def test_model_sigma_by_hand():
