@@ -130,11 +130,16 @@ def band(frequency: np.ndarray, density: np.ndarray, step: float | None, low: fl
         raise NoiseError(f"band {low:g} Hz to {high:g} Hz is outside the analysis from "
                          f"{frequency[0]:g} Hz to {frequency[-1]:g} Hz")
     grid = np.geomspace(low, high, max(int(np.log10(high / low) * 200), 200))
-    values = np.exp(np.interp(np.log(grid), np.log(frequency),
-                              np.log(np.maximum(density, np.finfo(float).tiny))))
+    values = _on_grid(frequency, density, grid)
     if step is not None:
         values = values * np.sinc(grid * step) ** 2
     return float(np.trapezoid(values, grid))
+
+
+def _on_grid(frequency: np.ndarray, density: np.ndarray, grid: np.ndarray) -> np.ndarray:
+    """A density interpolated linearly in log-log onto `grid`."""
+    return np.exp(np.interp(np.log(grid), np.log(frequency),
+                            np.log(np.maximum(density, np.finfo(float).tiny))))
 
 
 def read_columns(path: Path, count: int) -> np.ndarray:
@@ -209,8 +214,7 @@ def record_length(spectrum: Spectrum, step: float, low: float,
     integral(S^2 df) / (T integral(S df)^2), and its rms half that relative deviation.
     """
     grid = np.geomspace(low, spectrum.frequency[-1], 4000)
-    values = np.exp(np.interp(np.log(grid), np.log(spectrum.frequency),
-                              np.log(np.maximum(spectrum.counterpart, np.finfo(float).tiny))))
+    values = _on_grid(spectrum.frequency, spectrum.counterpart, grid)
     values = values * np.sinc(grid * step) ** 2
     power = np.trapezoid(values, grid)
     if power <= 0:
