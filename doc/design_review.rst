@@ -170,7 +170,7 @@ The block follows the plan's revision with these changes, each measured on the b
 
 - The comparator is sized by ``python -m catpix size`` from params/size/targets.toml (the model's manual, section Sizer). It narrows the pair's fingers from 1.75 um to 1.5 um, the narrowest finger whose pair sigma by (18) meets the plan's 2.0 mV (1.936 mV, 18 um2 a side), keeps the loads at 2 / 8 and M6 at 0.42 / 1.68, and keeps 80 nA of bias. The area went from 392.52 um2 to 383.80 um2, and the offset's sigma from 200 samples of the extracted netlist from 2.08 mV to 2.17 mV to 2.20 mV to 2.28 mV.
 - The plan budgets the loads at 1.0 mV after their weight, with gm3 / gm1 near 0.4. The sized netlist gives the loads a weight of 0.97 to 1.06, because the loads run as near weak inversion as the pair does, so 2 / 8 loads take 1.24 mV to 1.36 mV. Loads of 2 / 12, which give about 1.0 mV, take the area estimate to 420 um2 to 430 um2. The sizer therefore chooses the loads by the whole offset's budget of 2.4 mV, and prints their share.
-- The plan's delay budget of 0.7 us at every corner is out of reach within its supply budget of 1.0 uA, and the block keeps 0.632 us to 0.822 us against the row's 0.95 us. When the comparator decides, the second stage's fall pulls VBP down through M7's gate-drain capacitance, the tail takes more current and the tail node rises by 6 mV to 8 mV, and M2's gate-to-source capacitance lifts the floating PD by about 2 mV. A comparator fast enough for 0.7 us answers that kick, and OUT falls back and rises again after its edge, which the pixel's counter would count twice. Three attempts were made, with the figures of doc/probes/second_edge.py on the schematic and of ``python -m catpix size --compare`` on the extracted netlist. More bias current: after extraction 0.7 us needs 110 nA (0.680 us at ss), and OUT falls again at ff from 100 nA, and on the schematic from 90 nA. More decoupling on VBP: only an 8 / 8 um pfet holds OUT at 130 nA on the schematic, at 442.5 um2 by the area estimate. Wider loads with a shorter M6: loads of 2.5 / 8 and 3 / 8 fall again from 90 nA and 100 nA, at 414.8 um2 and 449.4 um2. A fourth trial gave the gates of M7 and of the decoupling pfet a node of their own behind a pfet of 0.42 / 4 with its gate on VSS, drawn on a copy of the layout that was not kept. It held OUT up to 160 nA on the schematic. The body effect leaves that pfet in subthreshold, though, so at ss_cold and sf_cold a leakage of about 1 pA lifted M7's gate by 0.23 V to 0.31 V and M7 lost its current, and after extraction the comparator was slower, 0.919 us at ss at 80 nA, so that 0.7 us needed 140 nA (0.679 us) and about 1.05 uA. An nfet of 0.42 / 4 with its gate on VDD in its place falls again from 100 nA, and with one of 0.42 / 20 a measurement of the ramp bench fails at ss and ss_cold. The sizer lists the delay as out of reach in its target file and takes the fastest bias without a second edge, and the case is on the open-item list as catpix:miss:delay_margin_second_edge.
+- The plan's delay budget of 0.7 us at every corner is out of reach within its supply budget of 1.0 uA, and the block keeps 0.632 us to 0.822 us against the row's 0.95 us. When the comparator decides, the second stage's fall pulls VBP down through M7's gate-drain capacitance, the tail takes more current and the tail node rises by 6 mV to 8 mV, and M2's gate-to-source capacitance lifts the floating PD by about 2 mV. A comparator fast enough for 0.7 us answers that kick, and OUT falls back and rises again after its edge, which the pixel's counter would count twice. Three attempts were made, with the figures of doc/probes/second_edge.py on the schematic and of ``python -m catpix size --compare`` on the extracted netlist. More bias current: after extraction 0.7 us needs 110 nA (0.680 us at ss), and OUT falls again at ff from 100 nA, and on the schematic with an ideal VREF from 90 nA. More decoupling on VBP: only an 8 / 8 um pfet holds OUT at 130 nA on the schematic, at 442.5 um2 by the area estimate. Wider loads with a shorter M6: loads of 2.5 / 8 and 3 / 8 fall again from 90 nA and 100 nA, at 414.8 um2 and 449.4 um2. A fourth trial gave the gates of M7 and of the decoupling pfet a node of their own behind a pfet of 0.42 / 4 with its gate on VSS, drawn on a copy of the layout that was not kept. It held OUT up to 160 nA on the schematic. The body effect leaves that pfet in subthreshold, though, so at ss_cold and sf_cold a leakage of about 1 pA lifted M7's gate by 0.23 V to 0.31 V and M7 lost its current, and after extraction the comparator was slower, 0.919 us at ss at 80 nA, so that 0.7 us needed 140 nA (0.679 us) and about 1.05 uA. An nfet of 0.42 / 4 with its gate on VDD in its place falls again from 100 nA, and with one of 0.42 / 20 a measurement of the ramp bench fails at ss and ss_cold. The sizer lists the delay as out of reach in its target file and takes the fastest bias without a second edge, and the case is on the open-item list as catpix:miss:delay_margin_second_edge.
 - The capacitor is a MiM capacitor of two 5 x 5 um units. The study shows that every candidate meets the delay and that only the MiM capacitor stays under 400 um2.
 - The cascodes are 1 / 0.5 um, not 1.5 / 0.5 um, which lowered the delay at ss after extraction from 0.839 us to 0.819 us on an earlier layout.
 - The loads are 2 / 8 and M6 0.42 / 1.68, and the pair's fingers 1.75 um, for offset and delay together (study rows loads_2x8 and pair_wide).
@@ -201,4 +201,4 @@ The area estimate of catpix/layout/rules.py has two branches that no drawing can
 
 The transient-noise bench's reset source leaves 0.900 of sqrt(kT/C_reset) on PD over 200 seeds (``.venv/bin/python doc/probes/reset_levels.py``), inside the 99 % band of 200 seeds (0.872 to 1.130) and outside the 95 % band, and another 200 seeds, drawn with an earlier window of the source, gave 0.868 (catpix:miss:trnoise_reset_below_ktc). The source holds the density of the closed switch, while the channel's resistance and with it its noise rise as the switch opens, so the level that freezes on PD carries less than kT/C. The check of the 40 seeds that CI runs reads 0.995 and passes. The shortfall moves the model's variance of t_int by under 2 %, so the spread of t_int agrees with the model.
 
-At a tenth of the specified light the comparator's kick on PD outlasts its decision. On the extracted netlist at tt OUT rises, falls back to 11 mV and rises twice more within 0.7 us, because each edge of the first stage pushes PD about 0.5 mV back above VREF, and that charge (about 0.1 fC) takes 1.5 us to discharge at 67 pA. At ff PD swings by about 1 mV about VREF with a period of 0.25 us for 6 us before OUT rises, so the delay there is 6.60 us. On the schematic OUT falls back to VSS at tt and ss. The crossing_delay row is specified at the nominal slope, where OUT rises once at every corner. The figures are in the datasheet (section Delay against the light), tests/test_ramp.py keeps tt and ss on the schematic as expected failures, and the case is listed as catpix:miss:dim_light_second_edge. A latch or hysteresis after the second stage would hold OUT once it has risen, and is left for the comparator's next revision, together with the second edge that caps the bias.
+At a tenth of the specified light the comparator's kick on PD outlasts its decision. On the extracted netlist at tt OUT rises, falls back to 11 mV and rises twice more within 0.7 us, because each edge of the first stage pushes PD about 0.5 mV back above VREF, and that charge (about 0.1 fC) takes 1.5 us to discharge at 67 pA. At ff PD swings by about 1 mV about VREF with a period of 0.25 us for 6 us before OUT rises, so the delay there is 6.60 us. On the schematic OUT falls back to VSS at tt and ss. The crossing_delay row is specified at the nominal slope, where OUT rises once at every corner on the ramp bench. The figures are in the datasheet (section Delay against the light), tests/test_ramp.py keeps tt and ss on the schematic as expected failures, and the case is listed as catpix:miss:dim_light_second_edge. A latch or hysteresis after the second stage would hold OUT once it has risen, and is left for the comparator's next revision, together with the second edge that caps the bias.

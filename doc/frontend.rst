@@ -5,7 +5,7 @@ The front end converts light into a pulse width. The photodiode cathode PD is re
 
 PD floats during integration on a few hundred picoamperes, so any charge that the comparator pushes back onto PD while it decides stalls the crossing. Three parts of the block keep that charge small. Each unit of the input pair drives its load through a pfet cascode whose gate is on VSS, so the drain of the PD-side device hardly moves when the first stage switches. A MiM capacitor of about 100 fF from PD to VSS raises C_PD to about 200 fF, which raises the photocurrent for the specified ramp and dilutes what is left of the kick. A pfet under the bias gate holds VBP to VDD, so the second stage's fall does not pull the tail current through VBP.
 
-The comparator has two stages. A pfet input pair (M1 on VREF, M2 on PD) with a tail of ten pfet units works through the cascodes (M1C, M2C) into an nfet mirror (M3 diode-connected on the M1 side, M4 on the M2 side). The second stage M6 has the W/L of M4 and carries the current of M7, five pfet units, so it trips where the first stage balances. An inverter (M8, M9) drives OUT. Every mirror counts units of one 0.42 / 4 pfet, and the bias diode that the array shares is two such units fed with 80 nA.
+The comparator has two stages. A pfet input pair (M1 on VREF, M2 on PD) with a tail of ten pfet units works through the cascodes (M1C, M2C) into an nfet mirror (M3 diode-connected on the M1 side, M4 on the M2 side). The second stage M6 has the W/L of M4 and carries the current of M7, five pfet units, so it trips where the first stage balances. An inverter (M8, M9) drives OUT. Every mirror counts units of one 0.42 / 4 pfet, and the bias diode that the array shares is two such units. The block is verified with exactly 80 nA into the diode, and after extraction OUT falls again after its edge at ff from 100 nA (the model's manual, section Sizer).
 
 Ports
 -----
@@ -143,7 +143,7 @@ Each change of the layout renumbers the extracted devices, so that each device d
 
 Both planted comparator faults are caught: one tail unit left gives 2.74 us to 3.43 us, and a quarter-area input pair 4.06 mV to 4.15 mV. With the previous revision's 1.75 um fingers the quarter pair's own sigma was about 3.5 mV (200 samples of its extracted netlist at tt), and in two earlier layouts it read 2.71 mV to 2.73 mV and was not caught, so its 40-sample reading depends on the draws.
 
-The crossing delay misses the sizer's budget of 0.7 us at tt (0.737 us) and ss (0.822 us). More bias current would reach it (0.680 us at ss with 110 nA), but a comparator that fast answers the kick that its own decision sends through VBP and the tail onto PD, and OUT falls again after its edge at ff from 100 nA after extraction. The bias therefore stays at 80 nA, the fastest without a second edge on the schematic. The design review gives the attempts (section Changes to the plan), and the model's manual the sizer's figures (section Sizer).
+The crossing delay misses the sizer's budget of 0.7 us at tt (0.737 us) and ss (0.822 us). More bias current would reach it (0.680 us at ss with 110 nA), but a comparator that fast answers the kick that its own decision sends through VBP and the tail onto PD, and OUT falls again after its edge. The bias therefore stays at 80 nA, the fastest without a second edge on the schematic with an ideal VREF. The design review gives the attempts (section Changes to the plan), and the model's manual the sizer's figures (section Sizer).
 
 The crossing
 ------------
@@ -152,7 +152,7 @@ The ramp bench lets PD float and discharges it with a photocurrent scaled to 0.3
 
 A second case steps VDD up by 10 mV 18 us after the fall of RST at the specified slope (proportionally earlier in brighter light, so that the step always comes about a fifth of the way to the crossing), with VREF a fixed fraction of VDD as a tap of the trim DAC gives it. PD then moves up by 1.24 mV to 1.47 mV and VREF by 1.01 mV to 1.23 mV, and the crossing moves by -0.019 us to 0.118 us (0.12 % of the 95 us ramp at ff). PD follows VDD through its wiring (3.03 fF), through M2's gate-to-well capacitance and through the pair's common source, which the body effect lifts with VDD and which couples to PD through M2's gate-to-source capacitance. The wiring alone predicts a shift of the other sense. The hand calculation in tests/test_benches.py with all three terms gives 1.21 mV for PD's step at tt against the bench's 1.34 mV, and a shift of 0.032 us against 0.051 us.
 
-At the specified slope OUT rises once. The ramp bench prints OUT's lowest level in the 20 us after its edge, and tests/test_benches.py holds it above VDD/2 at every corner on the schematic and the extracted netlist. At a tenth of the light it does not (see below). Before the decoupling pfet was added, the second stage's fall pulled VBP down through M7's gate-drain capacitance, the tail current jumped, and the tail node pushed PD back above VREF. OUT then fell again 0.14 us to 0.16 us after its edge on the schematic at sf_cold and ff, and after extraction at ff in one sign-off run.
+At the specified slope OUT rises once on the ramp bench, whose VREF is an ideal source (EREF). The bench prints OUT's lowest level in the 20 us after its edge, and tests/test_benches.py holds it above VDD/2 at every corner on the extracted netlist, and on the schematic with the bench's ideal VREF. With VREF behind 10 kohm and 1 pF the schematic fails at ff, because OUT falls back after its edge and rises again, while the extracted netlist keeps one edge. At a tenth of the light OUT does not rise once (see below). Before the decoupling pfet was added, the second stage's fall pulled VBP down through M7's gate-drain capacitance, the tail current jumped, and the tail node pushed PD back above VREF. OUT then fell again 0.14 us to 0.16 us after its edge on the schematic at sf_cold and ff, and after extraction at ff in one sign-off run.
 
 The bench's parameter slope sets PD's fall in V/s, and its default is {0.3/95u}. The first photocurrent guess, the time of the VDD step and the times at which PD is read around it scale with the light, the slope over the specified one. Each transient ends at its last event. After the OUT edge the bench watches OUT for 20 us, or only until PD has fallen a further VREF/2 where the light is more than 1.58 times the specified one (a slope over 5 mV/us), because PD would otherwise fall below VSS and forward-bias the photodiode, which stopped ngspice with "Timestep too small" at ten times the light. The longest time step lets PD fall by step_fall (0.6 mV, 190 ns at the specified slope). The charges that move while the comparator decides are femtocoulombs, so the deck sets chgtol to 1e-18 C, reltol to 1e-4 and trtol to 1, which let the step control shorten the steps there. At the five corners, on the layout before the two-cut change, the delay then lies within 0.7 ns of a run with a 2 ns step (``signoff sim signoff/frontend.toml ramp --at step_fall=6.3u``), and a run takes 4.3 s to 5.1 s in ``signoff sim``. A fixed step of 20 ns, which the study below still used, read the delay 7 ns to 13 ns long and took 18.2 s to 19.5 s. On the layout before the two-cut change, against runs with a 2 ns step (``signoff sim signoff/frontend.toml ramp --corner tt,ss --at 'slope={0.9/95u}' --at step_fall=19u``, and the same with {0.1/95u} and 2.1u), delay_us lay 1.5 ns to 1.6 ns short at three times the slope and within 2.0 ns at a third.
 
@@ -171,7 +171,7 @@ Slope (mV/us)  Light            I_ph at tt  tt      ss      ss_cold  sf_cold  ff
 31.58          10               6.75 nA     0.380   0.418   0.354    0.339    0.334
 =============  ===============  ==========  ======  ======  =======  =======  ======
 
-From the specified slope up, the delay follows the slope less steeply than the slewing lag of the decision loop, which goes as one over its square root: ten times the light shortens it by a factor of 1.87 to 1.97, against 3.16 for the lag. Below it, the delay grows faster. At a tenth of the light the comparator's kick on PD outlasts the decision. At tt (marked *) OUT rises, falls back to 11 mV and rises twice more within 0.7 us, because each edge of the first stage pushes PD 0.5 mV back above VREF, and 0.1 fC takes 1.5 us to discharge at 67 pA. At ff PD swings by about 1 mV about VREF with a period of 0.25 us for 6 us before OUT rises, and at ss OUT dips to 1.48 V after its edge. On the schematic OUT falls back to VSS at tt and ss at this light. tests/test_ramp.py keeps these two corners as expected failures, listed as catpix:miss:dim_light_second_edge. A latch or hysteresis after the second stage would hold OUT once it has risen, and belongs to the comparator's next revision. tests/test_ramp.py also runs the schematic at three and ten times the light at tt and holds the watch after the edge to the hand value min(20 us, VREF/2 over the slope).
+From the specified slope up, the delay follows the slope less steeply than the slewing lag of the decision loop, which goes as one over its square root: ten times the light shortens it by a factor of 1.87 to 1.97, against 3.16 for the lag. Below it, the delay grows faster. At a tenth of the light the comparator's kick on PD outlasts the decision. At tt (marked \*) OUT rises, falls back to 11 mV and rises twice more within 0.7 us, because each edge of the first stage pushes PD 0.5 mV back above VREF, and 0.1 fC takes 1.5 us to discharge at 67 pA. At ff PD swings by about 1 mV about VREF with a period of 0.25 us for 6 us before OUT rises, and at ss OUT dips to 1.48 V after its edge. On the schematic OUT falls back to VSS at tt and ss at this light. tests/test_ramp.py keeps these two corners as expected failures, listed as catpix:miss:dim_light_second_edge. A latch or hysteresis after the second stage would hold OUT once it has risen, and belongs to the comparator's next revision. tests/test_ramp.py also runs the schematic at three and ten times the light at tt and holds the watch after the edge to the hand value min(20 us, VREF/2 over the slope).
 
 Study of the kick
 -----------------
@@ -380,7 +380,7 @@ Each row below is the schematic netlist of one parameter file in params/study/, 
 
 The landed design and the cascodes alone miss the 0.95 us row. Every capacitor brings the delay under it, and beyond about 100 fF more capacitance buys little, because the first stage's own lag then sets the delay. The candidates differ in area and in the supply step. A pfet gate capacitor needs an n-well of its own tied to VSS and 1.27 um from the VDD well, which takes the block past 400 um2 by the estimate, whose term for that well no drawing checks (catpix:miss:area_pfet_capacitor). A larger photodiode gives about 1 fF per um2 and takes 70 um2 to 170 um2 more. A MiM capacitor takes no silicon area, because it lies over the comparator, but it occupies met3 and met4 there. The design uses two 5 x 5 um MiM units, about 100 fF.
 
-The lag is set by the first stage's transconductance and the capacitance on stage1, which the gate of M6 dominates. Loads of 2 / 8 in place of 1 / 8 let M6 shrink to 0.42 / 1.68 at the same W/L as M4, which lowers the delay by 0.1 us, and lower the loads' share of the offset (the loads_2x8 row). Fingers of 1.75 um in place of 1.5 um lower the offset, from 2.37 mV to 2.24 mV by the schematic's device weights at ss, for 8.6 um2, and the previous revision used them. The sizer takes the narrowest finger that meets the plan's 2.0 mV for the pair alone, which is 1.5 um (the frontend row). A 2.25 um finger (the pair_wide row) would take the block past 400 um2 once drawn. More tail current shortens the lag (the tail_14 and chosen_tail_12 rows) at the cost of supply current, of area beyond 400 um2 by the estimate, and of the tail_tenth fault's definition, and more bias current does the same at no area, but from 90 nA makes OUT fall again after its edge (the design review, section Changes to the plan). The cascodes are 1 / 0.5 um, narrower than the plan's 1.5 / 0.5 um, which lowered the delay at ss after extraction by 0.02 us. Longer cascodes (1 / 1 to 1 / 2 um) moved M2's drain by 7 mV to 9 mV in place of 10 mV near the trip and left the delay on the schematic unchanged.
+The lag is set by the first stage's transconductance and the capacitance on stage1, which the gate of M6 dominates. Loads of 2 / 8 in place of 1 / 8 let M6 shrink to 0.42 / 1.68 at the same W/L as M4, which lowers the delay by 0.1 us, and lower the loads' share of the offset (the loads_2x8 row). Fingers of 1.75 um in place of 1.5 um lower the offset, from 2.37 mV to 2.24 mV by the schematic's device weights at ss, for 8.6 um2, and the previous revision used them. The sizer takes the narrowest finger that meets the plan's 2.0 mV for the pair alone, which is 1.5 um (the frontend row). A 2.25 um finger (the pair_wide row) would take the block past 400 um2 once drawn. More tail current shortens the lag (the tail_14 and chosen_tail_12 rows) at the cost of supply current, of area beyond 400 um2 by the estimate, and of the tail_tenth fault's definition, and more bias current does the same at no area, but from 90 nA makes OUT fall again after its edge with an ideal VREF (the design review, section Changes to the plan). The cascodes are 1 / 0.5 um, narrower than the plan's 1.5 / 0.5 um, which lowered the delay at ss after extraction by 0.02 us. Longer cascodes (1 / 1 to 1 / 2 um) moved M2's drain by 7 mV to 9 mV in place of 10 mV near the trip and left the delay on the schematic unchanged.
 
 Extraction with resistance
 --------------------------
@@ -481,12 +481,12 @@ Each source is checked on a static case of its own, with the other sources off, 
 ============  ======================================  ======================================  ========  ==========  =========  =========  =====  =====
 Case          Static circuit                          .noise counterpart                      Record    Band from   .noise     Transient  Ratio  Share
 ============  ======================================  ======================================  ========  ==========  =========  =========  =====  =====
-reset         PD held at VRST by the closed switch    the switch's thermal generators          591 ns    1.86 MHz    125.6 uV   132.6 uV   1.056  67 %
-photocurrent  switch open, PD held near VRST by a     a resistor of 2kT/(qI) whose thermal     588 us    1.87 kHz    39.93 uV   39.75 uV   0.995  94 %
+reset         PD held at VRST by the closed switch    the switch's thermal generators         591 ns    1.86 MHz    125.6 uV   132.6 uV   1.056  67 %
+photocurrent  switch open, PD held near VRST by a     a resistor of 2kT/(qI) whose thermal    588 us    1.87 kHz    39.93 uV   39.75 uV   0.995  94 %
               noiseless transconductance of 0.24 uS   noise current is copied into PD
-dark          as above, the hold weakened to 0.02 nS  as above, for I_dk                       6.93 s    0.16 Hz     40.21 uV   40.46 uV   1.006  51 %
+dark          as above, the hold weakened to 0.02 nS  as above, for I_dk                      6.93 s    0.16 Hz     40.21 uV   40.46 uV   1.006  51 %
               so that PD sees the same noise
-comparator    PD held 0.70 mV above the trip point    the thermal generators of every MOS      599 us    1.84 kHz    27.02 mV   27.80 mV   1.029  87 %
+comparator    PD held 0.70 mV above the trip point    the thermal generators of every MOS     599 us    1.84 kHz    27.02 mV   27.80 mV   1.029  87 %
               through the closed switch, so that      device of the comparator, read at
               stage1 sits 250 mV below its level at   stage1
               the trip and the second stage is off

@@ -144,7 +144,7 @@ ff       3.60 fF    7.60 fF        0.040 fF  29.9 fC  0.04 %
 
 C1 at balance is the extracted netlist's, from its operating point with PD at VREF. The fitted C1 is about half of it, because stage1 already rises before PD crosses VREF, and Cc comes out near zero, because the cascodes leave a kick of the other sense (PD falls 1 % to 2 % faster over its last 20 mV). The worst miss is the largest difference of the fitted model from its own four runs.
 
-For params/size/targets.toml the sizer narrows the pair's fingers to 1.5 um (1.936 mV by (18), 18 um2 a side), keeps the loads at 2 / 8 (the whole offset 2.30 mV to 2.37 mV, with 1.5 um loads at 2.46 mV) and keeps 80 nA of bias. At 90 nA OUT falls again after its edge on the schematic at ff, so the delay budget of 0.7 us is out of reach, which the target file states with its reason, and the sizer prints the delay at tt (0.754 us) and ss (0.840 us) as unmet. The design review gives the attempts to reach it (section Changes to the plan). Its loads' share of the offset is 1.24 mV to 1.36 mV, since their weight is 0.97 to 1.06.
+For params/size/targets.toml the sizer narrows the pair's fingers to 1.5 um (1.936 mV by (18), 18 um2 a side), keeps the loads at 2 / 8 (the whole offset 2.30 mV to 2.37 mV, with 1.5 um loads at 2.46 mV) and keeps 80 nA of bias. At 90 nA OUT falls again after its edge on the schematic with an ideal VREF at ff, so the delay budget of 0.7 us is out of reach, which the target file states with its reason, and the sizer prints the delay at tt (0.754 us) and ss (0.840 us) as unmet. The design review gives the attempts to reach it (section Changes to the plan). Its loads' share of the offset is 1.24 mV to 1.36 mV, since their weight is 0.97 to 1.06.
 
 The table below sets the sizer's prediction for the chosen block beside the measured figure. The extracted offset is sign-off's 40 samples, which read 15 % to 16 % under the prediction, and 200 samples of the same netlist (doc/offset_estimate.rst) give 2.20 mV to 2.28 mV, 3 % to 6 % under it. The second table is the check of the delay model at bias currents that the fit did not see, on the product's extracted netlist.
 
