@@ -152,7 +152,7 @@ The ramp bench lets PD float and discharges it with a photocurrent scaled to 0.3
 
 A second case steps VDD up by 10 mV 18 us after the fall of RST at the specified slope (proportionally earlier in brighter light, so that the step always comes about a fifth of the way to the crossing), with VREF a fixed fraction of VDD as a tap of the trim DAC gives it. PD then moves up by 1.24 mV to 1.47 mV and VREF by 1.01 mV to 1.23 mV, and the crossing moves by -0.019 us to 0.118 us (0.12 % of the 95 us ramp at ff). PD follows VDD through its wiring (3.03 fF), through M2's gate-to-well capacitance and through the pair's common source, which the body effect lifts with VDD and which couples to PD through M2's gate-to-source capacitance. The wiring alone predicts a shift of the other sense. The hand calculation in tests/test_benches.py with all three terms gives 1.21 mV for PD's step at tt against the bench's 1.34 mV, and a shift of 0.032 us against 0.051 us.
 
-At the specified slope OUT rises once on the ramp bench, whose VREF is an ideal source (EREF). The bench prints OUT's lowest level in the 20 us after its edge, and tests/test_benches.py holds it above VDD/2 at every corner on the extracted netlist, and on the schematic with the bench's ideal VREF. With VREF behind 10 kohm and 1 pF the schematic fails at ff, because OUT falls back after its edge and rises again, while the extracted netlist keeps one edge. At a tenth of the light OUT does not rise once (see below). Before the decoupling pfet was added, the second stage's fall pulled VBP down through M7's gate-drain capacitance, the tail current jumped, and the tail node pushed PD back above VREF. OUT then fell again 0.14 us to 0.16 us after its edge on the schematic at sf_cold and ff, and after extraction at ff in one sign-off run.
+At the specified slope OUT rises once on the ramp bench. The bench prints OUT's lowest level in the 20 us after its edge, and tests/test_benches.py holds it above VDD/2 at every corner on the extracted netlist, and on the schematic with the bench's ideal VREF (EREF). With VREF behind 10 kohm and 1 pF the schematic fails at ff, because OUT falls back after its edge and rises again, while the extracted netlist keeps one edge. At a tenth of the light OUT does not rise once (see below). Before the decoupling pfet was added, the second stage's fall pulled VBP down through M7's gate-drain capacitance, the tail current jumped, and the tail node pushed PD back above VREF. OUT then fell again 0.14 us to 0.16 us after its edge on the schematic at sf_cold and ff, and after extraction at ff in one sign-off run.
 
 The bench's parameter slope sets PD's fall in V/s, and its default is {0.3/95u}. The first photocurrent guess, the time of the VDD step and the times at which PD is read around it scale with the light, the slope over the specified one. Each transient ends at its last event. After the OUT edge the bench watches OUT for 20 us, or only until PD has fallen a further VREF/2 where the light is more than 1.58 times the specified one (a slope over 5 mV/us), because PD would otherwise fall below VSS and forward-bias the photodiode, which stopped ngspice with "Timestep too small" at ten times the light. The longest time step lets PD fall by step_fall (0.6 mV, 190 ns at the specified slope). The charges that move while the comparator decides are femtocoulombs, so the deck sets chgtol to 1e-18 C, reltol to 1e-4 and trtol to 1, which let the step control shorten the steps there. At the five corners, on the layout before the two-cut change, the delay then lies within 0.7 ns of a run with a 2 ns step (``signoff sim signoff/frontend.toml ramp --at step_fall=6.3u``), and a run takes 4.3 s to 5.1 s in ``signoff sim``. A fixed step of 20 ns, which the study below still used, read the delay 7 ns to 13 ns long and took 18.2 s to 19.5 s. On the layout before the two-cut change, against runs with a 2 ns step (``signoff sim signoff/frontend.toml ramp --corner tt,ss --at 'slope={0.9/95u}' --at step_fall=19u``, and the same with {0.1/95u} and 2.1u), delay_us lay 1.5 ns to 1.6 ns short at three times the slope and within 2.0 ns at a third.
 
